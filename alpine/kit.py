@@ -1,0 +1,79 @@
+import os
+from pathlib import Path
+
+KITS = {"sky130": "sky130A"}
+
+# SKY130 GDS LAYERS (layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "dnwell": (64, 18),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "li1_label": (67, 5),
+    "li1_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_dir(kit="sky130"):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; this tool knows {', '.join(sorted(KITS))}")
+    path = pdk_root() / KITS[kit]
+    if not path.is_dir():
+        raise KitError(f"kit {kit!r} is not installed at {path}")
+    return path
+
+
+def model_lib(kit="sky130"):
+    path = kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"model library missing: {path}")
+    return path
+
+
+def magicrc(kit="sky130"):
+    path = kit_dir(kit) / "libs.tech" / "magic" / f"{KITS[kit]}.magicrc"
+    if not path.is_file():
+        raise KitError(f"Magic rcfile missing: {path}")
+    return path
+
+
+def xschem_symbols(kit="sky130"):
+    path = kit_dir(kit) / "libs.tech" / "xschem"
+    if not (path / "sky130_fd_pr" / "nfet_01v8.sym").is_file():
+        raise KitError(f"xschem symbols missing under {path}")
+    return path
