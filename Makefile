@@ -1,14 +1,17 @@
 PYTHON ?= python3
 VENV := .venv
-ALPINE := $(VENV)/bin/alpine
+# run from the tree, so that a patched copy runs its own code
+ALPINE := $(VENV)/bin/python -m alpine
 SIGNOFF ?= signoff
 CONFIG := signoff/chargeamp.toml
 
 DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json
-CELLS := $(foreach design,$(DESIGNS),$(basename $(notdir $(design))))
-LAYOUTS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+CELLS := $(basename $(notdir $(DESIGNS)))
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+GENERATED := designs xschem netlist magic
+design_of = $(filter %/$(1).json,$(DESIGNS))
 
-.PHONY: all build test venv designs schematics layouts pytest clean
+.PHONY: all build test venv designs schematics layouts pytest current clean FORCE
 .DELETE_ON_ERROR:
 
 all: build
@@ -16,10 +19,10 @@ all: build
 
 build: venv designs schematics layouts
 
-test: build
-	$(VENV)/bin/python -m pytest -q
+test: build pytest current
 	$(SIGNOFF) run $(CONFIG)
 
+# SET-UP
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
@@ -27,21 +30,31 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[test]"
 	touch $@
 
-designs: designs/inpair.json
+# SIZING
+designs: venv
+	$(ALPINE) size-inpair --out designs/inpair.json
 
-designs/inpair.json: alpine/size/inpair.py | venv
-	$(ALPINE) size-inpair --out $@
+# SCHEMATICS AND NETLISTS
+schematics: designs
+	$(ALPINE) schematic $(DESIGNS)
 
-schematics: $(foreach cell,$(CELLS),netlist/$(cell).spice)
-
-netlist/%.spice: xschem/xschemrc alpine/emit/schematic.py alpine/emit/netlist.py alpine/emit/templates/cell.sch.j2 | venv
-	$(ALPINE) schematic $(filter %/$*.json,$(DESIGNS))
-
+# LAYOUTS
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: alpine/layout/*.py alpine/layout/templates/* | venv
-	$(ALPINE) devices $(filter %/$*.json,$(DESIGNS)) --script magic/$*_devices.tcl --out build/gds/devices/$*
-	$(ALPINE) layout $(filter %/$*.json,$(DESIGNS)) --devices build/gds/devices/$* --out $@
+build/gds/%.gds: FORCE | designs
+	$(ALPINE) devices $(call design_of,$*) --script magic/$*_devices.tcl --out build/gds/devices/$*
+	$(ALPINE) layout $(call design_of,$*) --devices build/gds/devices/$* --out $@
+
+# CHECKS
+pytest: build
+	$(VENV)/bin/python -m pytest -q
+
+# the committed generated files must be the ones that this build made
+current: build
+	@changed=$$(git status --porcelain -- $(GENERATED)) && [ -z "$$changed" ] || \
+	  { echo "generated files differ from the committed ones:"; git status --short -- $(GENERATED); exit 1; }
 
 clean:
 	rm -rf build
+
+FORCE:

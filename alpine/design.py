@@ -1,6 +1,8 @@
 import json
 from pathlib import Path
 
+from . import kit
+
 TERMINALS = ("d", "g", "s", "b")
 MODELS = ("nfet_01v8", "pfet_01v8")
 DIRECTIONS = ("in", "out", "inout")
@@ -26,6 +28,8 @@ def check(design, where="design"):
     for key in ("cell", "kit", "ports", "devices"):
         if key not in design:
             raise DesignError(f"{where}: no '{key}'")
+    if design["kit"] not in kit.KITS:
+        raise DesignError(f"{where}: unknown kit {design['kit']!r}")
     ports = design["ports"]
     if not isinstance(ports, dict) or not ports:
         raise DesignError(f"{where}: 'ports' must map each port to in, out or inout")

@@ -9,9 +9,6 @@ set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH $PDK_ROOT/$PDK/libs.tech/xschem
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
-if {[info exists env(ALPINE_XSCHEM_LIBRARY)]} {
-  set XSCHEM_LIBRARY_PATH $env(ALPINE_XSCHEM_LIBRARY)
-}
 set top_is_subckt 1
 set spiceprefix 1
 set undo_type memory
