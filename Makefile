@@ -5,7 +5,8 @@ ALPINE := $(VENV)/bin/python -m alpine
 SIGNOFF ?= signoff
 CONFIG := signoff/chargeamp.toml
 
-DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json
+TEST_CELLS := tests/cases/bin_fingers.json tests/cases/bin_mirror.json
+DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json $(TEST_CELLS)
 CELLS := $(basename $(notdir $(DESIGNS)))
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 GENERATED := designs xschem netlist magic
@@ -44,6 +45,11 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: FORCE | designs
 	$(ALPINE) devices $(call design_of,$*) --script magic/$*_devices.tcl --out build/gds/devices/$*
 	$(ALPINE) layout $(call design_of,$*) --devices build/gds/devices/$* --out $@
+
+# the binning test's cells are one row of devices in a p-tap ring
+build/gds/bin_%.gds: FORCE | designs
+	$(ALPINE) devices $(call design_of,bin_$*) --script magic/bin_$*_devices.tcl --out build/gds/devices/bin_$*
+	$(ALPINE) layout $(call design_of,bin_$*) --devices build/gds/devices/bin_$* --out $@ --placer row
 
 # CHECKS
 pytest: build

@@ -29,8 +29,9 @@ def devices(args):
 
 
 def layout(args):
-    from .layout import inpair
-    out = inpair.build(Path(args.design), Path(args.devices), Path(args.out))
+    from .layout import inpair, testcells
+    placer = {"pair": inpair, "row": testcells}[args.placer]
+    out = placer.build(Path(args.design), Path(args.devices), Path(args.out))
     print(f"layout of {args.design} -> {out}")
 
 
@@ -64,6 +65,8 @@ def main(argv=None):
     command.add_argument("design")
     command.add_argument("--devices", required=True)
     command.add_argument("--out", required=True)
+    command.add_argument("--placer", choices=("pair", "row"), default="pair",
+                         help="common-centroid input pair, or one row of devices in a tap ring")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("guardring", help="check the input pair's tap rings")

@@ -40,7 +40,6 @@ def instances(design):
                 "width": _number(width),
                 "area": _number(width * DIFFUSION_EXTENSION_UM),
                 "perimeter": _number(2 * (width + DIFFUSION_EXTENSION_UM)),
-                "squares": _number(DIFFUSION_EXTENSION_UM / width),
                 "nets": {terminal: device[terminal] for terminal in designs.TERMINALS},
             })
     return result

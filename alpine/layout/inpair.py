@@ -1,0 +1,385 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import design as designs
+from .. import kit
+from . import magic
+from .vias import point, via_stack
+
+DBU = 0.001
+PATTERN = "DABBAD"  # top row; the bottom row is the top row turned by 180 degrees
+NWELL_NET = "vdd"
+
+# DIMENSIONS IN NM
+UNIT_GAP = 600
+STRIP_WIDTH = 260  # met1 below the source and drain strips, as narrow as a via1 pad
+TRUNK_WIDTH = 320  # met2
+TRUNK_SPACE = 300
+CENTRE_SPACE = 300  # between the innermost trunks of the two rows
+TRUNK_TO_DIFF = 400
+GATE_TO_TRUNK = 300
+RISER_WIDTH = 320
+LINE_WIDTH = 400  # met3
+LINE_OVERHANG = 365
+OVERLAP = 200
+PIN_SIZE = 300
+RING_CLEARANCE = 800
+TAP_WIDTH = 600
+IMPLANT_ENCLOSURE = 125
+CORNER_KEEPOUT = 200
+PTAP_TO_NWELL = 600
+NWELL_ENCLOSURE = 500
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def _layer(layout, name):
+    number, datatype = kit.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+@dataclass
+class Unit:
+    """A placed device unit with the shapes that the wiring lands on, in the top cell's frame."""
+    device: str
+    role: str
+    cell: int
+    trans: db.Trans
+    diff: db.Box
+    strips: list  # source and drain met1 strips
+    gates: list  # met1 gate pads
+
+    def transformed(self, trans, device):
+        return Unit(device, self.role, self.cell, trans * self.trans, self.diff.transformed(trans),
+                    [box.transformed(trans) for box in self.strips],
+                    [box.transformed(trans) for box in self.gates])
+
+
+@dataclass
+class Sketch:
+    shapes: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+
+    def add(self, layer, box):
+        self.shapes.append((layer, box))
+
+    def extend(self, shapes):
+        self.shapes += shapes
+
+    def rotated(self, devices):
+        """The sketch turned by 180 degrees about the origin, with its devices renamed by devices."""
+        turn = db.Trans(db.Trans.R180)
+        return Sketch([(layer, box.transformed(turn)) for layer, box in self.shapes],
+                      [unit.transformed(turn, devices[unit.device]) for unit in self.units])
+
+    def bbox(self, layout):
+        box = db.Box()
+        for _, shape in self.shapes:
+            box += shape
+        for unit in self.units:
+            box += layout.cell(unit.cell).bbox().transformed(unit.trans)
+        return box
+
+    def draw(self, layout, top):
+        for layer, box in self.shapes:
+            top.shapes(_layer(layout, layer)).insert(box)
+        for unit in self.units:
+            top.insert(db.CellInstArray(unit.cell, unit.trans))
+
+
+# DESIGN
+
+def roles(design):
+    """Nets of the pair by role, after checking that the design fits the array."""
+    cell = design["cell"]
+    devices = design["devices"]
+    if sorted(devices) != ["M1", "M2", "MD"]:
+        raise LayoutError(f"{cell}: the input pair has exactly the devices M1, M2 and MD, not {', '.join(devices)}")
+    for name in ("M1", "M2", "MD"):
+        if devices[name]["model"] != "nfet_01v8":
+            raise LayoutError(f"{cell}: {name} must be an nfet_01v8 to sit in the p-tap ring")
+        if devices[name]["units"] != 4:
+            raise LayoutError(f"{cell}: {name} must have 4 units, not {devices[name]['units']}")
+    first, second, dummy = devices["M1"], devices["M2"], devices["MD"]
+    for key in ("finger_width_um", "length_um", "fingers"):
+        if first[key] != second[key]:
+            raise LayoutError(f"{cell}: M1 and M2 differ in {key}")
+    if first["s"] != second["s"]:
+        raise LayoutError(f"{cell}: M1 and M2 must share their source")
+    body = first["b"]
+    if second["b"] != body or any(dummy[terminal] != body for terminal in designs.TERMINALS):
+        raise LayoutError(f"{cell}: both bodies and every dummy terminal must be on one net")
+    if NWELL_NET not in design["ports"]:
+        raise LayoutError(f"{cell}: no port {NWELL_NET} for the n-well ring")
+    nets = {
+        "A": {"device": "M1", "drain": first["d"], "gate": first["g"]},
+        "B": {"device": "M2", "drain": second["d"], "gate": second["g"]},
+        "D": {"device": "MD"},
+        "source": first["s"], "body": body, "well": NWELL_NET,
+    }
+    used = [first["d"], first["g"], second["d"], second["g"], first["s"], body, NWELL_NET]
+    if len(set(used)) != len(used):
+        raise LayoutError(f"{cell}: drains, gates, source, body and {NWELL_NET} must be seven different nets")
+    spare = sorted(set(design["ports"]) - set(used))
+    if spare:
+        raise LayoutError(f"{cell}: ports {', '.join(spare)} have no place in the input pair")
+    return nets
+
+
+# DEVICE UNITS
+
+def read_unit(layout, path, name, fingers):
+    """Copy one generated unit into layout and find its diffusion, implant, strips and gate pads."""
+    if not path.is_file():
+        raise LayoutError(f"device GDS missing: {path} (run alpine devices first)")
+    source = db.Layout()
+    source.read(str(path))
+    cell = source.cell(name)
+    if cell is None:
+        raise LayoutError(f"{path} holds no cell {name}")
+    target = layout.create_cell(name)
+    target.copy_tree(cell)
+
+    def region(layer):
+        index = source.find_layer(*kit.LAYERS[layer])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    diff = region("diff")
+    met1 = region("met1")
+    strips = sorted((polygon.bbox() for polygon in met1.interacting(diff).each()), key=lambda box: box.left)
+    gates = sorted((polygon.bbox() for polygon in met1.not_interacting(diff).each()), key=lambda box: box.left)
+    if diff.count() != 1 or len(strips) != fingers + 1 or not gates:
+        raise LayoutError(f"{name}: expected one diffusion, {fingers + 1} strips and gate pads, "
+                          f"found {diff.count()}, {len(strips)} and {len(gates)}")
+    if any(gate.bottom < diff.bbox().top for gate in gates):
+        # Magic alternates the gate contacts above and below when they do not fit side by side
+        raise LayoutError(f"{name}: gate contacts must all lie above the diffusion, which needs "
+                          f"one finger a unit or a gate length of at least 0.3 um")
+    return {"cell": target.cell_index(), "diff": diff.bbox(), "implant": region("nsdm").bbox(),
+            "strips": strips, "gates": gates}
+
+
+@dataclass
+class Plan:
+    pitch: int  # of the paired units
+    lefts: list  # diffusion left edges along the top row
+    diff_bottom: int
+    levels: dict  # trunk centres in the top half
+    trunk_end: int
+
+
+def arrange(units):
+    """Unit positions and trunk levels of the top row, with the array's centre at the origin."""
+    width = units["A"]["diff"].width()
+    dummy = units["D"]["diff"].width()
+    pitch = width + UNIT_GAP
+    half_gap = UNIT_GAP // 2
+    lefts = [-half_gap - 2 * pitch - dummy, -half_gap - pitch - width, -half_gap - width,
+             half_gap, half_gap + pitch, half_gap + 2 * pitch]
+    step = TRUNK_WIDTH + TRUNK_SPACE
+    inner = CENTRE_SPACE // 2 + TRUNK_WIDTH // 2
+    levels = {"B": inner, "A": inner + step, "source": inner + 2 * step}
+    diff_bottom = levels["source"] + TRUNK_WIDTH // 2 + TRUNK_TO_DIFF
+    gate_top = diff_bottom - units["A"]["diff"].bottom + max(box.top for box in units["A"]["gates"])
+    levels["gate A"] = gate_top + GATE_TO_TRUNK + TRUNK_WIDTH // 2
+    levels["gate B"] = levels["gate A"] + step
+    return Plan(pitch, lefts, diff_bottom, levels, 2 * pitch + half_gap)
+
+
+# ONE ROW AND ITS TRUNKS
+
+def _via(bottom, top, x, y, direction="x"):
+    return via_stack(bottom, top, point(x, y), direction)
+
+
+def _paired_unit(sketch, unit, plan):
+    drain_level = plan.levels[unit.role]
+    for index, strip in enumerate(unit.strips):
+        level = plan.levels["source"] if index % 2 == 0 else drain_level
+        x = strip.center().x
+        sketch.add("met1", db.Box(x - STRIP_WIDTH // 2, level - TRUNK_WIDTH // 2,
+                                  x + STRIP_WIDTH // 2, strip.bottom + OVERLAP))
+        sketch.extend(_via("met1", "met2", x, level, {"met1": "y", "met2": "x"}))
+
+    bar = db.Box()
+    for gate in unit.gates:
+        bar += gate
+    sketch.add("met1", bar)
+    level = plan.levels[f"gate {unit.role}"]
+    x = bar.center().x
+    sketch.add("met1", db.Box(x - RISER_WIDTH // 2, bar.top - OVERLAP, x + RISER_WIDTH // 2, level + TRUNK_WIDTH // 2))
+    sketch.extend(_via("met1", "met2", x, level))
+
+
+def _dummy_unit(sketch, unit):
+    top = max(gate.top for gate in unit.gates)
+    bottom = min(gate.bottom for gate in unit.gates)
+    for strip in unit.strips:
+        sketch.add("met1", db.Box(strip.left, strip.top - OVERLAP, strip.right, top))
+    sketch.add("met1", db.Box(unit.strips[0].left, bottom, unit.strips[-1].right, top))
+
+
+def row(plan, nets, units):
+    sketch = Sketch()
+    implant = db.Box()
+    for position, role in enumerate(PATTERN):
+        device = nets[role]["device"]
+        shapes = units[device]
+        trans = db.Trans(plan.lefts[position] - shapes["diff"].left, plan.diff_bottom - shapes["diff"].bottom)
+        unit = Unit(device, role, shapes["cell"], db.Trans(), shapes["diff"], shapes["strips"], shapes["gates"])
+        unit = unit.transformed(trans, device)
+        sketch.units.append(unit)
+        implant += shapes["implant"].transformed(trans)
+        if role == "D":
+            _dummy_unit(sketch, unit)
+        else:
+            _paired_unit(sketch, unit, plan)
+
+    for level in plan.levels.values():
+        sketch.add("met2", db.Box(-plan.trunk_end, level - TRUNK_WIDTH // 2, plan.trunk_end, level + TRUNK_WIDTH // 2))
+
+    # one implant over the row, because the units' own leave gaps narrower than nsdm.1 between them
+    sketch.add("nsdm", implant)
+    return sketch
+
+
+# LINKS BETWEEN THE ROWS
+
+def links(plan):
+    """met3 lines that join each net's trunk in the top row to its trunk in the bottom row.
+
+    The bottom row carries side B's nets on side A's trunks, so each line runs from one level
+    down to the other level's image. Returns the lines and a port position on each.
+    """
+    levels = plan.levels
+    lines = {
+        "source": (0, levels["source"], -levels["source"]),
+        "drain A": (plan.pitch, levels["A"], -levels["B"]),
+        "drain B": (-plan.pitch, levels["B"], -levels["A"]),
+        "gate A": (2 * plan.pitch, levels["gate A"], -levels["gate B"]),
+        "gate B": (-2 * plan.pitch, levels["gate B"], -levels["gate A"]),
+    }
+    sketch = Sketch()
+    for x, top, bottom in lines.values():
+        sketch.add("met3", db.Box(x - LINE_WIDTH // 2, bottom - LINE_OVERHANG, x + LINE_WIDTH // 2, top + LINE_OVERHANG))
+        for y in (top, bottom):
+            sketch.extend(_via("met2", "met3", x, y, {"met2": "x", "met3": "y"}))
+    return sketch, {name: (x, 0) for name, (x, _, _) in lines.items()}
+
+
+def _dummy_straps(units, ring):
+    """met1 from each dummy's outer strip into the substrate ring beside it."""
+    shapes = []
+    for unit in units:
+        if unit.role != "D":
+            continue
+        y = unit.diff.center().y
+        if unit.diff.center().x < 0:
+            strip = min(unit.strips, key=lambda box: box.left)
+            box = db.Box(ring.left - TAP_WIDTH // 2, y - STRIP_WIDTH // 2, strip.right, y + STRIP_WIDTH // 2)
+        else:
+            strip = max(unit.strips, key=lambda box: box.right)
+            box = db.Box(strip.left, y - STRIP_WIDTH // 2, ring.right + TAP_WIDTH // 2, y + STRIP_WIDTH // 2)
+        shapes.append(("met1", box))
+    return shapes
+
+
+# RINGS
+
+def _ring_sides(inner, width):
+    return {
+        "bottom": db.Box(inner.left - width, inner.bottom - width, inner.right + width, inner.bottom),
+        "top": db.Box(inner.left - width, inner.top, inner.right + width, inner.top + width),
+        "left": db.Box(inner.left - width, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, inner.right + width, inner.top),
+    }
+
+
+def tap_ring(inner, implant):
+    """A closed tap ring around inner, in its implant, with li1, met1 and contacts all round."""
+    shapes = []
+    for name, side in _ring_sides(inner, TAP_WIDTH).items():
+        shapes += [("tap", side), ("li1", side), ("met1", side),
+                   (implant, side.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))]
+        if name in ("bottom", "top"):
+            shapes += via_stack("tap", "met1", side, "x")
+        else:
+            # the side rows stop short of the corners to keep contact spacing to the top and bottom rows
+            area = db.Box(side.left, side.bottom + CORNER_KEEPOUT, side.right, side.top - CORNER_KEEPOUT)
+            shapes += via_stack("tap", "met1", area, "y")
+    return shapes
+
+
+def ptap_ring(inner):
+    """The substrate ring, tied to the body net and the pair's only substrate tap."""
+    return tap_ring(inner, "psdm")
+
+
+def nwell_ring(inner):
+    """An n-tap ring in an n-well ring, tied to the supply."""
+    shapes = tap_ring(inner, "nsdm")
+    for side in _ring_sides(inner, TAP_WIDTH).values():
+        shapes.append(("nwell", side.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)))
+    return shapes
+
+
+def _label(layout, top, metal, net, x, y):
+    top.shapes(_layer(layout, f"{metal}_label")).insert(db.Text(net, db.Trans(x, y)))
+    top.shapes(_layer(layout, f"{metal}_pin")).insert(
+        db.Box(x - PIN_SIZE // 2, y - PIN_SIZE // 2, x + PIN_SIZE // 2, y + PIN_SIZE // 2))
+
+
+# BUILD
+
+def build(design_path, devices_dir, out_path):
+    design = designs.load(design_path)
+    nets = roles(design)
+    out_path = Path(out_path)
+    out_path.unlink(missing_ok=True)
+    devices_dir = Path(devices_dir)
+
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(design["cell"])
+    units = {}
+    for name, device in design["devices"].items():
+        cell_name = magic.unit_name(design, name)
+        fingers = device["fingers"] // device["units"]
+        units[name] = read_unit(layout, devices_dir / f"{cell_name}.gds", cell_name, fingers)
+    plan = arrange({role: units[nets[role]["device"]] for role in "ABD"})
+
+    # rows and links
+    upper = row(plan, nets, units)
+    lower = upper.rotated({"M1": "M2", "M2": "M1", "MD": "MD"})
+    lines, ports = links(plan)
+    array = Sketch(upper.shapes + lower.shapes + lines.shapes, upper.units + lower.units)
+
+    # rings
+    ptap_inner = array.bbox(layout).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    ptap_outer = ptap_inner.enlarged(TAP_WIDTH, TAP_WIDTH)
+    nwell_inner = ptap_outer.enlarged(PTAP_TO_NWELL + NWELL_ENCLOSURE, PTAP_TO_NWELL + NWELL_ENCLOSURE)
+    array.extend(_dummy_straps(array.units, ptap_inner))
+    array.extend(ptap_ring(ptap_inner))
+    array.extend(nwell_ring(nwell_inner))
+    array.draw(layout, top)
+
+    # ports
+    names = {"source": nets["source"], "drain A": nets["A"]["drain"], "drain B": nets["B"]["drain"],
+             "gate A": nets["A"]["gate"], "gate B": nets["B"]["gate"]}
+    for role, (x, y) in ports.items():
+        _label(layout, top, "met3", names[role], x, y)
+    _label(layout, top, "met1", nets["body"], 0, ptap_inner.top + TAP_WIDTH // 2)
+    _label(layout, top, "met1", nets["well"], 0, nwell_inner.top + TAP_WIDTH // 2)
+    margin = TAP_WIDTH + NWELL_ENCLOSURE
+    top.shapes(_layer(layout, "boundary")).insert(nwell_inner.enlarged(margin, margin))
+
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(out_path), options)
+    return out_path

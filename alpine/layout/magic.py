@@ -1,0 +1,92 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+import klayout.db as db
+
+from .. import design as designs
+from .. import kit
+
+GENERATOR = "alpine devices"
+# No guard ring of the generator's own, because the cell draws its own tap ring.
+# Gate contacts only on top leave the lower ends of the source and drain strips free for wiring.
+OPTIONS = {"guard": 0, "topc": 1, "botc": 0}
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def magic():
+    path = shutil.which(os.environ.get("MAGIC", "magic"))
+    if not path:
+        raise MagicError("magic is not on PATH")
+    return path
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def unit_name(design, device):
+    return f"{design['cell']}_{device}"
+
+
+def units(design):
+    """One generated cell for each device, drawn as one unit of fingers / units fingers."""
+    result = []
+    for name, device in design["devices"].items():
+        result.append({
+            "device": name,
+            "name": unit_name(design, name),
+            "model": device["model"],
+            "width": _number(device["finger_width_um"]),
+            "length": _number(device["length_um"]),
+            "fingers": device["fingers"] // device["units"],
+        })
+    return result
+
+
+def render(design, source, generator=GENERATOR):
+    environment = jinja2.Environment(
+        loader=jinja2.PackageLoader("alpine.layout", "templates"),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+    )
+    options = " ".join(f"{key} {value}" for key, value in OPTIONS.items())
+    return environment.get_template("devices.tcl.j2").render(
+        generator=generator, source=source, units=units(design), options=options)
+
+
+def run(script, out_dir, expected):
+    """Run a device script in Magic's batch mode inside out_dir and check every GDS it owes."""
+    script = Path(script).resolve()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name in expected:
+        (out_dir / f"{name}.gds").unlink(missing_ok=True)
+    command = [magic(), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)]
+    result = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (out_dir / "magic.log").write_text(log)
+    if result.returncode != 0:
+        raise MagicError(f"magic exited {result.returncode} on {script.name}: {log.strip()[-400:]}")
+    for name in expected:
+        path = out_dir / f"{name}.gds"
+        if not path.is_file() or path.stat().st_size == 0:
+            raise MagicError(f"magic wrote no GDS for {name} ({path})")
+        layout = db.Layout()
+        layout.read(str(path))
+        cell = layout.cell(name)
+        if cell is None or cell.bbox().empty():
+            raise MagicError(f"{path} holds no cell {name} with shapes")
+    return out_dir
+
+
+def generate(design_path, script_path, out_dir):
+    design = designs.load(design_path)
+    script_path = Path(script_path)
+    script_path.parent.mkdir(parents=True, exist_ok=True)
+    script_path.write_text(render(design, Path(design_path).as_posix()))
+    return run(script_path, out_dir, [unit["name"] for unit in units(design)])

@@ -1,0 +1,209 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from alpine import cli, kit
+from alpine.layout import inpair, magic, vias
+from alpine.views import picture
+
+DESIGNS = {"inpair": Path("designs/inpair.json"), "inpair_nf3": Path("tests/cases/inpair_nf3.json")}
+TURN = db.Trans(db.Trans.R180)
+
+
+def boxes(shapes, layer):
+    return [box for name, box in shapes if name == layer]
+
+
+def enclosure(outer, inner):
+    """Enclosure of inner by outer as (along x, along y), the smaller side of each."""
+    return (min(inner.left - outer.left, outer.right - inner.right),
+            min(inner.bottom - outer.bottom, outer.top - inner.top))
+
+
+def columns(cuts):
+    return len({box.left for box in cuts})
+
+
+# VIA STACKS
+
+def test_via1_pads_keep_the_kit_enclosures():
+    shapes = vias.via_stack("met1", "met2", vias.point(1000, 2000), "x")
+    cut, = boxes(shapes, "via1")
+    assert (cut.width(), cut.height()) == (150, 150)
+    for metal in ("met1", "met2"):
+        pad, = boxes(shapes, metal)
+        assert enclosure(pad, cut) >= (85, 55)
+        assert pad.area() >= vias.MIN_AREA[metal]
+
+
+def test_via2_pads_keep_the_kit_enclosures_and_met3_area():
+    shapes = vias.via_stack("met2", "met3", vias.point(0, 0), {"met2": "x", "met3": "y"})
+    cut, = boxes(shapes, "via2")
+    assert (cut.width(), cut.height()) == (200, 200)
+    met2, = boxes(shapes, "met2")
+    met3, = boxes(shapes, "met3")
+    assert enclosure(met2, cut) >= (85, 40)
+    assert min(enclosure(met3, cut)) >= 65
+    assert met3.area() >= 240000 and met3.height() > met3.width()
+
+
+def test_poly_to_met1_stack_has_every_level():
+    shapes = vias.via_stack("poly", "met1", vias.point(0, 0), "y")
+    licon, = boxes(shapes, "licon")
+    mcon, = boxes(shapes, "mcon")
+    poly, = boxes(shapes, "poly")
+    met1, = boxes(shapes, "met1")
+    npc, = boxes(shapes, "npc")
+    assert enclosure(poly, licon) >= (50, 80)
+    assert enclosure(met1, mcon) >= (30, 60)
+    assert min(enclosure(npc, licon)) >= 100
+    assert boxes(shapes, "li1")[0].area() >= vias.MIN_AREA["li1"]
+
+
+def test_tap_fill_adds_a_second_licon_only_when_it_fits():
+    # two licons along x need two widths, one space and the tap's 120 nm at each end
+    needed = 2 * 170 + 170 + 2 * 120
+    fits = vias.via_stack("tap", "li1", db.Box(0, 0, needed, 300), "x")
+    short = vias.via_stack("tap", "li1", db.Box(0, 0, needed - 5, 300), "x")
+    assert columns(boxes(fits, "licon")) == 2
+    assert columns(boxes(short, "licon")) == 1
+
+
+def test_via_stack_refuses_a_stack_that_goes_down():
+    with pytest.raises(vias.ViaError):
+        vias.via_stack("met2", "met1", vias.point(0, 0))
+    with pytest.raises(vias.ViaError):
+        vias.via_stack("met1", "met9", vias.point(0, 0))
+
+
+# LAYOUTS
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    result = {}
+    for cell, design in DESIGNS.items():
+        folder = tmp_path_factory.mktemp(cell)
+        assert cli.main(["devices", str(design), "--script", str(folder / "devices.tcl"),
+                         "--out", str(folder / "devices")]) == 0
+        gds = folder / f"{cell}.gds"
+        assert cli.main(["layout", str(design), "--devices", str(folder / "devices"), "--out", str(gds)]) == 0
+        result[cell] = gds
+    return result
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def labels(layout, cell):
+    """Each label text in the cell itself with its metal, checked to lie on that metal there."""
+    found = {}
+    for metal in ("li1", "met1", "met2", "met3", "met4"):
+        text_layer = layout.find_layer(*kit.LAYERS[f"{metal}_label"])
+        if text_layer is None:
+            continue
+        drawn = db.Region(cell.shapes(layout.layer(*kit.LAYERS[metal])))
+        for shape in cell.shapes(text_layer).each():
+            where = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
+            assert not (where & drawn).is_empty(), f"label {shape.text.string} is off {metal}"
+            found[shape.text.string] = (metal, shape.text.x, shape.text.y)
+    return found
+
+
+@pytest.mark.parametrize("cell", DESIGNS)
+def test_every_port_is_labelled_on_metal_in_the_top_cell(built, cell):
+    layout = read(built[cell])
+    top = layout.cell(cell)
+    assert top is not None and top.is_top()
+    ports = json.loads(DESIGNS[cell].read_text())["ports"]
+    assert set(labels(layout, top)) == set(ports)
+
+
+@pytest.mark.parametrize("cell", DESIGNS)
+def test_the_two_sides_are_wired_alike(built, cell):
+    layout = read(built[cell])
+    top = layout.cell(cell)
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype in (5, 16):
+            continue
+        drawn = db.Region(top.begin_shapes_rec(index))
+        assert (drawn ^ drawn.transformed(TURN)).is_empty(), f"{info} is not point-symmetric"
+    found = labels(layout, top)
+    for first, second in (("dp", "dn"), ("inp", "inn")):
+        _, x, y = found[first]
+        assert found[second][1:] == (-x, -y)
+
+
+def test_rebuilt_layout_is_byte_identical(built, tmp_path):
+    again = tmp_path / "again.gds"
+    inpair.build(DESIGNS["inpair"], built["inpair"].parent / "devices", again)
+    assert again.read_bytes() == built["inpair"].read_bytes()
+
+
+def test_picture_shows_a_built_layout(built, tmp_path):
+    png = picture.draw(built["inpair"], tmp_path / "inpair.png")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# FAILURES
+
+@pytest.fixture
+def garbled(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"cell": "inpair", "devices": {')
+    return path
+
+
+@pytest.fixture
+def incomplete(tmp_path):
+    design = json.loads(DESIGNS["inpair"].read_text())
+    del design["devices"]["M2"]["length_um"]
+    path = tmp_path / "incomplete.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+@pytest.mark.parametrize("design", ["missing", "garbled", "incomplete"])
+def test_bad_design_fails_both_commands(design, tmp_path, garbled, incomplete, capsys):
+    path = {"missing": tmp_path / "missing.json", "garbled": garbled, "incomplete": incomplete}[design]
+    assert cli.main(["devices", str(path), "--script", str(tmp_path / "d.tcl"), "--out", str(tmp_path / "d")]) == 1
+    assert cli.main(["layout", str(path), "--devices", str(tmp_path / "d"), "--out", str(tmp_path / "x.gds")]) == 1
+    assert not (tmp_path / "x.gds").exists()
+    assert capsys.readouterr().err.count("alpine ") == 2
+
+
+def test_layout_refuses_shared_drains(built, tmp_path):
+    design = json.loads(DESIGNS["inpair"].read_text())
+    design["devices"]["M2"]["d"] = design["devices"]["M1"]["d"]
+    path = tmp_path / "shared.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(inpair.LayoutError, match="seven different nets"):
+        inpair.build(path, built["inpair"].parent / "devices", tmp_path / "x.gds")
+
+
+def test_layout_without_device_gds_fails(tmp_path):
+    assert cli.main(["layout", str(DESIGNS["inpair"]), "--devices", str(tmp_path / "none"),
+                     "--out", str(tmp_path / "x.gds")]) == 1
+
+
+@pytest.mark.parametrize("stand_in", ["false", "true"])
+def test_devices_fail_when_magic_fails_or_writes_nothing(stand_in, tmp_path, monkeypatch):
+    monkeypatch.setenv("MAGIC", stand_in)
+    assert cli.main(["devices", str(DESIGNS["inpair"]), "--script", str(tmp_path / "d.tcl"),
+                     "--out", str(tmp_path / "d")]) == 1
+
+
+def test_devices_fail_when_gencell_cannot_draw(tmp_path, monkeypatch):
+    real = magic.units
+
+    def wrong_model(design):
+        return [dict(unit, model="nokit_nfet") for unit in real(design)]
+
+    monkeypatch.setattr(magic, "units", wrong_model)
+    with pytest.raises(magic.MagicError, match="exited 1"):
+        magic.generate(DESIGNS["inpair"], tmp_path / "d.tcl", tmp_path / "d")
