@@ -12,7 +12,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 GENERATED := designs xschem netlist magic
 design_of = $(filter %/$(1).json,$(DESIGNS))
 
-.PHONY: all build test venv designs schematics layouts pytest current clean FORCE
+.PHONY: all build test venv designs schematics layouts picture pytest current clean FORCE
 .DELETE_ON_ERROR:
 
 all: build
@@ -50,6 +50,10 @@ build/gds/%.gds: FORCE | designs
 build/gds/bin_%.gds: FORCE | designs
 	$(ALPINE) devices $(call design_of,bin_$*) --script magic/bin_$*_devices.tcl --out build/gds/devices/bin_$*
 	$(ALPINE) layout $(call design_of,bin_$*) --devices build/gds/devices/bin_$* --out $@ --placer row
+
+# the cell's picture in doc/, remade on request
+picture: build/gds/inpair.gds
+	$(VENV)/bin/python -m alpine.views.picture $< doc/inpair.png
 
 # CHECKS
 pytest: build

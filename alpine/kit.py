@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 KITS = {"sky130": "sky130A"}
@@ -40,6 +41,14 @@ LAYERS = {
 
 class KitError(RuntimeError):
     pass
+
+
+def tool(name, error=KitError):
+    """A tool's path, from the variable of its name in capitals where set, else from PATH."""
+    path = shutil.which(os.environ.get(name.upper(), name))
+    if not path:
+        raise error(f"{name} is not on PATH")
+    return path
 
 
 def pdk_root():

@@ -1,8 +1,9 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
+
+from . import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 FATAL = re.compile(r"(?i)\berror\b|could not find a valid modelname|no such vector|simulation\(s\) aborted|doAnalyses:")
@@ -13,13 +14,10 @@ class SpiceError(RuntimeError):
 
 
 def ngspice():
-    path = shutil.which(os.environ.get("NGSPICE", "ngspice"))
-    if not path:
-        raise SpiceError("ngspice is not on PATH")
-    return path
+    return kit.tool("ngspice", SpiceError)
 
 
-def run(deck_text, folder, name="run", timeout_steps=None):
+def run(deck_text, folder, name="run"):
     """Run one deck in its own folder with one thread, and return the printed figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,10 +14,7 @@ class NetlistError(RuntimeError):
 
 
 def xschem():
-    path = shutil.which(os.environ.get("XSCHEM", "xschem"))
-    if not path:
-        raise NetlistError("xschem is not on PATH")
-    return path
+    return kit.tool("xschem", NetlistError)
 
 
 def netlist(schematic, out_dir, expected_devices, home=None, rcfile=RCFILE):

@@ -1,5 +1,3 @@
-import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,10 +18,7 @@ class MagicError(RuntimeError):
 
 
 def magic():
-    path = shutil.which(os.environ.get("MAGIC", "magic"))
-    if not path:
-        raise MagicError("magic is not on PATH")
-    return path
+    return kit.tool("magic", MagicError)
 
 
 def _number(value):
