@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from alpine import cli, kit
-from alpine.layout import inpair, magic, vias
+from alpine.layout import common, inpair, magic, vias
 from alpine.views import picture
 
 DESIGNS = {"inpair": Path("designs/inpair.json"), "inpair_nf3": Path("tests/cases/inpair_nf3.json")}
@@ -189,6 +189,13 @@ def test_layout_refuses_shared_drains(built, tmp_path):
 def test_layout_without_device_gds_fails(tmp_path):
     assert cli.main(["layout", str(DESIGNS["inpair"]), "--devices", str(tmp_path / "none"),
                      "--out", str(tmp_path / "x.gds")]) == 1
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_unit_of_another_finger_count_is_refused(built, fingers):
+    path = built["inpair"].parent / "devices" / "inpair_M1.gds"
+    with pytest.raises(common.LayoutError, match=f"{fingers + 1} strips and {fingers} gate pads"):
+        common.read_unit(db.Layout(), path, "inpair_M1", fingers)
 
 
 @pytest.mark.parametrize("stand_in", ["false", "true"])

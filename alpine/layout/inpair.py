@@ -1,14 +1,12 @@
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
 from .. import design as designs
-from .. import kit
-from . import magic
+from .common import (TAP_WIDTH, LayoutError, draw_shapes, label, layer_index, new_layout, ptap_ring,
+                     ring_sides, span, tap_ring, write_gds)
 from .vias import point, via_stack
 
-DBU = 0.001
 PATTERN = "DABBAD"  # top row; the bottom row is the top row turned by 180 degrees
 NWELL_NET = "vdd"
 
@@ -26,20 +24,8 @@ LINE_OVERHANG = 365
 OVERLAP = 200
 PIN_SIZE = 300
 RING_CLEARANCE = 800
-TAP_WIDTH = 600
-IMPLANT_ENCLOSURE = 125
-CORNER_KEEPOUT = 200
 PTAP_TO_NWELL = 600
 NWELL_ENCLOSURE = 500
-
-
-class LayoutError(RuntimeError):
-    pass
-
-
-def _layer(layout, name):
-    number, datatype = kit.LAYERS[name]
-    return layout.layer(number, datatype)
 
 
 @dataclass
@@ -85,8 +71,7 @@ class Sketch:
         return box
 
     def draw(self, layout, top):
-        for layer, box in self.shapes:
-            top.shapes(_layer(layout, layer)).insert(box)
+        draw_shapes(layout, top, self.shapes)
         for unit in self.units:
             top.insert(db.CellInstArray(unit.cell, unit.trans))
 
@@ -130,38 +115,7 @@ def roles(design):
     return nets
 
 
-# DEVICE UNITS
-
-def read_unit(layout, path, name, fingers):
-    """Copy one generated unit into layout and find its diffusion, implant, strips and gate pads."""
-    if not path.is_file():
-        raise LayoutError(f"device GDS missing: {path} (run alpine devices first)")
-    source = db.Layout()
-    source.read(str(path))
-    cell = source.cell(name)
-    if cell is None:
-        raise LayoutError(f"{path} holds no cell {name}")
-    target = layout.create_cell(name)
-    target.copy_tree(cell)
-
-    def region(layer):
-        index = source.find_layer(*kit.LAYERS[layer])
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-    diff = region("diff")
-    met1 = region("met1")
-    strips = sorted((polygon.bbox() for polygon in met1.interacting(diff).each()), key=lambda box: box.left)
-    gates = sorted((polygon.bbox() for polygon in met1.not_interacting(diff).each()), key=lambda box: box.left)
-    if diff.count() != 1 or len(strips) != fingers + 1 or not gates:
-        raise LayoutError(f"{name}: expected one diffusion, {fingers + 1} strips and gate pads, "
-                          f"found {diff.count()}, {len(strips)} and {len(gates)}")
-    if any(gate.bottom < diff.bbox().top for gate in gates):
-        # Magic alternates the gate contacts above and below when they do not fit side by side
-        raise LayoutError(f"{name}: gate contacts must all lie above the diffusion, which needs "
-                          f"one finger a unit or a gate length of at least 0.3 um")
-    return {"cell": target.cell_index(), "diff": diff.bbox(), "implant": region("nsdm").bbox(),
-            "strips": strips, "gates": gates}
-
+# UNIT POSITIONS
 
 @dataclass
 class Plan:
@@ -205,9 +159,7 @@ def _paired_unit(sketch, unit, plan):
                                   x + STRIP_WIDTH // 2, strip.bottom + OVERLAP))
         sketch.extend(_via("met1", "met2", x, level, {"met1": "y", "met2": "x"}))
 
-    bar = db.Box()
-    for gate in unit.gates:
-        bar += gate
+    bar = span(unit.gates)
     sketch.add("met1", bar)
     level = plan.levels[f"gate {unit.role}"]
     x = bar.center().x
@@ -290,47 +242,12 @@ def _dummy_straps(units, ring):
 
 # RINGS
 
-def _ring_sides(inner, width):
-    return {
-        "bottom": db.Box(inner.left - width, inner.bottom - width, inner.right + width, inner.bottom),
-        "top": db.Box(inner.left - width, inner.top, inner.right + width, inner.top + width),
-        "left": db.Box(inner.left - width, inner.bottom, inner.left, inner.top),
-        "right": db.Box(inner.right, inner.bottom, inner.right + width, inner.top),
-    }
-
-
-def tap_ring(inner, implant):
-    """A closed tap ring around inner, in its implant, with li1, met1 and contacts all round."""
-    shapes = []
-    for name, side in _ring_sides(inner, TAP_WIDTH).items():
-        shapes += [("tap", side), ("li1", side), ("met1", side),
-                   (implant, side.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))]
-        if name in ("bottom", "top"):
-            shapes += via_stack("tap", "met1", side, "x")
-        else:
-            # the side rows stop short of the corners to keep contact spacing to the top and bottom rows
-            area = db.Box(side.left, side.bottom + CORNER_KEEPOUT, side.right, side.top - CORNER_KEEPOUT)
-            shapes += via_stack("tap", "met1", area, "y")
-    return shapes
-
-
-def ptap_ring(inner):
-    """The substrate ring, tied to the body net and the pair's only substrate tap."""
-    return tap_ring(inner, "psdm")
-
-
 def nwell_ring(inner):
     """An n-tap ring in an n-well ring, tied to the supply."""
     shapes = tap_ring(inner, "nsdm")
-    for side in _ring_sides(inner, TAP_WIDTH).values():
+    for side in ring_sides(inner, TAP_WIDTH).values():
         shapes.append(("nwell", side.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)))
     return shapes
-
-
-def _label(layout, top, metal, net, x, y):
-    top.shapes(_layer(layout, f"{metal}_label")).insert(db.Text(net, db.Trans(x, y)))
-    top.shapes(_layer(layout, f"{metal}_pin")).insert(
-        db.Box(x - PIN_SIZE // 2, y - PIN_SIZE // 2, x + PIN_SIZE // 2, y + PIN_SIZE // 2))
 
 
 # BUILD
@@ -338,18 +255,7 @@ def _label(layout, top, metal, net, x, y):
 def build(design_path, devices_dir, out_path):
     design = designs.load(design_path)
     nets = roles(design)
-    out_path = Path(out_path)
-    out_path.unlink(missing_ok=True)
-    devices_dir = Path(devices_dir)
-
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(design["cell"])
-    units = {}
-    for name, device in design["devices"].items():
-        cell_name = magic.unit_name(design, name)
-        fingers = device["fingers"] // device["units"]
-        units[name] = read_unit(layout, devices_dir / f"{cell_name}.gds", cell_name, fingers)
+    layout, top, units = new_layout(design, devices_dir, out_path)
     plan = arrange({role: units[nets[role]["device"]] for role in "ABD"})
 
     # rows and links
@@ -371,15 +277,9 @@ def build(design_path, devices_dir, out_path):
     names = {"source": nets["source"], "drain A": nets["A"]["drain"], "drain B": nets["B"]["drain"],
              "gate A": nets["A"]["gate"], "gate B": nets["B"]["gate"]}
     for role, (x, y) in ports.items():
-        _label(layout, top, "met3", names[role], x, y)
-    _label(layout, top, "met1", nets["body"], 0, ptap_inner.top + TAP_WIDTH // 2)
-    _label(layout, top, "met1", nets["well"], 0, nwell_inner.top + TAP_WIDTH // 2)
+        label(layout, top, "met3", names[role], x, y, PIN_SIZE)
+    label(layout, top, "met1", nets["body"], 0, ptap_inner.top + TAP_WIDTH // 2, PIN_SIZE)
+    label(layout, top, "met1", nets["well"], 0, nwell_inner.top + TAP_WIDTH // 2, PIN_SIZE)
     margin = TAP_WIDTH + NWELL_ENCLOSURE
-    top.shapes(_layer(layout, "boundary")).insert(nwell_inner.enlarged(margin, margin))
-
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    layout.write(str(out_path), options)
-    return out_path
+    top.shapes(layer_index(layout, "boundary")).insert(nwell_inner.enlarged(margin, margin))
+    return write_gds(layout, out_path)

@@ -1,15 +1,9 @@
-import argparse
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
 from .. import design as designs
-from .. import kit
-from . import magic
+from .common import (IMPLANT_ENCLOSURE, TAP_WIDTH, LayoutError, draw_shapes, label, layer_index, new_layout,
+                     ptap_ring, span, write_gds)
 from .vias import point, via_stack
-
-DBU = 0.001
 
 # DIMENSIONS IN NM
 DEVICE_GAP = 800  # between the diffusions of neighbouring devices
@@ -18,19 +12,8 @@ BUS_WIDTH = 400
 SOURCE_BUS_SPACE = 300  # from the strip ends down to the source bus
 DRAIN_BUS_WIDTH = 400  # met2
 RING_CLEARANCE = 800
-TAP_WIDTH = 600
-IMPLANT_ENCLOSURE = 125
-CORNER_KEEPOUT = 200
 BOUNDARY_MARGIN = 500
 PIN_SIZE = 200
-
-
-class LayoutError(RuntimeError):
-    pass
-
-
-def _layer(layout, name):
-    return layout.layer(*kit.LAYERS[name])
 
 
 # DESIGN CHECKS
@@ -66,36 +49,7 @@ def check(design):
     return bodies.pop()
 
 
-# DEVICE UNITS
-
-def read_unit(layout, path, name, fingers):
-    """Copy one generated unit into layout and return its cell, diffusion, met1 strips and gate pads."""
-    if not path.is_file():
-        raise LayoutError(f"device GDS missing: {path} (run alpine devices first)")
-    source = db.Layout()
-    source.read(str(path))
-    cell = source.cell(name)
-    if cell is None:
-        raise LayoutError(f"{path} holds no cell {name}")
-    target = layout.create_cell(name)
-    target.copy_tree(cell)
-
-    def region(layer):
-        index = source.find_layer(*kit.LAYERS[layer])
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-    diff = region("diff")
-    met1 = region("met1")
-    strips = sorted((polygon.bbox() for polygon in met1.interacting(diff).each()), key=lambda box: box.left)
-    gates = sorted((polygon.bbox() for polygon in met1.not_interacting(diff).each()), key=lambda box: box.left)
-    if diff.count() != 1 or len(strips) != fingers + 1 or len(gates) != fingers:
-        raise LayoutError(f"{name}: expected one diffusion, {fingers + 1} strips and {fingers} gate pads, "
-                          f"found {diff.count()}, {len(strips)} and {len(gates)}")
-    if min(gate.bottom for gate in gates) <= diff.bbox().top:
-        raise LayoutError(f"{name}: gate pads must lie above the diffusion (topc 1, botc 0)")
-    return {"cell": target.cell_index(), "diff": diff.bbox(), "strips": strips, "gates": gates,
-            "implant": region("nsdm").bbox()}
-
+# PLACEMENT
 
 def place(units):
     """Left to right in design order, diffusions level with y = 0."""
@@ -116,13 +70,6 @@ def place(units):
 
 # WIRING
 
-def _span(boxes):
-    span = db.Box()
-    for box in boxes:
-        span += box
-    return span
-
-
 def wire(design, placed):
     """Shapes of every net, and the box where each port's label goes as (metal, box)."""
     devices = design["devices"]
@@ -133,8 +80,8 @@ def wire(design, placed):
     bars = {}
     for net in dict.fromkeys(device["g"] for device in devices.values()):
         names = [name for name, device in devices.items() if device["g"] == net]
-        bar = _span(gate for name in names for gate in placed[name]["gates"])
-        reach = _span(strip for name in names if devices[name]["d"] == net for strip in placed[name]["strips"][1::2])
+        bar = span(gate for name in names for gate in placed[name]["gates"])
+        reach = span(strip for name in names if devices[name]["d"] == net for strip in placed[name]["strips"][1::2])
         if not reach.empty():
             bar += db.Box(reach.left, bar.bottom, reach.right, bar.top)
         bars[net] = bar
@@ -174,66 +121,20 @@ def wire(design, placed):
     return shapes, ports, buses
 
 
-# TAP RING
-
-def _ring_sides(inner, width):
-    return {
-        "bottom": db.Box(inner.left - width, inner.bottom - width, inner.right + width, inner.bottom),
-        "top": db.Box(inner.left - width, inner.top, inner.right + width, inner.top + width),
-        "left": db.Box(inner.left - width, inner.bottom, inner.left, inner.top),
-        "right": db.Box(inner.right, inner.bottom, inner.right + width, inner.top),
-    }
-
-
-def ptap_ring(inner):
-    """A closed p-tap ring around inner with li1 and met1, contacted all round."""
-    shapes = []
-    for name, side in _ring_sides(inner, TAP_WIDTH).items():
-        shapes += [("tap", side), ("li1", side), ("met1", side),
-                   ("psdm", side.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))]
-        if name in ("bottom", "top"):
-            shapes += via_stack("tap", "met1", side, "x")
-        else:
-            # side rows stop short of the corners to keep licon spacing to the top and bottom rows
-            area = db.Box(side.left, side.bottom + CORNER_KEEPOUT, side.right, side.top - CORNER_KEEPOUT)
-            shapes += via_stack("tap", "met1", area, "y")
-    return shapes
-
-
-# PORTS
-
-def _label(layout, top, metal, net, box):
-    x, y = box.center().x, box.center().y
-    top.shapes(_layer(layout, f"{metal}_label")).insert(db.Text(net, db.Trans(x, y)))
-    top.shapes(_layer(layout, f"{metal}_pin")).insert(
-        db.Box(x - PIN_SIZE // 2, y - PIN_SIZE // 2, x + PIN_SIZE // 2, y + PIN_SIZE // 2))
-
-
 # BUILD
 
 def build(design_path, devices_dir, out_path):
     design = designs.load(design_path)
     body = check(design)
-    out_path = Path(out_path)
-    out_path.unlink(missing_ok=True)
-    devices_dir = Path(devices_dir)
-
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(design["cell"])
-
-    units = {}
-    for name, device in design["devices"].items():
-        cell_name = magic.unit_name(design, name)
-        units[name] = read_unit(layout, devices_dir / f"{cell_name}.gds", cell_name, device["fingers"])
+    layout, top, units = new_layout(design, devices_dir, out_path)
     placed = place(units)
     shapes, ports, buses = wire(design, placed)
 
     # one implant over the row, to avoid nsdm gaps under the spacing rule between devices
-    shapes.append(("nsdm", _span(unit["implant"] for unit in placed.values())))
+    shapes.append(("nsdm", span(unit["implant"] for unit in placed.values())))
 
     # ring, with the source bus of the body net strapped into its bottom side
-    inner = _span(box for _, box in shapes).enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner = span(box for _, box in shapes).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     for name in placed:
         inner += layout.cell(units[name]["cell"]).bbox().transformed(placed[name]["trans"]).enlarged(
             RING_CLEARANCE, RING_CLEARANCE)
@@ -244,8 +145,7 @@ def build(design_path, devices_dir, out_path):
     ring_top = db.Box(inner.left, inner.top, inner.right, inner.top + TAP_WIDTH)
     ports[body] = ("met1", ring_top)
 
-    for layer, box in shapes:
-        top.shapes(_layer(layout, layer)).insert(box)
+    draw_shapes(layout, top, shapes)
     for name, unit in placed.items():
         top.insert(db.CellInstArray(units[name]["cell"], unit["trans"]))
 
@@ -253,14 +153,9 @@ def build(design_path, devices_dir, out_path):
     if missing:
         raise LayoutError(f"{design['cell']}: ports {', '.join(missing)} reach no device")
     for net, (metal, box) in ports.items():
-        _label(layout, top, metal, net, box)
-    outer = inner.enlarged(TAP_WIDTH + IMPLANT_ENCLOSURE + BOUNDARY_MARGIN, TAP_WIDTH + IMPLANT_ENCLOSURE + BOUNDARY_MARGIN)
-    top.shapes(_layer(layout, "boundary")).insert(outer)
-
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    layout.write(str(out_path), options)
-    return out_path
+        centre = box.center()
+        label(layout, top, metal, net, centre.x, centre.y, PIN_SIZE)
+    margin = TAP_WIDTH + IMPLANT_ENCLOSURE + BOUNDARY_MARGIN
+    top.shapes(layer_index(layout, "boundary")).insert(inner.enlarged(margin, margin))
+    return write_gds(layout, out_path)
 
