@@ -29,7 +29,7 @@ First review
      - Multi-finger instances bin on their total width in ngspice while Magic extracts each finger, so a 20 x 1 um ``pfet_01v8`` instance carries 0.63 times the current of twenty 1 um devices, and a 1:10 mirror gave 15.85 uA emitted against 19.88 uA extracted.
      - serious
      - Every transistor is emitted as repeated ``nf=1`` instances of the finger width, and the design file keeps finger width, finger count and L.
-     - ``tests/test_binning.py``: a 10-finger device and a 1:10 mirror, emitted against ``signoff extract``, within 1 %. ``tests/test_netlist.py`` checks that every netlisted device is ``nf=1`` with no ``m=``.
+     - ``tests/test_binning.py``: a 10-finger device and a 1:10 mirror, emitted against ``signoff extract``, agree within 1 % (0.46 % and 0.005 %). ``tests/test_netlist.py`` checks that every netlisted device is ``nf=1`` with no ``m=``. The same test shows that the effect needs ngspice's default mode: there, one 10-finger instance reads 5.2 % high. With ``ngbehavior=hsa``, which the kit's spinit and our runs set, ngspice bins on W/nf and the naive instance agrees exactly. Those two cases are listed misses.
    * - 4
      - PSRR is invisible before sign-off, because a symmetric schematic has no differential response to ``vdd`` and reads about 306 dB for any sizing.
      - serious
@@ -70,3 +70,117 @@ First review
      - minor
      - Budget from the tables (gm/ID 17 to 20), and the current row of the hand model includes the replica offset and a 3 sigma CMFB1 offset.
      - Partly. The input pair is sized at 12 uA a side for a gm/ID near 17 from a short sweep (``alpine size-inpair``). The tables and the hand model are not built yet.
+
+Second review
+-------------
+
+A second review of the plan read the plan and the specification and raised four cases, without simulating them. We ran the shortest simulation that shows each where one could be run before the block exists. The device studies (``doc/studies/run.sh``, written up in "Device studies for the second plan review") also found a fifth case in the first stage. Each case that held for the plan is below. None of the blocks concerned is built yet, so each case is kept as a rule for its part, and the part's row in ``signoff/pending`` names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 52
+
+   * - #
+     - Case
+     - Status
+     - Rule for the part, and where it is listed
+   * - 1
+     - The amplifier can stay off after power-up. With the inputs held near 0 V by the sensor's capacitors the pair is off, the folding sources lift both first-stage outputs to ``vdd``, the second stage turns off and R_F holds the inputs at the outputs' 0 V. Every transient bench starts from the operating point, so none sees it. This holds by the plan's own description; it cannot be simulated until the amplifier exists.
+     - not built yet, still open
+     - The suggested fix, a start-up device on the inputs, failed our review (below, A1 to A4). The rule for the amplifier is: no device connects an input to a supply, each input's total off current and off conductance stay under 10 % of R_F's at every corner and crossing, every op bench fails when ngspice falls back to a transient op, and a ``startup`` bench ramps ``vdd`` and ``ibias`` together from discharged nodes at every corner and reads the input and output error at a fixed time after release. An input stage that works down to 0 V of input common mode, which removes the stuck state, is weighed against a start-up circuit when the first stage is designed. Listed under ``chargeamp:spec:gain``.
+   * - 2
+     - The DAC cannot hold 0.80 V to 1.00 V, and no row sees it. Study 3 finds ``res_high_po`` within -17 % to +18 % over the resistor corners and temperature, so the untrimmed range runs from 0.60 V to 1.29 V. The locked ss and ff corners pair each resistor corner with the bias limit that cancels it and show at most +8 and -18 LSB. INL and DNL in LSB cannot see a scale error.
+     - not built yet
+     - The full scale is set by a named reference voltage across a ``res_high_po`` resistor of the same width and segment length as the output resistor. The rule states the reference's spread budget (a VGS or delta-VGS reference alone spreads by about 12 %, a fraction of ``vdd`` by 5 %). ``dac_static`` also prints the code 0 and code 63 voltages, and a row of our own holds them to a tolerance that includes the resistor ratio's mismatch (3 sigma 1.5 %) and the servo's offset, with mismatch samples, at ``at = {ibias_scale = [0.9, 1.1], temp = [-40, 85]}`` at each corner. The range is centred only after case 5 is settled. Listed under ``channel:dac:schematic`` and ``channel:stretch:dac_inl``.
+   * - 3
+     - The glitch row reads about 0 mV for any glitch, because a matched amplifier turns a ``vcm`` glitch into common mode only, and the row has no mismatch samples.
+     - not built yet
+     - Under ``signoff`` a run is one mismatch sample, so a seed loop inside the deck cannot work. The glitch figure gets a stretch row of our own with ``samples`` on the same figure. The figure is the peak of the differential output's change from its value just before the code step, in a fixed window, because the pair's offset alone (sigma 1.37 mV, 8 of 20 seeds over 1 mV) would otherwise fail the row with no glitch at all. The bench also prints the ``vcm`` glitch and the output common-mode peak. Listed under ``channel:stretch:dac_glitch``.
+   * - 4
+     - Headroom is required at the crossings, but the sizer has no tables there. Study 2 finds CMFB1's sense-pair tail at -0.05 V at ss, -40 C and 1.71 V with the plan's replica, against 0.15 V needed. Our review adds that the supply is not crossed either: ff at -40 C and 1.71 V gives -0.14 V and tt at -40 C and 1.71 V gives -0.17 V, while the locked ff corner at 1.89 V shows +0.003 V.
+     - not built yet
+     - The tables cover tt, ss and ff at -40 C, 27 C and 85 C, and the hand model applies the headroom constraint at 1.71 V and at 1.89 V on each. VDSAT is defined once, as the model's ``vdsat``, for the sizer and the bench. The schematic check runs the ``headroom`` bench at the same points and stops before layout below 50 mV. CMFB1's input level must be redesigned: lower-threshold sense devices alone still leave -0.11 V, and a shift of ``vref1`` alone cuts the second-stage current to 12 % to 22 % of its value. A ``pfet_01v8_lvt`` replica and second stage is the one option not yet ruled out, and it must show 50 mV at all 18 points before sizing. Listed under ``channel:sizer:gmid_tables`` and ``channel:sizer:optimizer``.
+   * - 5
+     - The input pair needs more gate-source voltage than the plan says. Study 1 gives 0.63 V to 0.75 V instead of 0.52 V, so at ``vcm`` = 0.80 V the tail sink is 23 mV to 72 mV short of VDSAT + 50 mV at every corner. The benches' ``vcm`` of ``vdd``/2 is 0.855 V at ss, where the margin is already -13 mV (85 C) and -27 mV (-40 C).
+     - not built yet (the pair cell is drawn with ``nfet_01v8``, as its issue set)
+     - The preferred fix is an ``nfet_01v8_lvt`` pair, which leaves +23 mV to +84 mV at 0.80 V, at the cost of an offset sigma of 1.76 mV against 1.37 mV and a redraw of the cell with the lvt layer. The benches' ``vcm`` must lie inside the range over which headroom is checked, or headroom is also checked at ``vdd``/2. The sizer decides between the lvt pair, a higher lowest ``vcm`` and a pair and sink sized together in weak inversion. Listed under ``channel:sizer:optimizer``.
+
+Review of the rules
+-------------------
+
+The rules above change the plan, so a reviewer with no part in them got only the plan, the specification, the device studies and the proposed rules, and hunted for cases in which a rule fails or harms another row. The simulated figures come from ``doc/review/runall.sh`` (about 2.5 minutes, two ngspice runs at a time), whose decks are listed in "Review decks for the five proposed channel rules". The budget in C3, the swing in E2 to E4 and the mismatch in B4 were computed by hand from those results and the kit's matching constants. C1 rests on the text of ``signoff help spec``, since the reviewer ran no sign-off. The table gives the cases that changed a rule. Letters follow the cases above (A is case 1, B case 2, C case 3, D case 4, E case 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 9 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Change to the rule
+   * - A1
+     - R_F saturates. It carries at most 6.9e-16 A at tt and 27 C, 2.9e-13 A at ss and 85 C and about 2e-20 A at -40 C. A minimum off switch on an input leaks about as much through its junctions, which moves the input 79 mV to 170 mV from the output's DC level.
+     - serious
+     - Off current and off conductance at each input under 10 % of R_F's, at every corner and crossing.
+   * - A2
+     - A device that pulls an input to a supply leaks 5.8 to 8500 times what R_F can carry, so the input drifts to that supply, which is the stuck state again.
+     - serious
+     - No device connects an input to a supply.
+   * - A3
+     - A PMOS switch with its gate at ``vdd`` leaks 130 to 2200 times R_F's current at -40 C. With its gate at ``vcm`` it conducts 47 to 170 times R_F's conductance and multiplies the pair's offset by as much at the output.
+     - serious
+     - No single switch met the budget at all five points. The first stage weighs an input stage that works at 0 V of input common mode.
+   * - A4
+     - With R_F's middle node floating, the op falls back to ngspice's transient op, which reports success with values up to seven orders of magnitude off.
+     - serious
+     - A bench fails when gmin or source stepping fails.
+   * - A5, A6
+     - The inputs cannot settle in a transient (R_F C_PZT is 9.7e3 s at tt and 2.6e8 s at ss and -40 C), and the ideal ``ibias`` source drives while ``vdd`` is still 0 V.
+     - minor
+     - Read the input error at a fixed time after release, ramp ``ibias`` with ``vdd`` and detect the stuck state itself, not the ramp.
+   * - B1, B2
+     - The channel has no voltage reference, and one made from ``ibias`` brings back its 10 %. An nfet VGS spreads by -11 % to +12 %, mostly at the crossings, which the locked corners do not reach.
+     - serious
+     - Name the reference and its spread, and cross temperature as well as bias in the row.
+   * - B3, B4
+     - A 0p35 against a 0p69 resistor moves 1.8 % between ss and ff devices, and matched resistors still differ by 3 sigma 1.5 %.
+     - minor
+     - Same width and segment length for both resistors, and a tolerance that includes mismatch.
+   * - B5
+     - Headroom over the DAC's worst-case range is infeasible with the drawn pair: -0.14 V at ss and -40 C.
+     - serious
+     - Settle case 5 first.
+   * - C1
+     - ``signoff`` keeps one mismatch sample a run, while plain ngspice redraws per seed, so a seed loop in the deck reads N copies under sign-off.
+     - serious
+     - A stretch row of our own with ``samples``.
+   * - C2
+     - The largest absolute differential peak includes the offset: 8 of 20 seeds exceed 1.0 mV with no glitch.
+     - serious
+     - Measure the change from the value before the step.
+   * - C3, C4
+     - 30 samples at three corners add about 9 minutes on two cores, and C_F mismatch alone converts too little of a glitch to read.
+     - minor
+     - 10 samples a corner, or 30 at tt, and the common-mode figures printed beside the differential one.
+   * - D1
+     - The worst CMFB1 points are at 1.71 V and -40 C, not at the crossings.
+     - serious
+     - Nine tables at both supplies.
+   * - D2, D3
+     - Lower-threshold sense devices still leave -0.11 V, and shifting ``vref1`` alone starves the second stage.
+     - serious
+     - Neither is a fix alone.
+   * - D4, D5
+     - A ``pfet_01v8_lvt`` replica is marginal at both ends (VSG 0.23 V at ff and 85 C), and the two definitions of VDSAT differ by 18 mV to 26 mV.
+     - minor
+     - 50 mV at all 18 points before sizing, and one definition of VDSAT.
+   * - E1
+     - ``vcm`` = ``vdd``/2 at ss is 0.855 V, where the drawn pair already misses its margin.
+     - serious
+     - Keep the benches' ``vcm`` inside the checked range.
+   * - E2 to E4
+     - The lvt pair closes the gap (+23 mV worst) and lowers the pair's charge noise from 2.8 fC to 0.72 fC. A lowest ``vcm`` of 0.90 V leaves 10 mV and costs 37 % of the upward swing, and weak inversion needs the sink to grow with the pair.
+     - minor
+     - The lvt pair is preferred, rechecked at the final DAC range.
+
+The reviewer rejected rule A as first written and accepted B to E with the changes above. Two further points came out of the review. The drawn pair alone gives 2.8 fC of input charge noise from 100 Hz to 50 kHz against the 0.5 fC stretch row, so that row looks out of reach with ``nfet_01v8``. R_F reaches about 2e18 ohm at -40 C, where keeping gmin under 1 % of its conductance needs 4e-21 S, and no floating-node op converged reliably at any gmin tried.

@@ -47,4 +47,4 @@ A p-tap ring tied to `vss` surrounds the array and is its only substrate tap. An
 
 ## Open points
 
-The pair needs more gate-source voltage than the plan assumes. The device studies (Device studies for the second plan review, Input pair tail) give 0.63 V to 0.75 V over the corners and crossings instead of 0.52 V, so at the lowest `vcm` of 0.80 V the tail sits at 0.08 V to 0.17 V and a tail sink is 23 mV to 72 mV short of VDSAT + 50 mV. The sizer's headroom constraint must settle this before the first stage is built (see `doc/design_review.rst`).
+The pair needs more gate-source voltage than the plan assumes. The device studies (Device studies for the second plan review, Input pair tail) give 0.63 V to 0.75 V over the corners and crossings instead of 0.52 V, so at the lowest `vcm` of 0.80 V the tail sits at 0.08 V to 0.17 V and a tail sink is 23 mV to 72 mV short of VDSAT + 50 mV. Our review of that case (Design review of the channel plan, Review of the rules, E1 to E4) prefers an `nfet_01v8_lvt` pair, which leaves at least 23 mV, and the sizer settles it before the first stage is built. The same review finds that this pair alone gives about 2.8 fC of input charge noise from 100 Hz to 50 kHz, against the 0.5 fC stretch row.
