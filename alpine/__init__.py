@@ -1,1 +1,0 @@
-"""Sizing, layout and sign-off of the probe-array charge amplifier on SKY130."""
