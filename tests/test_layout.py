@@ -214,3 +214,11 @@ def test_devices_fail_when_gencell_cannot_draw(tmp_path, monkeypatch):
     monkeypatch.setattr(magic, "units", wrong_model)
     with pytest.raises(magic.MagicError, match="exited 1"):
         magic.generate(DESIGNS["inpair"], tmp_path / "d.tcl", tmp_path / "d")
+
+
+def test_devices_build_with_home_unset(tmp_path, monkeypatch):
+    monkeypatch.delenv("HOME", raising=False)
+    design = DESIGNS["inpair"]
+    assert cli.main(["devices", str(design), "--script", str(tmp_path / "devices.tcl"),
+                     "--out", str(tmp_path / "devices")]) == 0
+    assert (tmp_path / "devices" / "inpair_M1.gds").is_file()

@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -62,7 +63,12 @@ def run(script, out_dir, expected):
     for name in expected:
         (out_dir / f"{name}.gds").unlink(missing_ok=True)
     command = [magic(), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)]
-    result = subprocess.run(command, cwd=out_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+    # Magic crashes with HOME unset, so it always gets a home of the build's own
+    home = (out_dir / "home").resolve()
+    home.mkdir(exist_ok=True)
+    env = dict(os.environ, HOME=str(home))
+    result = subprocess.run(command, cwd=out_dir, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (out_dir / "magic.log").write_text(log)
     if result.returncode != 0:
