@@ -19,7 +19,7 @@ First review
      - A PMOS input pair cannot work at an input common mode of 0.9 V. ``pfet_01v8`` needs about 0.99 V of VSG at 10 uA and L = 1 um, so its tail sits above the supply or in triode at every corner, and PSRR fell to 46 dB with a 1 % imbalance.
      - serious
      - NMOS input pair with a ground-referenced NMOS tail, folding into PMOS cascodes. Every device keeps VDSAT + 50 mV of headroom at every corner, both crossings and over ``vcm`` from 0.80 V to 1.00 V.
-     - Partly. The ``inpair`` cell is the NMOS pair (``designs/inpair.json``, ``netlist/inpair.spice``). The ``headroom`` bench does not exist yet. A device-level study (``doc/studies/README.md``) already finds less tail headroom than the plan assumes, see the second review below.
+     - Partly. The ``inpair`` cell is the NMOS pair (``designs/inpair.json``, ``netlist/inpair.spice``). The ``headroom`` bench does not exist yet. The device studies ("Device studies for the second plan review", Input pair tail) already find less tail headroom than the plan assumes, see the second review below.
    * - 2
      - The MIM corners move a 50 fF C_F to 57.9 fF (ss) and 42.8 fF (ff), so the gain reads 64.75 dB and 67.37 dB with ideal loop gain, and 95 dB of open-loop gain at ss gives 64.44 dB.
      - serious

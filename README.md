@@ -1,6 +1,6 @@
 # alpine-sizer
 
-alpine-sizer sizes, draws and signs off the charge amplifier of a probe-array readout channel on SKY130 1.8 V devices. It builds its own gm/ID data from ngspice runs of the kit's models, writes xschem schematics and ngspice benches, generates every device in Magic and places and wires them with klayout.db. The first cell through this flow is the amplifier's NMOS input pair, `inpair` (see `doc/inpair.md`).
+alpine-sizer sizes, draws and signs off the charge amplifier of a probe-array readout channel on SKY130 1.8 V devices. It builds its own gm/ID data from ngspice runs of the kit's models, writes xschem schematics and ngspice benches, generates every device in Magic and places and wires them with klayout.db. The first cell through this flow is the amplifier's NMOS input pair, `inpair`, described in the design note "Input pair" in `doc/`.
 
 ## Set-up and use
 
