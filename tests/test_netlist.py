@@ -49,30 +49,19 @@ def fake_xschem(tmp_path, monkeypatch, body):
     monkeypatch.setenv("XSCHEM", str(script))
 
 
-def test_crash_fails(sch, tmp_path, monkeypatch):
-    fake_xschem(tmp_path, monkeypatch, "kill -SEGV $$\n")
-    with pytest.raises(netlist.NetlistError, match="exited"):
-        netlist.netlist(sch, tmp_path / "netlist", fingers(), home=tmp_path / "home")
+WRITES_NETLIST = "mkdir -p {out}\nprintf '.subckt inpair a\\n%s.ends\\n' > {out}/inpair.spice\n"
 
 
-def test_exit_ten_with_netlist_fails(sch, tmp_path, monkeypatch):
+@pytest.mark.parametrize("body, message", [
+    ("kill -SEGV $$\n", "exited"),
+    (WRITES_NETLIST % "" + "exit 10\n", "exited 10"),
+    ("exit 0\n", "no netlist"),
+    (WRITES_NETLIST % "* sky130_fd_pr/nfet_01v8.sym IS MISSING !!!\\n", "IS MISSING"),
+], ids=["crash", "exit ten with netlist", "no netlist", "missing symbol line"])
+def test_broken_xschem_run_fails(sch, tmp_path, monkeypatch, body, message):
     out = tmp_path / "netlist"
-    fake_xschem(tmp_path, monkeypatch, f"mkdir -p {out}\nprintf '.subckt inpair a\\n.ends\\n' > {out}/inpair.spice\nexit 10\n")
-    with pytest.raises(netlist.NetlistError, match="exited 10"):
-        netlist.netlist(sch, out, fingers(), home=tmp_path / "home")
-
-
-def test_no_netlist_fails(sch, tmp_path, monkeypatch):
-    fake_xschem(tmp_path, monkeypatch, "exit 0\n")
-    with pytest.raises(netlist.NetlistError, match="no netlist"):
-        netlist.netlist(sch, tmp_path / "netlist", fingers(), home=tmp_path / "home")
-
-
-def test_missing_symbol_line_fails(sch, tmp_path, monkeypatch):
-    out = tmp_path / "netlist"
-    fake_xschem(tmp_path, monkeypatch,
-                f"mkdir -p {out}\nprintf '.subckt inpair a\\n* sky130_fd_pr/nfet_01v8.sym IS MISSING !!!\\n.ends\\n' > {out}/inpair.spice\n")
-    with pytest.raises(netlist.NetlistError, match="IS MISSING"):
+    fake_xschem(tmp_path, monkeypatch, body.format(out=out))
+    with pytest.raises(netlist.NetlistError, match=message):
         netlist.netlist(sch, out, fingers(), home=tmp_path / "home")
 
 
