@@ -1,3 +1,4 @@
+import hashlib
 import os
 import shutil
 from pathlib import Path
@@ -86,3 +87,52 @@ def xschem_symbols(kit="sky130"):
     if not (path / "sky130_fd_pr" / "nfet_01v8.sym").is_file():
         raise KitError(f"xschem symbols missing under {path}")
     return path
+
+
+def _included(path, seen):
+    """Files that a model file includes, with their own includes, in order."""
+    files = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            child = (path.parent / words[1].strip("\"'")).resolve()
+            if child in seen:
+                continue
+            if not child.is_file():
+                raise KitError(f"{path} includes {child}, which is missing")
+            seen.add(child)
+            files += [child] + _included(child, seen)
+    return files
+
+
+def model_files(section, kit="sky130"):
+    """The model library and every file that its section includes."""
+    library = model_lib(kit)
+    text = library.read_text(errors="replace").splitlines()
+    try:
+        start = text.index(f".lib {section}")
+        end = text.index(f".endl {section}", start)
+    except ValueError:
+        raise KitError(f"{library} has no section {section!r}") from None
+    section_file = "\n".join(text[start + 1:end])
+    seen = set()
+    files = []
+    for line in section_file.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            child = (library.parent / words[1].strip("\"'")).resolve()
+            if not child.is_file():
+                raise KitError(f"section {section} of {library} includes {child}, which is missing")
+            if child not in seen:
+                seen.add(child)
+                files += [child] + _included(child, seen)
+    return [library] + files
+
+
+def model_hash(section, kit="sky130"):
+    """sha256 over the model library and every file that one of its sections reads."""
+    digest = hashlib.sha256()
+    for path in model_files(section, kit):
+        digest.update(path.name.encode() + b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
