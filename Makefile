@@ -4,6 +4,10 @@ VENV := .venv
 ALPINE := $(VENV)/bin/python -m alpine
 SIGNOFF ?= signoff
 CONFIG := signoff/chargeamp.toml
+# parallel ngspice runs; empty means the cores available
+JOBS ?=
+jobs = $(if $(JOBS),--jobs $(JOBS))
+GMID_SOURCES := $(wildcard alpine/gmid/grid.py alpine/gmid/sweep.py alpine/gmid/templates/sweep.sp.j2)
 
 TEST_CELLS := tests/cases/bin_fingers.json tests/cases/bin_mirror.json
 DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json $(TEST_CELLS)
@@ -12,13 +16,13 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 GENERATED := designs xschem netlist magic
 design_of = $(filter %/$(1).json,$(DESIGNS))
 
-.PHONY: all build test venv designs schematics layouts picture pytest current clean FORCE
+.PHONY: all build test venv tables gmid mismatch gmid-doc designs schematics layouts picture pytest current clean FORCE
 .DELETE_ON_ERROR:
 
 all: build
 	$(SIGNOFF) run $(CONFIG)
 
-build: venv designs schematics layouts
+build: venv tables designs schematics layouts
 
 test: build pytest current
 	$(SIGNOFF) run $(CONFIG)
@@ -30,6 +34,23 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[test]"
 	touch $@
+
+# DEVICE DATA
+tables: gmid mismatch
+
+gmid: build/gmid/.built
+
+build/gmid/.built: $(GMID_SOURCES) | venv
+	$(ALPINE) tables --out build/gmid $(jobs)
+	touch $@
+
+# remade on every build, so that the committed coefficients are checked against our own runs
+mismatch: venv
+	$(ALPINE) mismatch --out designs/mismatch.toml --work build/mismatch $(jobs)
+
+# the gm/ID picture and the generated tables in doc/gmid.md, remade on request
+gmid-doc: gmid
+	$(ALPINE) gmid-doc --doc doc/gmid.md --picture doc/gmid.png
 
 # SIZING
 designs: venv

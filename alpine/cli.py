@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -35,6 +36,22 @@ def layout(args):
     print(f"layout of {args.design} -> {out}")
 
 
+def tables(args):
+    from .gmid import sweep
+    sweep.build(Path(args.out), args.jobs, args.device, args.process, args.temp)
+
+
+def mismatch(args):
+    from .gmid import mismatch as fit
+    fit.build(Path(args.out), Path(args.work), args.jobs)
+
+
+def gmid_doc(args):
+    from .gmid import doc
+    doc.write(Path(args.doc), Path(args.picture), Path(args.tables), Path(args.mismatch))
+    print(f"{args.doc} and {args.picture} remade from {args.tables}")
+
+
 def guardring(args):
     from .verify import guardring as rule
     return rule.main(args)
@@ -68,6 +85,28 @@ def main(argv=None):
     command.add_argument("--placer", choices=("pair", "row"), default="pair",
                          help="common-centroid input pair, or one row of devices in a tap ring")
     command.set_defaults(run=layout)
+
+    cores = len(os.sched_getaffinity(0))
+    command = commands.add_parser("tables", help="sweep the devices into gm/ID tables")
+    command.add_argument("--out", default="build/gmid")
+    command.add_argument("--jobs", type=int, default=cores, help="parallel ngspice runs (default: the cores available)")
+    command.add_argument("--device", action="append", help="one device (repeatable); default all four")
+    command.add_argument("--process", action="append", help="one process corner (repeatable); default tt, ss, ff")
+    command.add_argument("--temp", action="append", type=int, help="one temperature in C (repeatable)")
+    command.set_defaults(run=tables)
+
+    command = commands.add_parser("mismatch", help="fit Pelgrom coefficients from Monte Carlo pairs")
+    command.add_argument("--out", default="designs/mismatch.toml")
+    command.add_argument("--work", default="build/mismatch")
+    command.add_argument("--jobs", type=int, default=cores, help="parallel ngspice runs (default: the cores available)")
+    command.set_defaults(run=mismatch)
+
+    command = commands.add_parser("gmid-doc", help="remake the gm/ID picture and the generated tables of the gm/ID note")
+    command.add_argument("--doc", default="doc/gmid.md")
+    command.add_argument("--picture", default="doc/gmid.png")
+    command.add_argument("--tables", default="build/gmid")
+    command.add_argument("--mismatch", default="designs/mismatch.toml")
+    command.set_defaults(run=gmid_doc)
 
     command = commands.add_parser("guardring", help="check the input pair's tap rings")
     command.add_argument("gds")

@@ -1,21 +1,21 @@
 # alpine-sizer
 
-alpine-sizer sizes, draws and signs off the charge amplifier of a probe-array readout channel on SKY130 1.8 V devices. It builds its own gm/ID data from ngspice runs of the kit's models, writes xschem schematics and ngspice benches, generates every device in Magic and places and wires them with klayout.db. The first cell through this flow is the amplifier's NMOS input pair, `inpair`, described in the design note "Input pair" in `doc/`.
+alpine-sizer sizes, draws and signs off the charge amplifier of a probe-array readout channel on SKY130 1.8 V devices. It builds its own gm/ID data from ngspice runs of the kit's models, writes xschem schematics and ngspice benches, generates every device in Magic and places and wires them with klayout.db. The device data are described in the design note "gm/ID tables and mismatch coefficients", and the first cell through this flow, the amplifier's NMOS input pair `inpair`, in the design note "Input pair", both in `doc/`.
 
 ## Set-up and use
 
 On a machine with the kit under `$PDK_ROOT`, two commands do everything:
 
 ```sh
-make        # builds designs, schematics, netlists and layouts, then runs sign-off
+make        # builds tables, designs, schematics, netlists and layouts, then runs sign-off
 make test   # the same build, the test suite, and one sign-off run
 ```
 
-`make build` stops before sign-off. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+`make build` stops before sign-off. `make tables` sweeps the 36 gm/ID tables into `build/gmid/` and fits the mismatch coefficients into `designs/mismatch.toml`. The simulations run in parallel on every core that the process may use, and `JOBS=N` sets another count. `make gmid-doc` remakes the gm/ID picture and the generated table of the gm/ID note. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 ## Tools
 
-The project needs these tools on `PATH`: ngspice, Magic, netgen, xschem, KLayout and `signoff`, with Python 3.11 or newer. `make` creates a virtual environment in `.venv` with numpy, scipy, optuna, jinja2, spicelib, klayout and pytest.
+The project needs these tools on `PATH`: ngspice, Magic, netgen, xschem, KLayout and `signoff`, with Python 3.11 or newer. `make` creates a virtual environment in `.venv` with numpy, scipy, optuna, jinja2, spicelib, klayout, matplotlib and pytest.
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which names each row of the specification and each part that is not met or not built yet.
 
@@ -24,7 +24,7 @@ The project needs these tools on `PATH`: ngspice, Magic, netgen, xschem, KLayout
 | Folder | Contents |
 |---|---|
 | `alpine/` | the Python package |
-| `designs/` | sizing results, generated |
+| `designs/` | sizing results and mismatch coefficients, generated |
 | `xschem/` | schematics, generated, and the repository rcfile |
 | `netlist/` | SPICE netlists from xschem, generated |
 | `magic/` | device generation scripts, generated |
