@@ -78,12 +78,12 @@ For `pfet_01v8_lvt` the kit's reference mismatch file gives a threshold constant
 
 ## Build time
 
-Both commands print the CPU time that they and their ngspice runs used. `make tables JOBS=2`, run on 2026-12-24 on two cores of this machine from an empty `build/` (the working tree of this change before it was committed), gave:
+Both commands print the CPU time that they and their ngspice runs used. These figures come from `.ci/run` on a clean clone of commit 599dcd8 with an empty HOME, held to two cores of this machine, on 2026-12-24, where `make tables` ran with its default of one job per core:
 
 | Step | Runs | Wall time | Core-minutes | of which ngspice |
 |---|---|---|---|---|
-| `alpine tables` | 36 | 175 s | 4.96 | 4.27 |
-| `alpine mismatch` | 4 | 56 s | 1.76 | 1.70 |
-| `make tables` | 40 | 231 s | 6.72 | 5.97 |
+| `alpine tables` | 36 | 155 s | 4.45 | 3.85 |
+| `alpine mismatch` | 4 | 47 s | 1.48 | 1.41 |
+| `make tables` | 40 | 202 s | 5.93 | 5.26 |
 
-This is within the plan's CI budget of about 10 core-minutes for both. For the `alpine mismatch` run, `/usr/bin/time` gave 1.78 core-minutes against the command's own 1.76. A Monte Carlo run of 2000 instances needs about 1.7 GB of memory, so each job needs that much. The counts, not the time, are fixed: 36 runs of the grid above, and 4 runs of 2000 instances.
+This is within the plan's CI budget of about 10 core-minutes for both. The whole `.ci/run` took 337 s. An earlier `make mismatch JOBS=2` on the same day gave 1.76 core-minutes by its own count and 1.78 by `/usr/bin/time`. A Monte Carlo run of 2000 instances needs about 1.7 GB of memory, so each job needs that much. The counts, not the time, are fixed: 36 runs of the grid above, and 4 runs of 2000 instances.
