@@ -89,19 +89,30 @@ def xschem_symbols(kit="sky130"):
     return path
 
 
-def _included(path, seen):
-    """Files that a model file includes, with their own includes, in order."""
+# source and drain length of the kit's xschem MOS template
+DIFFUSION_EXTENSION_UM = 0.29
+
+
+def diffusion(width_um):
+    """Source or drain area (um2) and perimeter (um) of one finger, as the xschem template draws them."""
+    return (round(width_um * DIFFUSION_EXTENSION_UM, 4),
+            round(2 * (width_um + DIFFUSION_EXTENSION_UM), 4))
+
+
+def _included(lines, folder, where, seen):
+    """Files that these lines include, each followed by its own includes, in order."""
     files = []
-    for line in path.read_text(errors="replace").splitlines():
+    for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
-            child = (path.parent / words[1].strip("\"'")).resolve()
+            child = (folder / words[1].strip("\"'")).resolve()
             if child in seen:
                 continue
             if not child.is_file():
-                raise KitError(f"{path} includes {child}, which is missing")
+                raise KitError(f"{where} includes {child}, which is missing")
             seen.add(child)
-            files += [child] + _included(child, seen)
+            text = child.read_text(errors="replace").splitlines()
+            files += [child] + _included(text, child.parent, child, seen)
     return files
 
 
@@ -114,19 +125,7 @@ def model_files(section, kit="sky130"):
         end = text.index(f".endl {section}", start)
     except ValueError:
         raise KitError(f"{library} has no section {section!r}") from None
-    section_file = "\n".join(text[start + 1:end])
-    seen = set()
-    files = []
-    for line in section_file.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
-            child = (library.parent / words[1].strip("\"'")).resolve()
-            if not child.is_file():
-                raise KitError(f"section {section} of {library} includes {child}, which is missing")
-            if child not in seen:
-                seen.add(child)
-                files += [child] + _included(child, seen)
-    return [library] + files
+    return [library] + _included(text[start + 1:end], library.parent, f"section {section} of {library}", set())
 
 
 def model_hash(section, kit="sky130"):

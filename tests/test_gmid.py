@@ -44,9 +44,10 @@ def direct_op(tmp_path, device, process, temp, vgs, length, vds, vsb):
     entry = grid.DEVICES[device]
     sign = entry.sign
     width = entry.finger_width_um
+    area, perimeter = kit.diffusion(width)
     text = DIRECT.format(model=entry.model, library=kit.model_lib(), process=process, temp=temp,
                          vg=sign * vgs, vd=sign * vds, vb=-sign * vsb, length=length, width=width,
-                         area=round(0.29 * width, 4), perimeter=round(2 * (width + 0.29), 4))
+                         area=area, perimeter=perimeter)
     figures, _ = spice.run(text, tmp_path, name="direct")
     return figures
 

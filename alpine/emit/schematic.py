@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from .. import design as designs
+from .. import kit
 
 # pin offsets of the kit's MOS symbols, at zero rotation
 PIN_OFFSETS = {
@@ -10,7 +11,6 @@ PIN_OFFSETS = {
     "pfet_01v8": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
-DIFFUSION_EXTENSION_UM = 0.29  # source and drain length of the kit's xschem template
 COLUMN = 160
 ROW = 140
 
@@ -38,8 +38,8 @@ def instances(design):
                 "model": device["model"],
                 "length": _number(device["length_um"]),
                 "width": _number(width),
-                "area": _number(width * DIFFUSION_EXTENSION_UM),
-                "perimeter": _number(2 * (width + DIFFUSION_EXTENSION_UM)),
+                "area": _number(width * kit.DIFFUSION_EXTENSION_UM),
+                "perimeter": _number(2 * (width + kit.DIFFUSION_EXTENSION_UM)),
                 "nets": {terminal: device[terminal] for terminal in designs.TERMINALS},
             })
     return result

@@ -28,13 +28,12 @@ def step(values):
 
 
 def deck(device, process, temp, raw):
-    width = device.finger_width_um
+    area, perimeter = kit.diffusion(device.finger_width_um)
     return TEMPLATES.get_template("sweep.sp.j2").render(
         device=device, process=process, temp=temp, raw=raw, library=kit.model_lib(grid.KIT),
         sign=device.sign, parameters=PARAMETERS,
         vgs_grid=grid.VGS, vgs_step=step(grid.VGS), vds_grid=grid.VDS, vds_step=step(grid.VDS),
-        vsb_grid=grid.VSB,
-        diffusion_area=round(0.29 * width, 4), diffusion_perimeter=round(2 * (width + 0.29), 4))
+        vsb_grid=grid.VSB, diffusion_area=area, diffusion_perimeter=perimeter)
 
 
 def read_raw(path, device):
@@ -91,7 +90,7 @@ def quantities(data):
     return table
 
 
-def metadata(device, process, temp):
+def metadata(device, process, temp, model_hash, ngspice):
     return {
         "format": FORMAT,
         "generator": "alpine tables",
@@ -102,8 +101,8 @@ def metadata(device, process, temp):
         "finger_width_um": device.finger_width_um,
         "process": process,
         "temp_c": temp,
-        "model_hash": kit.model_hash(process, grid.KIT),
-        "ngspice": spice.version(),
+        "model_hash": model_hash,
+        "ngspice": ngspice,
         "quantities": list(QUANTITIES),
         "units": {"id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cgd": "F",
                   "vdsat": "V", "vth": "V"},
@@ -153,12 +152,14 @@ def build(out, jobs, devices=None, processes=None, temps=None, report=print):
     spice.batch(runs, jobs, report=progress)
     simulated = spice.cpu_seconds()
 
+    hashes = {process: kit.model_hash(process, grid.KIT) for process in processes}
+    version = spice.version()
     paths = []
     for table, device, process, temp, folder in requests:
         raw = folder / f"{table}.raw"
         values = quantities(read_raw(raw, device))
         path = out / f"{table}.npz"
-        save(path, metadata(device, process, temp), values, device)
+        save(path, metadata(device, process, temp, hashes[process], version), values, device)
         raw.unlink()
         paths.append(path)
     done = spice.cpu_seconds()

@@ -53,8 +53,7 @@ def load(device, process, temp, folder=FOLDER, kit_name=grid.KIT):
         raise TableError(f"no table point at process {process!r} and {temp} C")
     path = path_of(device, process, temp, folder)
     table = Table.read(path)
-    expected = sweep.metadata(grid.DEVICES[device], process, temp) | {
-        "model_hash": _model_hash(process, kit_name), "ngspice": _ngspice()}
+    expected = sweep.metadata(grid.DEVICES[device], process, temp, _model_hash(process, kit_name), _ngspice())
     wrong = [f"{key} is {table.meta.get(key)!r}, not {value!r}"
              for key, value in expected.items() if table.meta.get(key) != value]
     if wrong:
