@@ -4,7 +4,6 @@ from pathlib import Path
 
 from .. import design as designs
 from .. import kit, spice
-from ..emit import schematic
 
 CONFIG = "tests/cases/binning.toml"
 CELLS = {"bin_fingers": "tests/cases/bin_fingers.json", "bin_mirror": "tests/cases/bin_mirror.json"}
@@ -76,7 +75,7 @@ def renamed(text, cell, variant):
 
 def naive_netlist(design):
     """Each device as one instance of nf fingers and the total width, with the kit's xschem defaults for nf."""
-    extension = schematic.DIFFUSION_EXTENSION_UM
+    extension = kit.DIFFUSION_EXTENSION_UM
     lines = [f"* {design['cell']}, one instance a device",
              f".subckt {design['cell']} {' '.join(design['ports'])}"]
     for name, device in design["devices"].items():
