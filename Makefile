@@ -13,16 +13,16 @@ TEST_CELLS := tests/cases/bin_fingers.json tests/cases/bin_mirror.json
 DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json $(TEST_CELLS)
 CELLS := $(basename $(notdir $(DESIGNS)))
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-GENERATED := designs xschem netlist magic
+GENERATED := designs xschem netlist magic benches
 design_of = $(filter %/$(1).json,$(DESIGNS))
 
-.PHONY: all build test venv tables gmid mismatch gmid-doc designs schematics layouts picture pytest current clean FORCE
+.PHONY: all build test venv tables gmid mismatch gmid-doc chargeamp-doc designs schematics benches layouts picture pytest current clean FORCE
 .DELETE_ON_ERROR:
 
 all: build
 	$(SIGNOFF) run $(CONFIG)
 
-build: venv tables designs schematics layouts
+build: venv tables designs schematics benches layouts
 
 test: build pytest current
 	$(SIGNOFF) run $(CONFIG)
@@ -52,13 +52,22 @@ mismatch: venv
 gmid-doc: gmid
 	$(ALPINE) gmid-doc --doc doc/gmid.md --picture doc/gmid.png
 
-# SIZING
-designs: venv
-	$(ALPINE) size-inpair --out designs/inpair.json
+# the generated tables in doc/chargeamp.md, remade on request
+chargeamp-doc: designs
+	$(ALPINE) chargeamp-doc --doc doc/chargeamp.md --design designs/chargeamp.json
 
-# SCHEMATICS AND NETLISTS
+# SIZING
+# the amplifier from the tables, then the input pair's own cell at the amplifier's size
+designs: tables
+	$(ALPINE) size --out designs/chargeamp.json $(jobs)
+	$(ALPINE) size-inpair --from designs/chargeamp.json --out designs/inpair.json
+
+# SCHEMATICS, NETLISTS AND BENCHES
 schematics: designs
-	$(ALPINE) schematic $(DESIGNS)
+	$(ALPINE) schematic designs/chargeamp.json $(DESIGNS)
+
+benches: schematics
+	$(ALPINE) bench headroom --design designs/chargeamp.json --netlist netlist/chargeamp.spice --out benches/headroom.sp
 
 # LAYOUTS
 layouts: $(LAYOUTS)

@@ -6,21 +6,40 @@ from pathlib import Path
 
 def size_inpair(args):
     from .size import inpair
-    result = inpair.build(Path(args.work), Path(args.out))
+    result = inpair.build(Path(args.source), Path(args.out))
     device = result["devices"]["M1"]
-    point = result["operating_point"]
-    print(f"inpair: {device['fingers']} fingers of {device['finger_width_um']} um at L = {device['length_um']} um, "
-          f"gm/ID {point['gm_over_id']} and VGS {point['vgs_v']} V at {point['side_current_ua']} uA a side")
+    print(f"inpair: {device['model']}, {device['fingers']} fingers of {device['finger_width_um']} um "
+          f"at L = {device['length_um']} um, from {args.source}")
+
+
+def size(args):
+    from .size import chargeamp
+    try:
+        result = chargeamp.build(Path(args.out), Path(args.limits), Path(args.config), Path(args.mismatch),
+                                 args.trials, args.seed, args.jobs, log=print if args.verbose else None)
+    except chargeamp.Infeasible as error:
+        print(f"alpine size: {error}", file=sys.stderr)
+        return chargeamp.EXIT_INFEASIBLE
+    search = result["sizing"]["search"]
+    tt = result["predictions"]["corners"]["tt"]
+    print(f"chargeamp: trial {search['chosen_trial']} of {search['trials']} ({search['feasible_trials']} feasible), "
+          f"idd {tt['idd_ua']} uA at tt, area {result['predictions']['area_um2']} um2 -> {args.out}")
+
+
+def chargeamp_doc(args):
+    from .size import doc
+    out = doc.write(Path(args.doc), Path(args.design))
+    print(f"{out} remade from {args.design}")
 
 
 def schematic(args):
     from . import design
     from .emit import netlist, schematic as emit
     for path in args.design:
-        sch = emit.write(path, args.xschem)
-        devices = sum(device["fingers"] for device in design.load(path)["devices"].values())
-        spice = netlist.netlist(sch, args.netlist, devices)
-        print(f"{sch} -> {spice} ({devices} devices)")
+        loaded = design.load(path)
+        for cell, sch in emit.write_cells(path, args.xschem).items():
+            spice = netlist.netlist(sch, args.netlist, netlist.expected(loaded, cell))
+            print(f"{sch} -> {spice} ({design.transistor_count(loaded, cell)} devices)")
 
 
 def devices(args):
@@ -57,14 +76,41 @@ def guardring(args):
     return rule.main(args)
 
 
+def bench(args):
+    from .bench import headroom
+    if args.read:
+        print("\n".join(headroom.read_log(args.read)))
+        return 0
+    out = headroom.write(args.design, args.out, args.netlist)
+    print(f"{args.name} bench of {args.design} -> {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alpine")
     commands = parser.add_subparsers(dest="command", required=True)
+    cores = len(os.sched_getaffinity(0))
 
-    command = commands.add_parser("size-inpair", help="size the input pair from a short ngspice sweep")
+    command = commands.add_parser("size-inpair", help="write the input pair's cell at the size in the amplifier's design")
+    command.add_argument("--from", dest="source", default="designs/chargeamp.json",
+                         help="multi-cell design file with the pair as M1 and M2 of chargeamp_core")
     command.add_argument("--out", default="designs/inpair.json")
-    command.add_argument("--work", default="build/size/inpair")
     command.set_defaults(run=size_inpair)
+
+    command = commands.add_parser("size", help="size the amplifier from the gm/ID tables with optuna")
+    command.add_argument("--out", default="designs/chargeamp.json")
+    command.add_argument("--limits", default="signoff/chargeamp.limits.toml")
+    command.add_argument("--config", default="signoff/chargeamp.toml", help="configuration with the project's own rows")
+    command.add_argument("--mismatch", default="designs/mismatch.toml")
+    command.add_argument("--trials", type=int, default=None)
+    command.add_argument("--seed", type=int, default=None)
+    command.add_argument("--jobs", type=int, default=cores, help="processes that share the headroom solves (default: the cores available)")
+    command.add_argument("--verbose", action="store_true", help="print every trial")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("chargeamp-doc", help="remake the generated tables of the amplifier's design note")
+    command.add_argument("--doc", default="doc/chargeamp.md")
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.set_defaults(run=chargeamp_doc)
 
     command = commands.add_parser("schematic", help="write xschem schematics and netlist them")
     command.add_argument("design", nargs="+")
@@ -86,7 +132,6 @@ def main(argv=None):
                          help="common-centroid input pair, or one row of devices in a tap ring")
     command.set_defaults(run=layout)
 
-    cores = len(os.sched_getaffinity(0))
     command = commands.add_parser("tables", help="sweep the devices into gm/ID tables")
     command.add_argument("--out", default="build/gmid")
     command.add_argument("--jobs", type=int, default=cores, help="parallel ngspice runs (default: the cores available)")
@@ -112,6 +157,14 @@ def main(argv=None):
     command.add_argument("gds")
     command.add_argument("--cell")
     command.set_defaults(run=guardring)
+
+    command = commands.add_parser("bench", help="write a bench deck from a design, or read a run of it")
+    command.add_argument("name", choices=("headroom",))
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.add_argument("--netlist", default="netlist/chargeamp.spice")
+    command.add_argument("--out", default="benches/headroom.sp")
+    command.add_argument("--read", metavar="LOG", help="print the figures of a run's log instead")
+    command.set_defaults(run=bench)
 
     args = parser.parse_args(argv)
     try:

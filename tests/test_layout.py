@@ -4,12 +4,16 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from alpine import cli, kit
+from alpine import cli, design, kit
 from alpine.layout import common, inpair, magic, vias
+from alpine.size import inpair as sizer
 from alpine.views import picture
 
 DESIGNS = {"inpair": Path("designs/inpair.json"), "inpair_nf3": Path("tests/cases/inpair_nf3.json")}
+PAIR_SIZE = Path("tests/cases/chargeamp_pair.json")
 TURN = db.Trans(db.Trans.R180)
+LVTN = (125, 44)
+LVTN_GATE_ENCLOSURE = 180  # lvtn.4b
 
 
 def boxes(shapes, layer):
@@ -24,6 +28,104 @@ def enclosure(outer, inner):
 
 def columns(cuts):
     return len({box.left for box in cuts})
+
+
+# SIZE OF THE PAIR
+
+def pair_source(tmp_path, change=None):
+    source = json.loads(PAIR_SIZE.read_text())
+    if change:
+        change(source)
+    path = tmp_path / "chargeamp.json"
+    path.write_text(json.dumps(source))
+    return path
+
+
+def core(source):
+    return source["cells"]["chargeamp_core"]["devices"]
+
+
+def test_pair_takes_the_size_of_the_core(tmp_path):
+    out = tmp_path / "inpair.json"
+    sizer.build(PAIR_SIZE, out)
+    written = design.load(out)
+    source = core(json.loads(PAIR_SIZE.read_text()))["M1"]
+    for name in ("M1", "M2", "MD"):
+        device = written["devices"][name]
+        assert device["model"] == "nfet_01v8_lvt"
+        assert (device["finger_width_um"], device["length_um"]) == (source["finger_width_um"], source["length_um"])
+        assert device["units"] == 4
+    assert written["devices"]["M1"]["fingers"] == written["devices"]["M2"]["fingers"] == source["fingers"]
+    assert written["devices"]["MD"]["fingers"] == 4
+    assert set(written["devices"]["MD"][terminal] for terminal in design.TERMINALS) == {"vss"}
+    assert written["ports"] == json.loads(DESIGNS["inpair"].read_text())["ports"]
+
+
+def test_size_command_writes_the_cell(tmp_path, capsys):
+    out = tmp_path / "inpair.json"
+    assert cli.main(["size-inpair", "--from", str(PAIR_SIZE), "--out", str(out)]) == 0
+    assert "nfet_01v8_lvt, 12 fingers" in capsys.readouterr().out
+    assert design.load(out)["sized_from"]["file"] == PAIR_SIZE.as_posix()
+
+
+def test_four_fingers_are_enough(tmp_path):
+    path = pair_source(tmp_path, lambda s: [device.update(fingers=4) for device in core(s).values()])
+    assert sizer.build(path, tmp_path / "inpair.json")["devices"]["M1"]["fingers"] == 4
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda s: s.pop("cells"), "no 'cells'"),
+    (lambda s: s["cells"].pop("chargeamp_core"), "no cell chargeamp_core"),
+    (lambda s: core(s).pop("M2"), "no device M2"),
+    (lambda s: core(s)["M1"].pop("length_um"), "M1 has no 'length_um'"),
+    (lambda s: core(s)["M1"].update(fingers=16), "differ in 'fingers' \\(16 and 12\\)"),
+    (lambda s: core(s)["M2"].update(fingers=16), "differ in 'fingers' \\(12 and 16\\)"),
+    (lambda s: core(s)["M2"].update(model="nfet_01v8"), "differ in 'model'"),
+    (lambda s: core(s)["M2"].update(s="tail2"), "differ in 's'"),
+    (lambda s: [device.update(fingers=14) for device in core(s).values()], "not a positive multiple of 4"),
+    (lambda s: [device.update(fingers=0) for device in core(s).values()], "not a positive multiple of 4"),
+    (lambda s: [device.update(fingers=12.0) for device in core(s).values()], "not a positive multiple of 4"),
+    (lambda s: [device.update(model="pfet_01v8_lvt") for device in core(s).values()], "fits the p-tap ring"),
+    (lambda s: [device.update(length_um="0.5") for device in core(s).values()], "not a positive number"),
+    (lambda s: [device.update(finger_width_um=0) for device in core(s).values()], "not a positive number"),
+    (lambda s: [device.update(b="tail") for device in core(s).values()], "ties it to vss"),
+], ids=["no cells", "no core", "no M2", "no length", "M1 more fingers", "M2 more fingers", "models differ", "sources differ",
+        "fingers 14", "fingers 0", "fingers float", "pmos", "length text", "width zero", "body on tail"])
+def test_size_from_a_wrong_file_fails(tmp_path, change, message):
+    out = tmp_path / "inpair.json"
+    with pytest.raises(sizer.SizeError, match=message):
+        sizer.build(pair_source(tmp_path, change), out)
+    assert not out.exists()
+
+
+def test_size_below_the_kit_minimum_fails(tmp_path):
+    path = pair_source(tmp_path, lambda s: [device.update(length_um=0.149) for device in core(s).values()])
+    with pytest.raises(design.DesignError, match="minimum"):
+        sizer.build(path, tmp_path / "inpair.json")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "design file missing"),
+    ("", "not JSON"),
+    ('{"kit": "sky130", "cells": {"chargeamp_core": {"devices": {"M1": ', "not JSON"),
+    ("[1, 2]", "no 'cells'"),
+    ("NaN", "no 'cells'"),
+], ids=["missing", "empty", "truncated", "list", "nan"])
+def test_size_from_a_missing_or_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "chargeamp.json"
+    if text is not None:
+        path.write_text(text)
+    out = tmp_path / "inpair.json"
+    with pytest.raises(sizer.SizeError, match=message):
+        sizer.build(path, out)
+    assert not out.exists()
+
+
+def test_size_command_fails_in_one_line(tmp_path, capsys):
+    out = tmp_path / "inpair.json"
+    assert cli.main(["size-inpair", "--from", str(tmp_path / "none.json"), "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith("alpine size-inpair: design file missing")
+    assert not out.exists()
 
 
 # VIA STACKS
@@ -150,6 +252,20 @@ def test_picture_shows_a_built_layout(built, tmp_path):
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
+@pytest.mark.parametrize("cell", DESIGNS)
+def test_every_gate_lies_in_lvtn(built, cell):
+    layout = read(built[cell])
+    top = layout.cell(cell)
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    gates = region(kit.LAYERS["poly"]) & region(kit.LAYERS["diff"])
+    assert gates.count() == sum(device["fingers"] for device in design.load(DESIGNS[cell])["devices"].values())
+    assert (gates.sized(LVTN_GATE_ENCLOSURE) - region(LVTN)).is_empty()
+
+
 # FAILURES
 
 @pytest.fixture
@@ -191,11 +307,29 @@ def test_layout_without_device_gds_fails(tmp_path):
                      "--out", str(tmp_path / "x.gds")]) == 1
 
 
-@pytest.mark.parametrize("fingers", [1, 3])
-def test_unit_of_another_finger_count_is_refused(built, fingers):
+@pytest.mark.parametrize("step", [-1, 1])
+def test_unit_of_another_finger_count_is_refused(built, step):
+    device = design.load(DESIGNS["inpair"])["devices"]["M1"]
+    fingers = device["fingers"] // device["units"] + step
     path = built["inpair"].parent / "devices" / "inpair_M1.gds"
     with pytest.raises(common.LayoutError, match=f"{fingers + 1} strips and {fingers} gate pads"):
         common.read_unit(db.Layout(), path, "inpair_M1", fingers)
+
+
+@pytest.mark.parametrize("device, model, message", [
+    ("MD", "nfet_01v8", "MD is 'nfet_01v8', not 'nfet_01v8_lvt'"),
+    ("M2", "nfet_01v8", "M2 is 'nfet_01v8', not 'nfet_01v8_lvt'"),
+    ("M1", "nfet_01v8", "M2 is 'nfet_01v8_lvt', not 'nfet_01v8'"),
+    ("all", "pfet_01v8", "sits in the p-tap ring"),
+])
+def test_layout_refuses_mixed_or_pmos_models(built, tmp_path, device, model, message):
+    changed = json.loads(DESIGNS["inpair"].read_text())
+    for name in changed["devices"] if device == "all" else [device]:
+        changed["devices"][name]["model"] = model
+    path = tmp_path / "models.json"
+    path.write_text(json.dumps(changed))
+    with pytest.raises(inpair.LayoutError, match=message):
+        inpair.build(path, built["inpair"].parent / "devices", tmp_path / "x.gds")
 
 
 @pytest.mark.parametrize("stand_in", ["false", "true"])
@@ -214,6 +348,21 @@ def test_devices_fail_when_gencell_cannot_draw(tmp_path, monkeypatch):
     monkeypatch.setattr(magic, "units", wrong_model)
     with pytest.raises(magic.MagicError, match="exited 1"):
         magic.generate(DESIGNS["inpair"], tmp_path / "d.tcl", tmp_path / "d")
+
+
+@pytest.mark.parametrize("length, kept", [("0.14", False), ("0.15", True)])
+def test_devices_fail_when_the_generator_changes_a_size(tmp_path, monkeypatch, length, kept):
+    real = magic.units
+
+    def first_at_length(design):
+        return [dict(unit, length=length) for unit in real(design)][:1]
+
+    monkeypatch.setattr(magic, "units", first_at_length)
+    if kept:
+        magic.generate(DESIGNS["inpair"], tmp_path / "d.tcl", tmp_path / "d")
+    else:
+        with pytest.raises(magic.MagicError, match="generator changed l from 0.14 to 0.15"):
+            magic.generate(DESIGNS["inpair"], tmp_path / "d.tcl", tmp_path / "d")
 
 
 def test_devices_build_with_home_unset(tmp_path, monkeypatch):

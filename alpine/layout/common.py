@@ -7,6 +7,7 @@ from . import magic
 from .vias import via_stack
 
 DBU = 0.001
+NMOS = ("nfet_01v8", "nfet_01v8_lvt")  # the models that a p-tap ring can hold
 
 # DIMENSIONS IN NM
 TAP_WIDTH = 600

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import design as designs
-from .common import (TAP_WIDTH, LayoutError, draw_shapes, label, layer_index, new_layout, ptap_ring,
+from .common import (NMOS, TAP_WIDTH, LayoutError, draw_shapes, label, layer_index, new_layout, ptap_ring,
                      ring_sides, span, tap_ring, write_gds)
 from .vias import point, via_stack
 
@@ -84,9 +84,12 @@ def roles(design):
     devices = design["devices"]
     if sorted(devices) != ["M1", "M2", "MD"]:
         raise LayoutError(f"{cell}: the input pair has exactly the devices M1, M2 and MD, not {', '.join(devices)}")
+    model = devices["M1"]["model"]
+    if model not in NMOS:
+        raise LayoutError(f"{cell}: M1 is {model!r}, and only {' or '.join(NMOS)} sits in the p-tap ring")
     for name in ("M1", "M2", "MD"):
-        if devices[name]["model"] != "nfet_01v8":
-            raise LayoutError(f"{cell}: {name} must be an nfet_01v8 to sit in the p-tap ring")
+        if devices[name]["model"] != model:
+            raise LayoutError(f"{cell}: {name} is {devices[name]['model']!r}, not {model!r} like M1")
         if devices[name]["units"] != 4:
             raise LayoutError(f"{cell}: {name} must have 4 units, not {devices[name]['units']}")
     first, second, dummy = devices["M1"], devices["M2"], devices["MD"]

@@ -1,84 +1,80 @@
-import numpy as np
+import json
+import math
+from pathlib import Path
 
-from .. import design, kit, spice
+from .. import design
+from ..layout.common import NMOS
 
-FINGER_WIDTH_UM = 2.0
-LENGTH_UM = 1.0
-UNITS = 4
-SIDE_CURRENT_UA = 12.0
-TARGET_GMID = 17.0
-VDS = 1.0
-VSB = 0.2
+CORE = "chargeamp_core"
+PAIR = ("M1", "M2")
+UNITS = 4  # ABBA over BAAB
+DUMMY_FINGERS = 4
+SIZE = ("model", "finger_width_um", "fingers", "length_um")
 
-DECK = """* input pair finger sweep at tt
-.lib "{lib}" tt
-.temp 27
-vd d 0 {vd}
-vg g 0 0.6
-vs s 0 {vs}
-xm d g s 0 sky130_fd_pr__nfet_01v8 L={length} W={width} nf=1
-.control
-dc vg {vg_start} 1.4 0.002
-let id = -i(vd)
-wrdata finger.txt id
-.endc
-.end
-"""
+PORTS = {"inp": "in", "inn": "in", "dp": "out", "dn": "out", "tail": "inout", "vss": "inout", "vdd": "inout"}
+NETS = {"M1": {"d": "dp", "g": "inp"}, "M2": {"d": "dn", "g": "inn"}}
 
 
-def sweep(folder):
-    text = DECK.format(lib=kit.model_lib(), vd=VSB + VDS, vs=VSB, vg_start=VSB + 0.2,
-                       length=LENGTH_UM, width=FINGER_WIDTH_UM)
-    spice.run(text, folder, name="finger")
-    data = np.loadtxt(folder / "finger.txt")
-    if data.ndim != 2 or data.shape[0] < 100:
-        raise spice.SpiceError(f"finger sweep in {folder} wrote too few points")
-    vgs = data[:, 0] - VSB
-    current = data[:, 1]
-    gm = np.gradient(current, vgs)
-    return vgs, current, gm / current
+class SizeError(ValueError):
+    pass
 
 
-def choose(vgs, current, gmid, side_current=SIDE_CURRENT_UA * 1e-6, units=UNITS, target=TARGET_GMID):
-    """Finger count, a multiple of the units, whose gm/ID at the side current lies nearest the target."""
-    candidates = []
-    for fingers in range(units, 64 + 1, units):
-        per_finger = side_current / fingers
-        if not current[0] < per_finger < current[-1]:
-            continue
-        point_gmid = float(np.interp(per_finger, current, gmid))
-        point_vgs = float(np.interp(per_finger, current, vgs))
-        candidates.append((abs(point_gmid - target), fingers, point_gmid, point_vgs))
-    if not candidates:
-        raise ValueError("no finger count reaches the side current within the sweep")
-    _, fingers, point_gmid, point_vgs = min(candidates)
-    return fingers, point_gmid, point_vgs
+def read_pair(path):
+    """The kit and the size of M1 in the amplifier core, once M2 is found to match it and the cell can hold both."""
+    path = Path(path)
+    try:
+        source = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizeError(f"design file missing: {path}") from None
+    except json.JSONDecodeError as error:
+        raise SizeError(f"design file {path} is not JSON: {error}") from None
+
+    if not isinstance(source, dict) or not isinstance(source.get("cells"), dict):
+        raise SizeError(f"{path}: no 'cells', so not a multi-cell design file")
+    if "kit" not in source:
+        raise SizeError(f"{path}: no 'kit'")
+    core = source["cells"].get(CORE)
+    if not isinstance(core, dict) or not isinstance(core.get("devices"), dict):
+        raise SizeError(f"{path}: no cell {CORE} with devices")
+    devices = core["devices"]
+
+    pair = {}
+    for name in PAIR:
+        device = devices.get(name)
+        if not isinstance(device, dict):
+            raise SizeError(f"{path}: {CORE} has no device {name}")
+        for key in (*SIZE, "s", "b"):
+            if key not in device:
+                raise SizeError(f"{path}: {CORE} device {name} has no '{key}'")
+        pair[name] = device
+    first, second = pair["M1"], pair["M2"]
+
+    for key in (*SIZE, "s", "b"):
+        if first[key] != second[key]:
+            raise SizeError(f"{path}: M1 and M2 differ in '{key}' ({first[key]!r} and {second[key]!r})")
+    if first["model"] not in NMOS:
+        raise SizeError(f"{path}: the pair is {first['model']!r}, and only {' or '.join(NMOS)} fits the p-tap ring")
+    fingers = first["fingers"]
+    if type(fingers) is not int or fingers < UNITS or fingers % UNITS:
+        raise SizeError(f"{path}: the pair has {fingers!r} fingers, not a positive multiple of {UNITS}")
+    for key in ("finger_width_um", "length_um"):
+        if type(first[key]) not in (int, float) or not (0 < first[key] < math.inf):
+            raise SizeError(f"{path}: the pair's {key} is {first[key]!r}, not a positive number")
+    if first["b"] != "vss":
+        raise SizeError(f"{path}: the pair's body is on {first['b']!r}, but the p-tap ring ties it to vss")
+    return source["kit"], {key: first[key] for key in SIZE}
 
 
-def build(folder, out_path, generator="alpine size-inpair"):
-    vgs, current, gmid = sweep(folder)
-    fingers, point_gmid, point_vgs = choose(vgs, current, gmid)
-    pair = {"model": "nfet_01v8", "finger_width_um": FINGER_WIDTH_UM, "fingers": fingers,
-            "length_um": LENGTH_UM, "units": UNITS, "s": "tail", "b": "vss"}
+def build(source_path, out_path, generator="alpine size-inpair"):
+    kit, size = read_pair(source_path)
+    devices = {name: {**size, "units": UNITS, **nets, "s": "tail", "b": "vss"} for name, nets in NETS.items()}
+    devices["MD"] = {**size, "fingers": DUMMY_FINGERS, "units": UNITS, "d": "vss", "g": "vss", "s": "vss", "b": "vss"}
     result = {
         "cell": "inpair",
-        "kit": "sky130",
-        "ports": {"inp": "in", "inn": "in", "dp": "out", "dn": "out",
-                  "tail": "inout", "vss": "inout", "vdd": "inout"},
-        "devices": {
-            "M1": {**pair, "d": "dp", "g": "inp"},
-            "M2": {**pair, "d": "dn", "g": "inn"},
-            "MD": {"model": "nfet_01v8", "finger_width_um": FINGER_WIDTH_UM, "fingers": 4,
-                   "length_um": LENGTH_UM, "units": 4, "d": "vss", "g": "vss", "s": "vss", "b": "vss"},
-        },
-        "operating_point": {
-            "corner": "tt",
-            "side_current_ua": SIDE_CURRENT_UA,
-            "vds_v": VDS,
-            "vsb_v": VSB,
-            "gm_over_id": round(point_gmid, 2),
-            "vgs_v": round(point_vgs, 3),
-        },
+        "kit": kit,
+        "sized_from": {"file": Path(source_path).as_posix(), "cell": CORE, "devices": list(PAIR)},
+        "ports": dict(PORTS),
+        "devices": devices,
     }
     design.save(result, out_path, generator)
     return result

@@ -1,0 +1,633 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import device as devices
+from . import passives
+
+# BENCH AND SENSOR
+C_PZT = 100e-12
+C_LOAD = 1e-12
+IBIAS = 2e-6
+THERMAL = 1.380649e-23 / 1.602176634e-19  # k/q in V/K
+CF_PLATE_UM = 4.85
+GAIN_FREQUENCY = 1e3
+PSRR_FREQUENCY = 10e3
+SIGMAS = 3.0
+TAIL_FINGER_OF_REPLICA_UM = 4.0  # the replica and the table's longest L
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    temp: int
+    vdd: float
+    ibias_scale: float
+
+    @property
+    def name(self):
+        return f"{self.process} {self.temp} C {self.vdd:.2f} V"
+
+    @property
+    def ibias(self):
+        return IBIAS * self.ibias_scale
+
+
+# the specification's corners
+CORNERS = {
+    "tt": Point("tt", 27, 1.8, 1.0),
+    "ss": Point("ss", 85, 1.71, 0.9),
+    "ff": Point("ff", -40, 1.89, 1.1),
+}
+HEADROOM_TEMPS = (-40, 27, 85)
+HEADROOM_VDD = (1.71, 1.89)
+VCM_LEVELS = (0.80, 0.90, 1.00)  # and vdd/2, added per point
+
+
+def headroom_points():
+    return [Point(process, temp, vdd, CORNERS[process].ibias_scale)
+            for process in ("tt", "ss", "ff") for temp in HEADROOM_TEMPS for vdd in HEADROOM_VDD]
+
+
+def vcm_levels(point):
+    return VCM_LEVELS + (round(point.vdd / 2, 4),)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# DEVICES
+@dataclass
+class Op:
+    """One device at its operating point: whole-device small-signal values, magnitudes."""
+    name: str
+    model: str
+    fingers: int
+    vgs: float
+    vds: float
+    vsb: float
+    id: float
+    gm: float
+    gds: float
+    gmbs: float
+    cgg: float
+    cgd: float
+    vdsat: float
+    vth: float
+    saturated: bool = True
+    off_grid: list = field(default_factory=list)
+
+    @property
+    def margin(self):
+        return self.vds - self.vdsat
+
+    @property
+    def gm_id(self):
+        return self.gm / self.id
+
+
+class Circuit:
+    """The amplifier's devices at one process corner and temperature."""
+
+    def __init__(self, sizes, point, folder=None):
+        self.sizes = sizes
+        self.point = point
+        self.folder = folder
+        self._fingers = {}
+
+    def finger(self, name):
+        if name not in self._fingers:
+            size = self.sizes.devices[name]
+            length = min(size["length_um"], devices.tables.grid.DEVICES[size["model"]].lengths_um[-1])
+            args = (size["model"], self.point.process, self.point.temp, length)
+            if self.folder is not None:
+                args += (str(self.folder),)
+            self._fingers[name] = devices.finger(*args)
+        return self._fingers[name]
+
+    def scale(self, name):
+        """Current of the drawn device over that of one table finger at the same bias (long devices scale as 1/L)."""
+        size = self.sizes.devices[name]
+        longest = devices.tables.grid.DEVICES[size["model"]].lengths_um[-1]
+        return size["fingers"] * min(1.0, longest / size["length_um"])
+
+    def op(self, name, vgs, vds, vsb, saturated=True):
+        point = self.finger(name).at(vgs, vds, vsb, clamp=True)
+        scale = self.scale(name)
+        size = self.sizes.devices[name]
+        return Op(name, size["model"], size["fingers"], vgs, vds, vsb,
+                  point["id"] * scale, point["gm"] * scale, point["gds"] * scale, point["gmbs"] * scale,
+                  point["cgg"] * size["fingers"], point["cgd"] * size["fingers"], point["vdsat"], point["vth"],
+                  saturated, point["off_grid"])
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        return self.finger(name).at(vgs, vds, vsb, clamp=True)["id"] * self.scale(name)
+
+    def vgs_for(self, name, current, vds, vsb=0.0):
+        return self.finger(name).vgs_for(current / self.scale(name), vds, vsb, clamp=True)["vgs"]
+
+    def series(self, name):
+        """Fingers in series of a device longer than the table's longest L, else 1."""
+        size = self.sizes.devices[name]
+        longest = devices.tables.grid.DEVICES[size["model"]].lengths_um[-1]
+        return max(1, round(size["length_um"] / longest)) if size["length_um"] > longest + 1e-9 else 1
+
+    def stack_diode(self, name, current, count):
+        """|VGS| of a diode-connected stack of count equal fingers, bodies at the supply, solved finger
+        by finger: the lower fingers in triode carry the current at their own VDS and VSB."""
+        finger = self.finger(name)
+        per_finger = current / self.sizes.devices[name]["fingers"]
+
+        edge = finger.vds_axis[0]
+
+        def current_at(vgs, vds, vsb):
+            """Finger current and its slope in VDS; below the grid's least VDS from the square law in triode."""
+            if vds >= edge:
+                point = finger.at(vgs, vds, vsb, clamp=True)
+                return point["id"], point["gds"]
+            point = finger.at(vgs, edge, vsb, clamp=True)
+            overdrive = max(vgs - point["vth"], 2 * edge)
+            scale = point["id"] / (edge * (2 * overdrive - edge))
+            return scale * vds * (2 * overdrive - vds), scale * (2 * overdrive - 2 * vds)
+
+        def drain_of(vgs, vsb, guess):
+            """VDS at which a finger in triode carries the stack's current, by guarded Newton steps."""
+            low, high = 0.0, vgs
+            vds = min(max(guess, 1e-4), vgs)
+            for _ in range(30):
+                current, slope = current_at(vgs, vds, vsb)
+                if current > per_finger:
+                    high = vds
+                else:
+                    low = vds
+                step = (per_finger - current) / max(slope, 1e-15)
+                following = vds + step
+                if not low < following < high:
+                    following = 0.5 * (low + high)
+                if abs(following - vds) < 2e-6:
+                    return following
+                vds = following
+            return vds
+
+        def top_current(vg):
+            source, guess = 0.0, 0.05
+            for _ in range(count - 1):
+                if current_at(vg - source, vg - source, source)[0] < per_finger:
+                    return -per_finger
+                guess = drain_of(vg - source, source, guess)
+                source += guess
+            return finger.at(vg - source, vg - source, source, clamp=True)["id"] - per_finger
+
+        # secant steps inside a bracket on the gate voltage
+        low, high = 0.2, 1.8
+        f_low, f_high = top_current(low), top_current(high)
+        if f_high < 0:
+            return high
+        if f_low > 0:
+            return low
+        for _ in range(60):
+            middle = high - f_high * (high - low) / (f_high - f_low)
+            if not low < middle < high:
+                middle = 0.5 * (low + high)
+            f_middle = top_current(middle)
+            if abs(f_middle) < 1e-5 * per_finger or high - low < 1e-5:
+                return middle
+            if f_middle > 0:
+                high, f_high = middle, f_middle
+                f_low *= 0.5
+            else:
+                low, f_low = middle, f_middle
+                f_high *= 0.5
+        return middle
+
+    def diode(self, name, current, guess=0.7, passes=4):
+        count = self.series(name)
+        if count > 1:
+            return self.stack_diode(name, current, count)
+        vgs = guess
+        for _ in range(passes):
+            vgs = self.vgs_for(name, current, max(vgs, 0.05))
+        return vgs
+
+
+@dataclass
+class Sizes:
+    """Device sizes by name (model, fingers, length_um, finger_width_um) and the passives."""
+    devices: dict
+    cm_f: float  # compensation capacitor, each side
+    cf_plate_um: float = CF_PLATE_UM
+    cm_plate_um: float = 0.0
+    reset_stack: int = 1
+
+    def fingers(self, name):
+        return self.devices[name]["fingers"]
+
+
+# OPERATING POINT
+def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, tolerance=1e-5, damping=0.5):
+    """Node voltages and device operating points of the symmetric amplifier in closed loop.
+
+    In normal operation the inputs sit at the outputs' common mode, because R_F is their only DC
+    path. In reset the inputs are held at 0 V, the start-up pair's gates sit at vcm, and the replica
+    of the reset path draws its current from each output."""
+    circuit = Circuit(sizes, point, folder)
+    vdd = point.vdd
+    nodes = {}
+
+    # BIAS CHAIN
+    vbn = circuit.diode("MB1", point.ibias, 0.6)
+    vbp = vdd - 0.8
+    for _ in range(4):
+        i_b2 = circuit.current("MB2", vbn, vbp)
+        vbp = vdd - circuit.diode("MB3", i_b2, vdd - vbp)
+    # the cascode bias diodes are long stacks, and their sinks' currents barely move with VDS
+    vbpc = vdd - 1.0
+    for _ in range(2):
+        i_b4 = circuit.current("MB4", vbn, vbpc)
+        vbpc = vdd - circuit.diode("MB5", i_b4, vdd - vbpc)
+    vbnc = 0.8
+    for _ in range(2):
+        i_b6 = circuit.current("MB6", vdd - vbp, vdd - vbnc)
+        vbnc = circuit.diode("MB7", i_b6, vbnc)
+    vref1 = 0.65
+    for _ in range(4):
+        i_r2 = circuit.current("MR2", vdd - vbp, vdd - vref1)
+        vref1 = circuit.diode("MR1", i_r2, vref1)
+
+    # reset path replica current, drawn from each output in reset
+    i_replica = circuit.current("MRS", vbn, 0.3) / 2 if reset else 0.0
+
+    # FIRST STAGE, SECOND STAGE AND BOTH CMFB LOOPS
+    pair = "M1S" if reset else "M1"
+    o1, out, tail, fp, sp, t1, c1x, t2, c2x = vref1, vcm, 0.25, vdd - 0.3, 0.3, vref1 + 0.5, 0.6, 0.3, vdd - 0.7
+    cm1g, cm2g = 0.6, vdd - 0.9
+    faults = []
+    for iteration in range(iterations):
+        before = np.array([o1, out, tail, fp, sp, t1, c1x, t2, c2x, cm1g, cm2g])
+        i0 = circuit.current("M0", vbn, max(tail, 0.05))
+        # R_F holds the inputs at the outputs' common mode; in reset the start-up pair's gates sit at vcm
+        gate = vcm if reset else out
+        tail = gate - circuit.vgs_for(pair, i0 / 2, max(fp - tail, 0.05), max(tail, 0.0))
+        # M9 and M10 share cm1g, so each side's sink takes half of what both folding sources leave
+        i3 = circuit.current("M3", vdd - vbp, max(vdd - fp, 0.05))
+        i4 = circuit.current("M4", vdd - vbp, max(vdd - fp, 0.05))
+        i9 = (i3 + i4 - i0) / 2
+        if i9 <= 0 or min(i3, i4) <= i9:
+            raise ModelError(f"{point.name}: the pair takes {i0 * 1e6:.2f} uA of the folding sources' "
+                             f"{i3 * 1e6:.2f} uA and {i4 * 1e6:.2f} uA, which leaves no current in a folding source's output branch")
+        fp = vbpc + circuit.vgs_for("M5", i9, max(fp - o1, 0.05), max(vdd - fp, 0.0))
+        sp = vbnc - circuit.vgs_for("M7", i9, max(o1 - sp, 0.05), max(sp, 0.0))
+        cm1g = circuit.vgs_for("M9", i9, max(sp, 0.05))
+
+        # CMFB1: the diode at cm1g sets the split of each sense pair
+        i_c7 = circuit.current("MC7", cm1g, cm1g)
+        i_t1 = circuit.current("MC5", vdd - vbp, max(vdd - t1, 0.05))
+        reference_side = i_c7 / 2
+        sense_side = i_t1 - reference_side
+        if sense_side <= 0.02 * i_t1:
+            faults.append("CMFB1")
+            sense_side = 0.02 * i_t1
+            reference_side = i_t1 - sense_side
+        vsg_sense = circuit.vgs_for("MC1", sense_side, max(t1 - c1x, 0.05))
+        vsg_reference = circuit.vgs_for("MC2", reference_side, max(t1 - cm1g, 0.05))
+        t1 = vref1 + vsg_reference
+        o1 = t1 - vsg_sense
+        c1x = circuit.diode("MC8", 2 * sense_side, c1x, passes=2)
+
+        # second stage and CMFB2
+        i11 = circuit.current("M11", o1, max(out, 0.05))
+        cm2g = vdd - circuit.vgs_for("M13", i11 + i_replica, max(vdd - out, 0.05))
+        i_d7 = circuit.current("MD7", vdd - cm2g, vdd - cm2g)
+        i_t2 = circuit.current("MD5", vbn, max(t2, 0.05))
+        reference_side2 = i_d7 / 2
+        sense_side2 = i_t2 - reference_side2
+        if sense_side2 <= 0.02 * i_t2:
+            faults.append("CMFB2")
+            sense_side2 = 0.02 * i_t2
+            reference_side2 = i_t2 - sense_side2
+        t2 = vcm - circuit.vgs_for("MD2", reference_side2, max(cm2g - t2, 0.05), max(t2, 0.0))
+        out = t2 + circuit.vgs_for("MD1", sense_side2, max(c2x - t2, 0.05), max(t2, 0.0))
+        c2x = vdd - circuit.diode("MD8", 2 * sense_side2, vdd - c2x, passes=2)
+
+        after = np.array([o1, out, tail, fp, sp, t1, c1x, t2, c2x, cm1g, cm2g])
+        change = np.max(np.abs(after - before))
+        if iteration > 3:
+            o1, out, tail, fp, sp, t1, c1x, t2, c2x, cm1g, cm2g = before + damping * (after - before)
+        if change < tolerance:
+            break
+    else:
+        raise ModelError(f"{point.name}, vcm {vcm:.3f} V: operating point did not settle in {iterations} passes")
+
+    faults = sorted(set(faults))
+    # the split of the pair that the folding sources leave, and the input difference it needs
+    split = (i3 - i9, i4 - i9)
+    pair_offset = 0.0
+    if not reset and abs(split[0] - split[1]) > 1e-12:
+        pair_offset = (circuit.vgs_for("M1", split[0], max(fp - tail, 0.05), max(tail, 0.0))
+                       - circuit.vgs_for("M2", split[1], max(fp - tail, 0.05), max(tail, 0.0)))
+    nodes = dict(pair_offset=pair_offset, vdd=vdd, vcm=vcm, vbn=vbn, vbp=vbp, vbpc=vbpc, vbnc=vbnc, vref1=vref1, tail=tail, fp=fp,
+                 o1=o1, sp=sp, cm1g=cm1g, t1=t1, c1x=c1x, out=out, cm2g=cm2g, t2=t2, c2x=c2x)
+
+    # EVERY SATURATED DEVICE AT ITS BIAS, magnitudes
+    ops = {}
+
+    def add(name, vgs, vds, vsb=0.0):
+        # a diode-connected stack is in saturation by connection, and no one finger stands for it
+        ops[name] = circuit.op(name, vgs, vds, vsb, saturated=circuit.series(name) == 1)
+
+    add("MB1", vbn, vbn)
+    add("MB2", vbn, vbp)
+    add("MB3", vdd - vbp, vdd - vbp)
+    add("MB4", vbn, vbpc)
+    add("MB5", vdd - vbpc, vdd - vbpc)
+    add("MB6", vdd - vbp, vdd - vbnc)
+    add("MB7", vbnc, vbnc)
+    add("MR2", vdd - vbp, vdd - vref1)
+    add("MR1", vref1, vref1)
+    add("M0", vbn, tail)
+    add(pair, (vcm if reset else out) - tail, fp - tail, tail)
+    add("M3", vdd - vbp, vdd - fp)
+    add("M4", vdd - vbp, vdd - fp)
+    add("M5", fp - vbpc, fp - o1, vdd - fp)
+    add("M7", vbnc - sp, o1 - sp, sp)
+    add("M9", cm1g, sp)
+    add("M11", o1, out)
+    add("M13", vdd - cm2g, vdd - out)
+    add("MC5", vdd - vbp, vdd - t1)
+    add("MC1", t1 - o1, t1 - c1x)
+    add("MC2", t1 - vref1, t1 - cm1g)
+    add("MC7", cm1g, cm1g)
+    add("MC8", c1x, c1x)
+    add("MD5", vbn, t2)
+    add("MD1", out - t2, c2x - t2, t2)
+    add("MD2", vcm - t2, cm2g - t2, t2)
+    add("MD7", vdd - cm2g, vdd - cm2g)
+    add("MD8", vdd - c2x, vdd - c2x)
+
+    currents = {
+        "ibias": point.ibias, "tail": i0, "fold": i3, "fold_n": i4, "branch": i9, "second": i11,
+        "cmfb1_tail": i_t1, "cmfb2_tail": i_t2, "bias_p": i_b2, "bias_pc": i_b4, "bias_nc": i_b6,
+        "replica": i_r2, "reset_replica": i_replica,
+    }
+    # supply current: every branch that vdd feeds, with the bench's ibias source
+    currents["idd"] = (point.ibias + i_b2 + i_b4 + i_b6 + i_r2 + i3 + i4 + 2 * i_t1
+                       + 2 * (i11 + i_replica) + i_d7 + 2 * sense_side2)
+    return OperatingPoint(point, vcm, reset, nodes, ops, currents, faults, circuit)
+
+
+@dataclass
+class OperatingPoint:
+    point: Point
+    vcm: float
+    reset: bool
+    nodes: dict
+    ops: dict
+    currents: dict
+    faults: list
+    circuit: Circuit
+
+    def margins(self):
+        """Each saturated device's |VDS| above its vdsat, in volts."""
+        return {name: op.margin for name, op in self.ops.items() if op.saturated}
+
+    def least_margin(self):
+        return least(self.margins())
+
+
+def least(margins):
+    """The device with the least margin and that margin; ties go to the first name in order."""
+    if not margins:
+        raise ModelError("no device margins to judge")
+    name = min(sorted(margins), key=lambda key: margins[key])
+    value = margins[name]
+    if not math.isfinite(value):
+        raise ModelError(f"margin of {name} is not a number")
+    return name, value
+
+
+# SMALL-SIGNAL FIGURES
+FREQUENCIES = np.logspace(-1, 12, 5201)
+
+
+def crossover(frequencies, loop):
+    """Crossover frequency of a loop gain that starts above 1, and its phase margin in degrees."""
+    magnitude = np.abs(loop)
+    if not magnitude[0] > 1:
+        raise ModelError(f"loop gain {magnitude[0]:.3g} at {frequencies[0]:g} Hz is below 1")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise ModelError("loop gain never falls below 1")
+    index = int(below[0])
+    phase = np.unwrap(np.angle(loop))
+    # interpolate on log frequency between the two points that bracket |T| = 1
+    low, high = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = low / (low - high)
+    f_low, f_high = np.log10(frequencies[index - 1]), np.log10(frequencies[index])
+    f_c = 10 ** (f_low + share * (f_high - f_low))
+    phase_c = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return f_c, 180.0 + math.degrees(phase_c)
+
+
+def three_db(frequencies, response, reference_frequency):
+    """First frequency above the reference where |response| falls 3 dB below its value there."""
+    magnitude = np.abs(response)
+    reference = np.interp(math.log10(reference_frequency), np.log10(frequencies), magnitude)
+    above = frequencies > reference_frequency
+    falling = np.nonzero(above & (magnitude < reference / math.sqrt(2)))[0]
+    if falling.size == 0:
+        raise ModelError("the closed-loop gain does not fall 3 dB within the frequency grid")
+    index = int(falling[0])
+    target = reference / math.sqrt(2)
+    share = (magnitude[index - 1] - target) / (magnitude[index - 1] - magnitude[index])
+    return 10 ** (math.log10(frequencies[index - 1]) + share * math.log10(frequencies[index] / frequencies[index - 1]))
+
+
+def two_pole(frequencies, gain, pole_a, pole_b, zero=None):
+    s = 2j * math.pi * frequencies
+    numerator = gain * (1 - s / zero) if zero else gain
+    return numerator / ((1 + s / pole_a) * (1 + s / pole_b))
+
+
+def sigma_vt(model_name, area_um2, coefficients):
+    """Threshold mismatch of a device pair, in volts, from the fitted Pelgrom coefficient."""
+    return coefficients[model_name]["a_vt_mv_um"] * 1e-3 / math.sqrt(area_um2)
+
+
+def area_of(size):
+    return size["finger_width_um"] * size["length_um"] * size["fingers"]
+
+
+def stage_values(op, sizes, process):
+    """The half-circuit values that every figure below uses."""
+    ops = op.ops
+    pair = "M1S" if op.reset else "M1"
+    m1, m3, m5, m7, m9, m11, m13 = (ops[name] for name in (pair, "M3", "M5", "M7", "M9", "M11", "M13"))
+    r_up = (m5.gm + m5.gmbs + m5.gds) / (m5.gds * (m3.gds + m1.gds))
+    r_down = (m7.gm + m7.gmbs + m7.gds) / (m7.gds * m9.gds)
+    r1 = 1 / (1 / r_up + 1 / r_down)
+    g2 = m11.gds + m13.gds
+    a2 = m11.gm / g2
+    c_f = passives.mim_of(process).capacitance(sizes.cf_plate_um, sizes.cf_plate_um)
+    c_m = passives.mim_of(process).capacitance(sizes.cm_plate_um, sizes.cm_plate_um)
+    c_in = m1.cgg
+    c_total = C_PZT + c_in
+    c1 = m5.cgd + m7.cgd + m11.cgg + m11.cgd * a2 + ops["MC1"].cgg
+    c_fold = m3.cgd + m1.cgd + (m5.cgg - m5.cgd)
+    c2 = C_LOAD + c_f * c_total / (c_f + c_total) + m11.cgd + m13.cgd + ops["MD1"].cgg
+    return dict(gm1=m1.gm, r1=r1, r_up=r_up, r_down=r_down, g2=g2, a2=a2, gm11=m11.gm, cgd11=m11.cgd,
+                c_f=c_f, c_m=c_m, c_in=c_in, c_total=c_total, c1=c1, c2=c2, c_fold=c_fold,
+                p_fold=(m5.gm + m5.gmbs) / c_fold, beta=c_f / (c_f + c_total))
+
+
+def open_loop(values, frequencies, gm1=None):
+    s = 2j * math.pi * frequencies
+    gm1 = values["gm1"] if gm1 is None else gm1
+    first = gm1 / (1 / values["r1"] + s * (values["c_m"] + values["c1"])) / (1 + s / values["p_fold"])
+    second = (values["gm11"] - s * values["cgd11"]) / (values["g2"] + s * values["c2"])
+    return first * second
+
+
+def cmfb1_loop(op, values, frequencies, miller=True):
+    """CMFB1 as a two-pole loop: the sense pairs into the diode at cm1g, which C_MIN loads, and the
+    first-stage outputs as the second pole after pole splitting by C_M."""
+    ops = op.ops
+    gm9 = ops["M9"].gm
+    g_a = ops["MC7"].gm + ops["MC7"].gds
+    c_a = 2 * ops["M9"].cgg + ops["MC7"].cgg
+    gm_m, r_o = 2 * gm9, values["r1"] / 2
+    c_b, c_c = 2 * values["c1"], 2 * values["c_m"]
+    c_min = c_c * (1 + gm_m * r_o) if miller else c_c
+    gain = ops["MC1"].gm / g_a * gm_m * r_o
+    pole_a = g_a / (c_a + c_min)
+    pole_b = gm_m * c_c / (c_a * c_b + c_c * (c_a + c_b))
+    zero = gm_m / c_c
+    loop = two_pole(frequencies / (2 * math.pi) * 2 * math.pi, gain, pole_a / (2 * math.pi), pole_b / (2 * math.pi),
+                    zero / (2 * math.pi))
+    return loop, dict(c_min=c_min, gain=gain, pole_a_hz=pole_a / (2 * math.pi), pole_b_hz=pole_b / (2 * math.pi),
+                      zero_hz=zero / (2 * math.pi))
+
+
+def cmfb2_loop(op, values, frequencies):
+    ops = op.ops
+    g_a = ops["MD7"].gm + ops["MD7"].gds
+    c_a = 2 * ops["M13"].cgg + ops["MD7"].cgg
+    gm_m, g_b, c_b = 2 * ops["M13"].gm, 2 * values["g2"], 2 * values["c2"]
+    gain = ops["MD1"].gm / g_a * gm_m / g_b
+    pole_a, pole_b = g_a / c_a, g_b / c_b
+    loop = two_pole(frequencies, gain, pole_a / (2 * math.pi), pole_b / (2 * math.pi))
+    return loop, dict(gain=gain, pole_a_hz=pole_a / (2 * math.pi), pole_b_hz=pole_b / (2 * math.pi))
+
+
+def closed_loop_gain_db(ideal_db, open_loop_db, c_f, c_total):
+    """Gain with a finite, real open-loop gain: the ideal gain less 20 log10(1 + 1/(A beta))."""
+    beta = c_f / (c_f + c_total)
+    loop = 10 ** (open_loop_db / 20) * beta
+    return ideal_db - 20 * math.log10(1 + 1 / loop)
+
+
+def reset_path(sizes, point, vcm, folder=None):
+    """Current of the reset replicas and the small-signal resistance of each reset stack at vcm."""
+    circuit = Circuit(sizes, point, folder)
+    vdd = point.vdd
+    vbn = circuit.diode("MB1", point.ibias, 0.6)
+    vsg_q = 0.8
+    for _ in range(3):
+        i_q = circuit.current("MRS", vbn, max(vdd - vsg_q - 0.1, 0.05))
+        vsg_q = circuit.diode("MRQ", i_q, vsg_q)
+    i_q2 = circuit.current("MRQ2", vsg_q, vdd - 0.5)
+    vgs_t = circuit.diode("MRT", i_q2, 0.5)
+    vsg_replica = 0.7
+    for _ in range(3):
+        i_r = circuit.current("MRT2", vgs_t, max(vcm - vsg_replica, 0.05))
+        vsg_replica = circuit.diode("MRRP", i_r / 2, vsg_replica)
+    replica = circuit.op("MRRP", vsg_replica, vsg_replica, 0.0)
+    per_finger = (replica.gm + replica.gmbs) / replica.fingers
+    resistance = sizes.reset_stack / per_finger
+    return dict(i_replica=i_r, vsg_replica=vsg_replica, r_rst=resistance, gm_id_replica=replica.gm_id)
+
+
+def figures(sizes, corner, coefficients, folder=None, miller=True):
+    """Every predicted row at one of the specification's corners."""
+    point = CORNERS[corner]
+    vcm = round(point.vdd / 2, 4)
+    op = operating_point(sizes, point, vcm, folder=folder)
+    values = stage_values(op, sizes, point.process)
+    frequencies = FREQUENCIES
+
+    # differential loop and closed-loop gain
+    amplifier = open_loop(values, frequencies)
+    loop = values["beta"] * amplifier
+    f_c, pm_dm = crossover(frequencies, loop)
+    ideal = C_PZT / values["c_f"]
+    closed = ideal * loop / (1 + loop)
+    gain_db = 20 * math.log10(abs(np.interp(math.log10(GAIN_FREQUENCY), np.log10(frequencies), np.abs(closed))))
+    f_high = three_db(frequencies, closed, GAIN_FREQUENCY)
+    open_loop_db = 20 * math.log10(values["gm1"] * values["r1"] * values["a2"])
+
+    # common-mode loops
+    loop1, cm1 = cmfb1_loop(op, values, frequencies, miller)
+    f_cm1, pm_cm1 = crossover(frequencies, loop1)
+    loop2, cm2 = cmfb2_loop(op, values, frequencies)
+    f_cm2, pm_cm2 = crossover(frequencies, loop2)
+
+    # reset: the start-up pair shares the tail, R_rst puts a zero and a pole into beta
+    reset = reset_path(sizes, point, vcm, folder)
+    r_rst = reset["r_rst"]
+    s = 2j * math.pi * frequencies
+    beta_reset = (1 + s * r_rst * values["c_f"]) / (1 + s * r_rst * (values["c_f"] + values["c_total"]))
+    pair = op.ops["M1"]
+    shared = op.circuit.finger("M1").vgs_for(pair.id / 2 / pair.fingers, pair.vds, pair.vsb, clamp=True)
+    gm1_reset = shared["gm"] * pair.fingers
+    f_reset, pm_reset = crossover(frequencies, beta_reset * open_loop(values, frequencies, gm1_reset))
+    zero_hz = 1 / (2 * math.pi * r_rst * values["c_f"])
+    reset_cost = math.degrees(math.atan(zero_hz / f_c))
+
+    # supply current with the 3 sigma CMFB1 offset on both second-stage sides
+    sense = sizes.devices["MC1"]
+    offset = SIGMAS * sigma_vt(sense["model"], area_of(sense), coefficients)
+    idd = op.currents["idd"] + 2 * op.ops["M11"].gm * offset
+
+    return dict(
+        corner=corner, gain_db=gain_db, f_high_hz=f_high, pm_dm_deg=pm_dm, crossover_hz=f_c,
+        pm_cm1_deg=pm_cm1, pm_cm2_deg=pm_cm2, pm_cm_deg=min(pm_cm1, pm_cm2), cm1_crossover_hz=f_cm1,
+        cm2_crossover_hz=f_cm2, c_min_f=cm1["c_min"], open_loop_db=open_loop_db, idd_ua=idd * 1e6,
+        idd_nominal_ua=op.currents["idd"] * 1e6, psrr_db=psrr_db(op, values, sizes, coefficients),
+        c_f_ff=values["c_f"] * 1e15, c_m_pf=values["c_m"] * 1e12, beta=values["beta"],
+        r_rst_ohm=r_rst, reset_zero_hz=zero_hz, reset_pole_hz=1 / (2 * math.pi * r_rst * (values["c_f"] + values["c_total"])),
+        reset_phase_cost_deg=reset_cost, pm_reset_deg=pm_reset, gm1_us=values["gm1"] * 1e6,
+        second_stage_gain=values["a2"], r1_ohm=values["r1"], faults=op.faults,
+    )
+
+
+def psrr_db(op, values, sizes, coefficients):
+    """Input-referred PSRR at 10 kHz from vdd with 3 sigma mismatch, as a sum of the main paths."""
+    ops = op.ops
+
+    def mismatch(name):
+        size = sizes.devices[name]
+        return SIGMAS * ops[name].gm_id * sigma_vt(size["model"], area_of(size), coefficients)
+
+    # pair: the folding node follows vdd through the cascode bias, and what survives of a threshold
+    # shift is the change of gds/gm with VGS
+    m1 = ops["M1"]
+    finger = op.circuit.finger("M1")
+    step = 0.005
+    upper = finger.at(m1.vgs + step, m1.vds, m1.vsb, clamp=True)
+    lower = finger.at(m1.vgs - step, m1.vds, m1.vsb, clamp=True)
+    slope = abs(math.log(upper["gds"] / upper["gm"]) - math.log(lower["gds"] / lower["gm"])) / (2 * step)
+    size = sizes.devices["M1"]
+    pair = m1.gds * slope * SIGMAS * sigma_vt(size["model"], area_of(size), coefficients)
+
+    # folding sources: vbp moves by gds of its sink over gm of its diode; unequal sources add their
+    # own difference of gm to the 3 sigma mismatch
+    supply = ops["MB2"].gds / ops["MB3"].gm
+    fold_cm = ops["M3"].gm * supply
+    fold = fold_cm * (mismatch("M3") + mismatch("M9")) + abs(ops["M3"].gm - ops["M4"].gm) * supply
+
+    # second stage: its loads see the whole supply step, referred through both stages
+    second = ops["M13"].gds * mismatch("M13") / (values["gm11"] * values["r1"])
+
+    referred = (pair + fold) / values["gm1"] + second / values["gm1"]
+    return -20 * math.log10(referred)

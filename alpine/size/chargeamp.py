@@ -1,0 +1,572 @@
+from ..model import chargeamp as model
+from ..model import device as devices
+from ..model import passives
+from . import topology
+
+TABLE_FOLDER = devices.tables.FOLDER
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# DESIGN RULES
+# length and gm/ID of each group at tt, the branch currents and the passives are the sizer's choice;
+# finger counts follow from the tt tables, so that every current ratio is a ratio of whole fingers
+GROUPS = {
+    # group: devices that share its length and current density
+    "bias_n": ("MB1", "M0", "MB2", "MB4", "MD5"),
+    "bias_p": ("MB3", "M3", "MC5", "MR2", "MB6"),
+    "pair": ("M1",),
+    "cascode_p": ("M5",),
+    "cascode_n": ("M7",),
+    "sink": ("M9", "MC7"),
+    "second": ("M11", "MR1"),
+    "load": ("M13", "MD7"),
+    "sense1": ("MC1",),
+    "sense2": ("MD1",),
+}
+FIXED = {
+    # switches, pseudo-resistor and reset bias at minimum or long sizes
+    "MS1": (1, 0.15), "MS2": (1, 0.15), "MS3": (1, 0.15), "MI1": (1, 0.15), "MI2": (1, 0.15),
+    "MFP1": (1, 0.5),
+    "MRS": (1, 4.0), "MRE": (1, 0.15), "MRQ": (16, 0.5), "MRQ2": (1, 4.0), "MRT": (1, 4.0), "MRT2": (1, 4.0),
+    "MRG": (1, 0.15), "MRU": (1, 0.15),
+}
+QUANTUM = 1e-6  # every branch current is a whole number of microamperes
+CASCODE_BIAS_LENGTH_UM = 4.0
+CASCODE_BIAS_MARGIN_V = 0.15  # the folding source's and sink's VDS above their vdsat, at tt
+REPLICA_LENGTH_UM = 4.0
+
+
+def _models():
+    result = {}
+    for name, (model_name, *_rest) in {**topology.BIAS, **topology.CORE}.items():
+        result[name] = model_name
+    return result
+
+
+def density(model_name, gm_id, length, vds=0.5, vsb=0.0, point=model.CORNERS["tt"], folder=TABLE_FOLDER):
+    """Current of one table finger at a gm/ID and length at tt, and its |VGS|."""
+    table = devices._table(model_name, point.process, point.temp, str(folder))
+    result = table.at(gm_id, length, vds, vsb)
+    return result["id"], result["vgs"]
+
+
+def fingers_for(current, per_finger, multiple=1, least=1):
+    count = max(least, round(current / per_finger / multiple) * multiple)
+    return int(max(count, multiple))
+
+
+def sizes_from(params, folder=TABLE_FOLDER):
+    """Fingers and lengths of every device from the sizer's variables."""
+    models = _models()
+    chosen = {}
+
+    def group(name, current_by_device, multiple=None):
+        """Fingers of one group: each finger carries a whole fraction of the current quantum,
+        near the density that the group's gm/ID and L give at tt, so every ratio in it is exact."""
+        length = params[f"l_{name}"]
+        per_finger, _ = density(models[GROUPS[name][0]], params[f"gmid_{name}"], length, folder=folder)
+        unit = QUANTUM / max(1, round(QUANTUM / per_finger))
+        steps = multiple or {}
+        for device, current in current_by_device.items():
+            chosen[device] = (fingers_for(current, unit, steps.get(device, 1)), length)
+
+    ibias = model.IBIAS
+    i_tail = params["i_tail"] * QUANTUM
+    i_branch = params["i_branch"] * QUANTUM
+    i_second = params["i_second"] * QUANTUM
+    i_cmfb1 = params["i_cmfb1"] * QUANTUM
+    i_cmfb2 = params["i_cmfb2"] * QUANTUM
+    i_replica = params["i_replica"] * QUANTUM
+    i_bias = params["i_bias"] * QUANTUM
+    group("bias_n", {"MB1": ibias, "M0": i_tail, "MB2": i_bias, "MB4": i_bias, "MD5": i_cmfb2})
+    group("bias_p", {"MB3": i_bias, "M3": i_tail / 2 + i_branch, "MC5": i_cmfb1, "MR2": i_replica, "MB6": i_bias})
+    group("pair", {"M1": i_tail / 2}, {"M1": 4})
+    group("cascode_p", {"M5": i_branch})
+    group("cascode_n", {"M7": i_branch})
+    group("sink", {"MC7": i_cmfb1, "M9": i_branch})
+    group("second", {"MR1": i_replica, "M11": i_second})
+    group("load", {"MD7": i_cmfb2, "M13": i_second})
+    group("sense1", {"MC1": i_cmfb1 / 2})
+    group("sense2", {"MD1": i_cmfb2 / 2})
+
+    # cascode bias diodes: long devices whose |VGS| exceeds the cascode's by the lower device's vdsat and a margin
+    tt = model.CORNERS["tt"]
+    for diode, cascode, lower, lower_model in (("MB5", "cascode_p", "bias_p", "pfet_01v8"),
+                                               ("MB7", "cascode_n", "sink", "nfet_01v8")):
+        lower_point = devices._table(lower_model, tt.process, tt.temp, str(folder)).at(
+            params[f"gmid_{lower}"], params[f"l_{lower}"], 0.3, 0.0)
+        lift = lower_point["vdsat"] + CASCODE_BIAS_MARGIN_V
+        cascode_model = models[GROUPS[cascode][0]]
+        cascode_point = devices._table(cascode_model, tt.process, tt.temp, str(folder)).at(
+            params[f"gmid_{cascode}"], params[f"l_{cascode}"], 0.3, min(lift, 0.8))
+        target = min(cascode_point["vgs"] + lift, 1.78)
+        table = devices._table(models[diode], tt.process, tt.temp, str(folder))
+        point = table.at_vgs(target, CASCODE_BIAS_LENGTH_UM, target, 0.0)
+        # a stack of long fingers in series acts as one longer device
+        series = max(1, round(point["id"] / i_bias))
+        chosen[diode] = (1, CASCODE_BIAS_LENGTH_UM * series)
+
+    for name, size in FIXED.items():
+        chosen[name] = size
+    chosen["MRRP"] = (params["replica_fingers"], REPLICA_LENGTH_UM)
+
+    result = {}
+    for name, model_name in models.items():
+        source = topology.SAME_AS.get(name, name)
+        fingers, length = chosen[source]
+        result[name] = {"model": model_name, "finger_width_um": topology.FINGER_WIDTH_UM,
+                        "fingers": int(fingers), "length_um": round(float(length), 3)}
+    for side in ("p", "n"):
+        for name in topology.reset_stack(side, params["reset_stack"]):
+            result[name] = {"model": "pfet_01v8", "finger_width_um": topology.FINGER_WIDTH_UM,
+                            "fingers": 1, "length_um": REPLICA_LENGTH_UM}
+    cm = params["c_m"]
+    plate = passives.mim("nom").side_for(cm)
+    sizes = model.Sizes(devices=result, cm_f=cm, cm_plate_um=round(plate, 2), reset_stack=params["reset_stack"])
+    return balanced(sizes, folder)
+
+
+def balanced(sizes, folder=TABLE_FOLDER):
+    """Match each CMFB mirror to the currents that the tt operating point gives.
+
+    The first-stage sinks and the second-stage loads copy the CMFB diodes, and the currents they must
+    carry differ from the planned ones by the replica's VDS offset and the folding sources' output
+    conductance. A mirror ratio off by a finger unbalances the CMFB pair and moves the common mode,
+    so the ratios are set once more from the op at tt."""
+    point = model.CORNERS["tt"]
+    op = model.operating_point(sizes, point, round(point.vdd / 2, 4), folder=str(folder))
+    devices_now = sizes.devices
+    for sink, copies, diode, ratio in (("M9", "M10", "MC7", op.currents["branch"] / op.currents["cmfb1_tail"]),
+                                       ("M13", "M14", "MD7", op.currents["second"] / op.currents["cmfb2_tail"])):
+        count = max(1, round(devices_now[diode]["fingers"] * ratio))
+        devices_now[sink] = dict(devices_now[sink], fingers=count)
+        devices_now[copies] = dict(devices_now[copies], fingers=count)
+    return sizes
+
+
+# SEARCH SPACE
+INTEGERS = {
+    "i_tail": (16, 36, 2), "i_branch": (2, 10, 1), "i_second": (3, 14, 1), "i_cmfb1": (1, 4, 1),
+    "i_cmfb2": (1, 4, 1), "i_replica": (1, 3, 1), "i_bias": (1, 2, 1), "replica_fingers": (1, 6, 1),
+    "reset_stack": (2, 16, 1),
+}
+LENGTHS = {
+    "bias_n": (1.0, 4.0), "bias_p": (1.0, 4.0), "pair": (0.35, 1.5), "cascode_p": (0.5, 2.0),
+    "cascode_n": (0.5, 2.0), "sink": (1.0, 4.0), "second": (0.15, 1.0), "load": (0.35, 2.0),
+    "sense1": (0.5, 2.0), "sense2": (0.5, 2.0),
+}
+GM_ID = {
+    "bias_n": (8, 18), "bias_p": (6, 14), "pair": (14, 21), "cascode_p": (8, 18), "cascode_n": (8, 18),
+    "sink": (8, 16), "second": (8, 18), "load": (8, 16), "sense1": (8, 18), "sense2": (8, 18),
+}
+C_M_RANGE = (1e-12, 8e-12)
+
+# the first trial: a design that met every constraint in an earlier search, so the sampler starts
+# inside the feasible region (the plan's starting budget misses the differential margin)
+START = dict(i_tail=20, i_branch=4, i_second=5, i_cmfb1=4, i_cmfb2=1, i_replica=1, i_bias=2,
+             replica_fingers=2, reset_stack=13, c_m=4.3e-12,
+             l_bias_n=2.4, gmid_bias_n=16.5, l_bias_p=2.9, gmid_bias_p=12.5, l_pair=1.4, gmid_pair=17.0,
+             l_cascode_p=1.95, gmid_cascode_p=13.5, l_cascode_n=1.7, gmid_cascode_n=16.0, l_sink=3.75,
+             gmid_sink=10.5, l_second=0.25, gmid_second=10.0, l_load=0.35, gmid_load=15.5, l_sense1=0.9,
+             gmid_sense1=15.0, l_sense2=1.15, gmid_sense2=9.0)
+
+
+def suggest(trial):
+    params = {}
+    for name, (low, high, step) in INTEGERS.items():
+        params[name] = trial.suggest_int(name, low, high, step=step)
+    for name, (low, high) in LENGTHS.items():
+        params[f"l_{name}"] = trial.suggest_float(f"l_{name}", low, high, step=0.05)
+    for name, (low, high) in GM_ID.items():
+        params[f"gmid_{name}"] = trial.suggest_float(f"gmid_{name}", low, high, step=0.5)
+    params["c_m"] = trial.suggest_float("c_m", *C_M_RANGE, step=0.1e-12)
+    return params
+
+
+# CONSTRAINTS
+# design rules of the plan beyond the specification's rows: open-loop gain at ss (Feedback network),
+# and the reset resistance window (Start-up and reset)
+OPEN_LOOP_MIN_DB = 100.0
+R_RST_MIN_OHM = 250e6
+R_RST_MAX_OHM = 2e9
+RESET_BRANCH_MIN = 0.5  # output branch current in reset over that in normal operation
+# outputs' common mode against vcm, in reset and in operation: half of the 50 mV that the reset
+# operating point is held to (Design review of the channel plan, second round, finding 14)
+OUTPUT_OFFSET_MAX_V = 0.025
+# guard bands of the sizer, the amounts by which a prediction must beat each limit
+GUARD = {
+    "headroom": 0.02, "gain": 0.05, "f_high": 0.10, "pm_dm": 5.0, "pm_cmfb": 5.0, "idd": 5.0,
+    "psrr": 5.0, "area": 10000.0, "open_loop": 1.0, "r_rst": 0.2, "pm_reset": 5.0,
+}
+FINGER_OVERHEAD_UM = 1.3
+ROUTING_FACTOR = 2.5
+CAPACITOR_RING_UM = 2.0
+EXIT_INFEASIBLE = 3
+
+
+class Infeasible(SizingError):
+    def __init__(self, unmet, trials):
+        super().__init__(f"no feasible trial in {trials}; never met: {', '.join(unmet)}")
+        self.unmet = unmet
+
+
+def load_limits(limits_path, config_path):
+    """The limits that the sizer meets: the specification's rows and the project's own."""
+    import tomllib
+    rows = {}
+    for path in (limits_path, config_path):
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except FileNotFoundError:
+            raise SizingError(f"limits file missing: {path}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise SizingError(f"limits file {path} cannot be read: {error}") from None
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    needed = {"gain": ("min", "max"), "f_high": ("min",), "pm_dm": ("min",), "pm_cmfb": ("min",),
+              "idd": ("max",), "psrr": ("min",), "area": ("max",), "headroom": ("min",), "pm_reset": ("min",)}
+    limits = {}
+    for name, bounds in needed.items():
+        if name not in rows:
+            raise SizingError(f"the specification has no row {name!r}")
+        for bound in bounds:
+            if bound not in rows[name]:
+                raise SizingError(f"row {name!r} has no {bound}")
+            limits[f"{name}_{bound}"] = float(rows[name][bound])
+    limits["headroom_min"] /= 1000.0  # the row is in mV
+    return limits
+
+
+def area_um2(sizes):
+    total = 0.0
+    for size in sizes.devices.values():
+        width, length = size["finger_width_um"], size["length_um"]
+        total += size["fingers"] * (width + FINGER_OVERHEAD_UM) * (length + FINGER_OVERHEAD_UM)
+    total *= ROUTING_FACTOR
+    for side in (sizes.cf_plate_um, sizes.cm_plate_um):
+        total += 2 * (side + CAPACITOR_RING_UM) ** 2
+    return total
+
+
+def margin_excess(margin, limit, guard):
+    """Scaled amount by which a least margin falls short of its guarded limit; at most 0 where it holds."""
+    return (limit + guard - margin) / 0.05
+
+
+def _headroom_task(args):
+    sizes, point, vcm, folder = args
+    try:
+        op = model.operating_point(sizes, point, vcm, folder=folder)
+    except model.ModelError:
+        return None
+    name, value = op.least_margin()
+    return value if not op.faults else min(value, -0.1)
+
+
+class Evaluator:
+    def __init__(self, limits, coefficients, folder=TABLE_FOLDER, pool=None):
+        self.limits = limits
+        self.coefficients = coefficients
+        self.folder = folder
+        self.pool = pool
+
+    def headroom(self, sizes, levels=(0.80, 1.00)):
+        tasks = [(sizes, point, vcm, str(self.folder)) for point in model.headroom_points() for vcm in levels]
+        results = self.pool.map(_headroom_task, tasks) if self.pool else list(map(_headroom_task, tasks))
+        return min(-1.0 if value is None else value for value in results)
+
+    def constraints(self, sizes):
+        """Each constraint as a scaled excess over its guarded limit: at most 0 where it holds."""
+        limits = self.limits
+        folder = str(self.folder)
+        values = {}
+        corners = {corner: model.figures(sizes, corner, self.coefficients, folder) for corner in model.CORNERS}
+        worst = lambda key, pick: pick(figures[key] for figures in corners.values())  # noqa: E731
+        values["gain_low"] = (limits["gain_min"] + GUARD["gain"] - worst("gain_db", min)) / 0.5
+        values["gain_high"] = (worst("gain_db", max) - limits["gain_max"] + GUARD["gain"]) / 0.5
+        values["f_high"] = (limits["f_high_min"] * (1 + GUARD["f_high"]) - worst("f_high_hz", min)) / limits["f_high_min"]
+        values["pm_dm"] = (limits["pm_dm_min"] + GUARD["pm_dm"] - worst("pm_dm_deg", min)) / 10
+        values["pm_cmfb"] = (limits["pm_cmfb_min"] + GUARD["pm_cmfb"] - worst("pm_cm_deg", min)) / 10
+        values["idd"] = (worst("idd_ua", max) - limits["idd_max"] + GUARD["idd"]) / 10
+        values["psrr"] = (limits["psrr_min"] + GUARD["psrr"] - worst("psrr_db", min)) / 10
+        values["area"] = (area_um2(sizes) - limits["area_max"] + GUARD["area"]) / limits["area_max"]
+        values["open_loop"] = (OPEN_LOOP_MIN_DB + GUARD["open_loop"] - corners["ss"]["open_loop_db"]) / 10
+        values["pm_reset"] = (limits["pm_reset_min"] + GUARD["pm_reset"] - worst("pm_reset_deg", min)) / 10
+
+        # reset: every process and temperature for the resistance, the corners for the branch current
+        resistances = []
+        for process, temp in model.devices.tables.grid.points():
+            point = model.Point(process, temp, model.CORNERS[process].vdd, model.CORNERS[process].ibias_scale)
+            resistances.append(model.reset_path(sizes, point, round(point.vdd / 2, 4), folder)["r_rst"])
+        values["r_rst_low"] = (R_RST_MIN_OHM * (1 + GUARD["r_rst"]) - min(resistances)) / R_RST_MIN_OHM
+        values["r_rst_high"] = (max(resistances) - R_RST_MAX_OHM / (1 + GUARD["r_rst"])) / R_RST_MAX_OHM
+        shortfall, offset = -1.0, 0.0
+        for corner, point in model.CORNERS.items():
+            vcm = round(point.vdd / 2, 4)
+            normal = model.operating_point(sizes, point, vcm, folder=folder)
+            reset = model.operating_point(sizes, point, vcm, reset=True, folder=folder)
+            ratio = reset.currents["branch"] / normal.currents["branch"]
+            shortfall = max(shortfall, RESET_BRANCH_MIN - ratio, 1.0 if reset.faults else -1.0)
+            offset = max(offset, abs(normal.nodes["out"] - vcm), abs(reset.nodes["out"] - vcm))
+        values["reset_branch"] = shortfall
+        values["output_level"] = (offset - OUTPUT_OFFSET_MAX_V) / OUTPUT_OFFSET_MAX_V
+
+        faults = sorted({fault for figures in corners.values() for fault in figures["faults"]})
+        values["cmfb_range"] = 1.0 if faults else -1.0
+
+        # headroom last, and only for a trial that holds everything else, because it costs 36 solves
+        if all(value <= 0 for value in values.values()):
+            margin = self.headroom(sizes)
+        else:
+            margin = min(model.operating_point(sizes, point, round(point.vdd / 2, 4), folder=folder).least_margin()[1]
+                         for point in model.CORNERS.values())
+        values["headroom"] = margin_excess(margin, limits["headroom_min"], GUARD["headroom"])
+        return values, corners
+
+    def objective(self, sizes, corners):
+        return corners["tt"]["idd_ua"] / self.limits["idd_max"] + area_um2(sizes) / self.limits["area_max"]
+
+
+# SEARCH
+SEED = 8
+TRIALS = 200
+
+
+def search(evaluator, trials=TRIALS, seed=SEED, log=print):
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    records = []
+
+    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.enqueue_trial({key: value for key, value in START.items()})
+
+    def objective(trial):
+        params = suggest(trial)
+        try:
+            sizes = sizes_from(params, evaluator.folder)
+            values, corners = evaluator.constraints(sizes)
+            score = evaluator.objective(sizes, corners)
+        except (model.ModelError, devices.tables.TableError, ValueError) as error:
+            values = {name: 10.0 for name in CONSTRAINT_NAMES}
+            score = 10.0
+            trial.set_user_attr("error", str(error))
+        for name in CONSTRAINT_NAMES:
+            trial.set_constraint(name, float(values[name]))
+        records.append((trial.number, score, dict(values), params))
+        if log:
+            failing = [name for name in CONSTRAINT_NAMES if values[name] > 0]
+            log(f"trial {trial.number:3d}: score {score:.3f}, "
+                + ("feasible" if not failing else "misses " + ", ".join(failing)))
+        return score
+
+    study.optimize(objective, n_trials=trials)
+    feasible = [record for record in records if all(value <= 0 for value in record[2].values())]
+    if not feasible:
+        unmet = [name for name in CONSTRAINT_NAMES if all(record[2][name] > 0 for record in records)]
+        raise Infeasible(unmet or ["no single trial met every constraint at once"], trials)
+    number, score, values, params = min(feasible, key=lambda record: (record[1], record[0]))
+    return params, number, len(feasible)
+
+
+CONSTRAINT_NAMES = ("gain_low", "gain_high", "f_high", "pm_dm", "pm_cmfb", "idd", "psrr", "area", "open_loop",
+                    "pm_reset", "r_rst_low", "r_rst_high", "reset_branch", "output_level", "cmfb_range", "headroom")
+
+
+# DESIGN FILE
+GENERATOR = "alpine size"
+CELLS = ("chargeamp_bias", "chargeamp_core", "chargeamp")
+BIAS_PINS = {port: port for port in topology.BIAS_PORTS}
+TOLERANCES = {
+    # stated before any ngspice run of the design; the prediction check holds ngspice to them at tt
+    "gain_db": {"abs": 0.2},
+    "f_high_hz": {"rel": 0.25},
+    "pm_dm_deg": {"abs": 10.0},
+    "pm_cm_deg": {"abs": 10.0},
+    "idd_ua": {"rel": 0.10},
+    "psrr_db": {"abs": 15.0},
+    "open_loop_db": {"abs": 6.0},
+    "margin_min_mv": {"abs": 30.0},
+    "r_rst_ohm": {"rel": 1.0},
+    "pm_reset_deg": {"abs": 10.0},
+    "output_reset_v": {"abs": 0.05},
+}
+
+
+def _device(name, model_name, size, nets, role, saturated, stack=None):
+    drain, gate, source, body = nets
+    entry = {"model": model_name, "finger_width_um": size["finger_width_um"], "fingers": size["fingers"],
+             "length_um": size["length_um"], "units": 1, "d": drain, "g": gate, "s": source, "b": body,
+             "role": role, "saturated": saturated}
+    if stack:
+        entry["stack"] = stack
+    return entry
+
+
+def _stack(name, model_name, count, nets, role):
+    """A diode-connected long device as count fingers of the table's longest L in series."""
+    drain, gate, source, body = nets
+    chain = [source] + [f"{name.lower()}_{index}" for index in range(1, count)] + [drain]
+    size = {"finger_width_um": topology.FINGER_WIDTH_UM, "fingers": 1, "length_um": CASCODE_BIAS_LENGTH_UM}
+    return {f"{name}S{index + 1}": _device(f"{name}S{index + 1}", model_name, size,
+                                           (chain[index + 1], gate, chain[index], body),
+                                           role + ", series stack", False, stack=name)
+            for index in range(count)}
+
+
+def cells_of(sizes):
+    def build(table):
+        result = {}
+        for name, (model_name, drain, gate, source, body, role, saturated) in table.items():
+            size = sizes.devices[name]
+            longest = CASCODE_BIAS_LENGTH_UM
+            if size["length_um"] > longest + 1e-9:
+                count = round(size["length_um"] / longest)
+                result.update(_stack(name, model_name, count, (drain, gate, source, body), role))
+            else:
+                result[name] = _device(name, model_name, size, (drain, gate, source, body), role, saturated)
+        return result
+
+    core = build(topology.CORE)
+    for side in ("p", "n"):
+        for name, (model_name, drain, gate, source, body, role, saturated) in topology.reset_stack(
+                side, sizes.reset_stack).items():
+            core[name] = _device(name, model_name, sizes.devices[name], (drain, gate, source, body), role,
+                                 saturated, stack=f"MRD{side.upper()}")
+    plates = {"CF": sizes.cf_plate_um, "CM": sizes.cm_plate_um}
+    for name, (top, bottom, role) in topology.CORE_CAPACITORS.items():
+        side = plates[name[:2]]
+        core[name] = {"model": "cap_mim_m3_1", "width_um": side, "length_um": side, "top": top,
+                      "bottom": bottom, "role": role}
+    return {
+        "chargeamp_bias": {"ports": dict(topology.BIAS_PORTS), "devices": build(topology.BIAS)},
+        "chargeamp_core": {"ports": dict(topology.CORE_PORTS), "devices": core,
+                           "instances": {"XBIAS": {"cell": "chargeamp_bias", "pins": dict(BIAS_PINS)}}},
+        "chargeamp": {"ports": dict(topology.TOP_PORTS), "devices": {},
+                      "instances": {"XCORE": {"cell": "chargeamp_core",
+                                              "pins": {port: topology.STRAPS.get(port, port)
+                                                       for port in topology.CORE_PORTS}}}},
+    }
+
+
+def sizes_of_design(design):
+    """The hand model's sizes from a design file: a series stack counts as one device of its whole length."""
+    devices_by_name = {}
+    for cell in ("chargeamp_bias", "chargeamp_core"):
+        for name, entry in design["cells"][cell]["devices"].items():
+            if entry["model"] == "cap_mim_m3_1":
+                continue
+            stack = entry.get("stack")
+            key = stack or name
+            size = {"model": entry["model"], "finger_width_um": entry["finger_width_um"],
+                    "fingers": entry["fingers"], "length_um": entry["length_um"]}
+            if stack and key in devices_by_name:
+                devices_by_name[key]["length_um"] = round(devices_by_name[key]["length_um"] + entry["length_um"], 6)
+            else:
+                devices_by_name[key] = size
+            if stack and stack.startswith("MRD"):
+                devices_by_name[name] = dict(size)
+    core = design["cells"]["chargeamp_core"]["devices"]
+    plate = core["CMP"]["width_um"]
+    c_m = passives.mim("nom").capacitance(plate, plate)
+    stack = sum(1 for entry in core.values() if entry.get("stack") == "MRDP")
+    return model.Sizes(devices=devices_by_name, cm_f=c_m, cf_plate_um=core["CFP"]["width_um"],
+                       cm_plate_um=plate, reset_stack=stack)
+
+
+LEVEL_NODES = ("vcm", "tail", "fp", "o1", "sp", "cm1g", "out", "cm2g", "vbp", "vbpc", "vbnc", "vref1")
+
+
+def predictions(sizes, evaluator):
+    """Every predicted figure of a sized design: rows at the corners, headroom at every point and
+    vcm, the reset operating point and the reset resistance."""
+    folder = str(evaluator.folder)
+    corners = {corner: model.figures(sizes, corner, evaluator.coefficients, folder) for corner in model.CORNERS}
+    for figures in corners.values():
+        figures.pop("corner")
+        figures.pop("faults")
+    headroom = []
+    for point in model.headroom_points():
+        for vcm in model.vcm_levels(point):
+            op = model.operating_point(sizes, point, vcm, folder=folder)
+            name, value = op.least_margin()
+            headroom.append({"process": point.process, "temp": point.temp, "vdd": point.vdd, "vcm": vcm,
+                             "margin_min_mv": round(value * 1e3, 1), "device": name})
+    levels = {}
+    for corner, point in model.CORNERS.items():
+        op = model.operating_point(sizes, point, round(point.vdd / 2, 4), folder=folder)
+        levels[corner] = {name: op.nodes[name] for name in LEVEL_NODES}
+    reset = {}
+    for corner, point in model.CORNERS.items():
+        vcm = round(point.vdd / 2, 4)
+        normal = model.operating_point(sizes, point, vcm, folder=folder)
+        held = model.operating_point(sizes, point, vcm, reset=True, folder=folder)
+        reset[corner] = {"vcm": vcm, "output_reset_v": held.nodes["out"], "output_v": normal.nodes["out"],
+                         "branch_reset_ua": held.currents["branch"] * 1e6,
+                         "branch_ua": normal.currents["branch"] * 1e6,
+                         "drain_currents_reset_ua": {name: op.id * 1e6 for name, op in held.ops.items()}}
+    resistance = {}
+    for process, temp in devices.tables.grid.points():
+        point = model.Point(process, temp, model.CORNERS[process].vdd, model.CORNERS[process].ibias_scale)
+        resistance[f"{process} {temp} C"] = model.reset_path(sizes, point, round(point.vdd / 2, 4), folder)["r_rst"]
+    return {"corners": _rounded(corners), "levels": _rounded(levels), "headroom": headroom, "reset": _rounded(reset),
+            "r_rst_ohm": _rounded(resistance), "area_um2": round(area_um2(sizes), 0)}
+
+
+def _rounded(value):
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_rounded(item) for item in value]
+    if isinstance(value, bool) or isinstance(value, int):
+        return value
+    if isinstance(value, float) or hasattr(value, "dtype"):
+        return float(f"{float(value):.5g}")
+    return value
+
+
+def write_design(params, sizes, evaluator, out_path, search_record):
+    from .. import design as designs
+    result = {
+        "kit": "sky130",
+        "top": "chargeamp",
+        "cells": cells_of(sizes),
+        "sizing": {"search": search_record, "variables": _rounded(params)},
+        "tolerances": TOLERANCES,
+        "predictions": predictions(sizes, evaluator),
+    }
+    designs.save(result, out_path, GENERATOR)
+    return result
+
+
+def build(out_path, limits_path, config_path, mismatch_path, trials=None, seed=None, jobs=1, log=print):
+    import multiprocessing
+    import tomllib
+    trials = TRIALS if trials is None else trials
+    seed = SEED if seed is None else seed
+    limits = load_limits(limits_path, config_path)
+    try:
+        with open(mismatch_path, "rb") as handle:
+            coefficients = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SizingError(f"mismatch coefficients missing: {mismatch_path}; run make tables") from None
+    for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
+        if name not in coefficients or "a_vt_mv_um" not in coefficients[name]:
+            raise SizingError(f"{mismatch_path} has no A_VT for {name}")
+    context = multiprocessing.get_context("fork")
+    pool = context.Pool(jobs) if jobs > 1 else None
+    try:
+        evaluator = Evaluator(limits, coefficients, pool=pool)
+        params, number, feasible = search(evaluator, trials, seed, log)
+        sizes = sizes_from(params)
+        record = {"sampler": "optuna TPE, multivariate, with constraints", "seed": seed, "trials": trials,
+                  "feasible_trials": feasible, "chosen_trial": number, "guard": GUARD}
+        return write_design(params, sizes, evaluator, out_path, record)
+    finally:
+        if pool:
+            pool.close()
+            pool.join()

@@ -1,0 +1,88 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from alpine import design
+from alpine.bench import headroom
+from alpine.model import chargeamp as model
+from alpine.size import chargeamp as sizer
+
+DESIGN = "designs/chargeamp.json"
+NETLIST = "netlist/chargeamp.spice"
+# the bench reads the margins after rst falls, with the inputs where the reset path left them; the
+# hand model puts them at the outputs' common mode, which is within a few mV of that
+MARGIN_TOLERANCE_MV = 10.0
+OUTPUT_TOLERANCE_V = 0.02
+BRANCH_TOLERANCE = 0.15
+
+
+@pytest.fixture(scope="module")
+def predictions():
+    return json.loads(Path(DESIGN).read_text())["predictions"]
+
+
+@pytest.mark.parametrize("process, temp, vdd", [("ff", 85, 1.71), ("ss", -40, 1.71)])
+def test_least_margin_against_the_headroom_bench(tmp_path, predictions, process, temp, vdd):
+    deck = Path("benches/headroom.sp").read_text().replace("../netlist/chargeamp.spice", str(Path(NETLIST).resolve()))
+    scale = model.CORNERS[process].ibias_scale
+    lines = headroom.report(headroom.simulate(deck, process, temp, vdd, tmp_path, ibias_scale=scale))
+    measured = {}
+    for line in lines:
+        match = re.match(r"headroom at vcm ([0-9.]+) V: least margin (-?[0-9.]+) mV", line)
+        if match:
+            measured[round(float(match.group(1)), 3)] = float(match.group(2))
+    assert len(measured) == 4
+    predicted = {round(row["vcm"], 3): row["margin_min_mv"] for row in predictions["headroom"]
+                 if (row["process"], row["temp"], row["vdd"]) == (process, temp, vdd)}
+    assert set(predicted) == set(measured)
+    for vcm, value in measured.items():
+        assert value == pytest.approx(predicted[vcm], abs=MARGIN_TOLERANCE_MV), f"vcm {vcm} V"
+        assert value > 50
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_reset_with_inputs_at_ground(tmp_path, predictions, corner):
+    """rst high with both inputs held at 0 V: the output branches keep their current and both outputs
+    sit at vcm (Design review of the channel plan, second round, finding 14)."""
+    point = model.CORNERS[corner]
+    result = headroom.operating_point(DESIGN, NETLIST, point.process, point.temp, point.vdd, tmp_path,
+                                      ibias_scale=point.ibias_scale)
+    vcm = result["vcm"]
+    assert vcm == pytest.approx(point.vdd / 2, abs=1e-6)
+    for output in ("outp", "outn"):
+        assert abs(result[output] - vcm) < 0.05, f"{output} at {result[output]:.3f} V"
+        assert result[output] == pytest.approx(predictions["reset"][corner]["output_reset_v"], abs=OUTPUT_TOLERANCE_V)
+    fingers = design.load(DESIGN)["cells"]["chargeamp_core"]["devices"]["M9"]["fingers"]
+    branch = abs(result["currents"]["XCORE.M9"]) * fingers * 1e6
+    assert branch > 0.5 * predictions["reset"][corner]["branch_ua"]
+    assert branch == pytest.approx(predictions["reset"][corner]["branch_reset_ua"], rel=BRANCH_TOLERANCE)
+    # the input pair is off, and the start-up pair carries the tail
+    assert abs(result["currents"]["XCORE.M1"]) < 1e-9
+
+
+def test_sizes_survive_the_design_file():
+    loaded = design.load(DESIGN)
+    sizes = sizer.sizes_of_design(loaded)
+    again = sizer.sizes_from({key: value for key, value in loaded["sizing"]["variables"].items()})
+    for name, size in again.devices.items():
+        assert sizes.devices[name]["fingers"] == size["fingers"], name
+        assert sizes.devices[name]["length_um"] == pytest.approx(size["length_um"]), name
+    assert sizes.reset_stack == again.reset_stack
+
+
+def test_design_note_tables_are_current(tmp_path):
+    from alpine.size import doc
+    copy = tmp_path / "chargeamp.md"
+    copy.write_text(Path("doc/chargeamp.md").read_text())
+    doc.write(copy, DESIGN)
+    assert copy.read_text() == Path("doc/chargeamp.md").read_text()
+
+
+def test_design_note_without_a_block_fails(tmp_path):
+    from alpine.size import doc
+    copy = tmp_path / "chargeamp.md"
+    copy.write_text(Path("doc/chargeamp.md").read_text().replace("<!-- begin generated levels -->", ""))
+    with pytest.raises(ValueError, match="levels"):
+        doc.write(copy, DESIGN)

@@ -1,0 +1,168 @@
+import json
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from alpine import design
+from alpine.model import chargeamp as model
+from alpine.model import device, passives
+from alpine.size import chargeamp as sizer
+
+DESIGN = "designs/chargeamp.json"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return sizer.sizes_of_design(design.load(DESIGN))
+
+
+# FEEDBACK CAPACITOR
+@pytest.mark.parametrize("process, expected_ff", [("tt", 50.0), ("ss", 57.9), ("ff", 42.8)])
+def test_feedback_capacitor_follows_the_corner(process, expected_ff):
+    mim = passives.mim_of(process)
+    assert mim.capacitance(4.85, 4.85) * 1e15 == pytest.approx(expected_ff, abs=0.05)
+
+
+def test_unknown_capacitor_corner_fails():
+    with pytest.raises(passives.PassiveError):
+        passives.mim_of("nokit")
+
+
+def test_gain_at_95_db_fails_the_row():
+    c_f = passives.mim_of("ss").capacitance(4.85, 4.85)
+    ideal = 20 * math.log10(model.C_PZT / c_f)
+    assert ideal == pytest.approx(64.75, abs=0.01)
+    gain = model.closed_loop_gain_db(ideal, 95.0, c_f, model.C_PZT)
+    # 1/beta is 1728 with the ss plate
+    assert gain == pytest.approx(ideal - 20 * math.log10(1 + (c_f + model.C_PZT) / c_f / 10 ** (95 / 20)), abs=1e-9)
+    assert gain == pytest.approx(64.484, abs=0.002)
+    assert gain < 64.5
+    assert model.closed_loop_gain_db(ideal, 100.0, c_f, model.C_PZT) > 64.5
+
+
+@pytest.mark.xfail(strict=True, reason="the plan's 64.44 dB takes 1/beta as 2001, the typical plate's; with the ss "
+                                       "plate 1/beta is 1728 and the gain 64.48 dB, which fails the row as well")
+def test_gain_at_95_db_is_the_plans_figure():
+    c_f = passives.mim_of("ss").capacitance(4.85, 4.85)
+    ideal = 20 * math.log10(model.C_PZT / c_f)
+    assert model.closed_loop_gain_db(ideal, 95.0, c_f, model.C_PZT) == pytest.approx(64.44, abs=0.01)
+
+
+# CMFB1 MILLER CAPACITANCE
+def test_c_min_against_a_hand_calculation(sizes):
+    point = model.CORNERS["tt"]
+    op = model.operating_point(sizes, point, 0.9)
+    values = model.stage_values(op, sizes, "tt")
+    _, details = model.cmfb1_loop(op, values, model.FREQUENCIES)
+    gm9 = op.ops["M9"].gm
+    r_out = (op.ops["M7"].gm + op.ops["M7"].gmbs) / op.ops["M7"].gds / op.ops["M9"].gds
+    r_in = (op.ops["M5"].gm + op.ops["M5"].gmbs) / op.ops["M5"].gds / (op.ops["M3"].gds + op.ops["M1"].gds)
+    r1 = r_out * r_in / (r_out + r_in)
+    c_m = passives.mim("nom").capacitance(sizes.cm_plate_um, sizes.cm_plate_um)
+    # both sides' C_M at cm1g, each multiplied by 1 + gm9 R1
+    hand = 2 * c_m * (1 + gm9 * r1)
+    assert details["c_min"] == pytest.approx(hand, rel=0.01)
+    assert details["c_min"] > 100 * 2 * c_m
+
+
+def test_dropping_the_miller_factor_moves_pm_cm(sizes):
+    point = model.CORNERS["tt"]
+    op = model.operating_point(sizes, point, 0.9)
+    values = model.stage_values(op, sizes, "tt")
+    with_factor, _ = model.cmfb1_loop(op, values, model.FREQUENCIES)
+    without, _ = model.cmfb1_loop(op, values, model.FREQUENCIES, miller=False)
+    pm_with = model.crossover(model.FREQUENCIES, with_factor)[1]
+    pm_without = model.crossover(model.FREQUENCIES, without)[1]
+    assert pm_with - pm_without > 20
+
+
+# LEAST MARGIN
+@pytest.mark.parametrize("margins", [{"M0": 0.061, "M9": 0.072}, {"M9": 0.072, "M0": 0.061}])
+def test_least_margin_in_either_order(margins):
+    assert model.least(margins) == ("M0", 0.061)
+
+
+def test_margin_just_under_the_limit_fails():
+    assert sizer.margin_excess(0.0499, 0.05, 0.0) > 0
+    assert sizer.margin_excess(0.0501, 0.05, 0.0) < 0
+
+
+@pytest.mark.parametrize("margins", [{}, {"M0": float("nan")}])
+def test_missing_or_garbled_margins_fail(margins):
+    with pytest.raises(model.ModelError):
+        model.least(margins)
+
+
+# CROSSOVER AND BANDWIDTH READINGS
+def test_crossover_of_a_one_pole_loop():
+    frequencies = np.logspace(0, 8, 4001)
+    loop = 1000 / (1 + 1j * frequencies / 100.0)
+    f_c, margin = model.crossover(frequencies, loop)
+    assert f_c == pytest.approx(1e5, rel=1e-3)
+    assert margin == pytest.approx(90.06, abs=0.05)
+
+
+def test_loop_that_never_crosses_fails():
+    frequencies = np.logspace(0, 3, 100)
+    with pytest.raises(model.ModelError):
+        model.crossover(frequencies, np.full(100, 10.0 + 0j))
+    with pytest.raises(model.ModelError):
+        model.crossover(frequencies, np.full(100, 0.5 + 0j))
+
+
+# INPUTS
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(device.tables.TableError, match="make tables"):
+        device.finger("nfet_01v8", "tt", 27, 1.0, str(tmp_path))
+
+
+def test_garbled_design_fails(tmp_path):
+    path = tmp_path / "chargeamp.json"
+    path.write_text(open(DESIGN).read()[:300])
+    with pytest.raises(design.DesignError):
+        design.load(path)
+
+
+def test_design_without_a_device_fails():
+    loaded = json.loads(open(DESIGN).read())
+    del loaded["cells"]["chargeamp_core"]["devices"]["M9"]
+    with pytest.raises(KeyError):
+        model.operating_point(sizer.sizes_of_design(loaded), model.CORNERS["tt"], 0.9)
+
+
+# RE-SOLVED OPERATING POINT
+def test_half_width_folding_source_shifts_the_operating_point(sizes):
+    point = model.CORNERS["tt"]
+    clean = model.operating_point(sizes, point, 0.9)
+    half = dict(sizes.devices)
+    half["M3"] = dict(half["M3"], fingers=half["M3"]["fingers"] // 2)
+    changed = model.Sizes(devices=half, cm_f=sizes.cm_f, cf_plate_um=sizes.cf_plate_um,
+                          cm_plate_um=sizes.cm_plate_um, reset_stack=sizes.reset_stack)
+    i3, i4, i0 = clean.currents["fold"], clean.currents["fold_n"], clean.currents["tail"]
+    assert clean.nodes["pair_offset"] == 0.0
+    expected = (i3 / 2 + i4 - i0) / 2
+    if expected <= 0 or i3 / 2 <= expected:
+        with pytest.raises(model.ModelError, match="folding source"):
+            model.operating_point(changed, point, 0.9)
+    else:
+        shifted = model.operating_point(changed, point, 0.9)
+        # both sinks share cm1g, so the lost current comes out of both output branches
+        assert shifted.currents["branch"] == pytest.approx(expected, rel=0.05)
+        assert shifted.currents["branch"] < 0.5 * clean.currents["branch"]
+        assert abs(shifted.nodes["pair_offset"]) > 0.005
+
+
+# INFEASIBLE SPECIFICATION
+def test_no_feasible_trial_exits_with_its_own_code(tmp_path):
+    limits = open("signoff/chargeamp.limits.toml").read().replace("max = 80\n", "max = 5\n", 1)
+    assert "max = 5\n" in limits
+    path = tmp_path / "limits.toml"
+    path.write_text(limits.replace('include = "signoff/chargeamp.limits.toml"', ""))
+    result = subprocess.run([sys.executable, "-m", "alpine", "size", "--limits", str(path), "--trials", "2",
+                             "--jobs", "1", "--out", str(tmp_path / "out.json")], capture_output=True, text=True)
+    assert result.returncode == sizer.EXIT_INFEASIBLE, result.stderr
+    assert "idd" in result.stderr
+    assert not (tmp_path / "out.json").exists()

@@ -1,6 +1,6 @@
 # alpine-sizer
 
-alpine-sizer sizes, draws and signs off the charge amplifier of a probe-array readout channel on SKY130 1.8 V devices. It builds its own gm/ID data from ngspice runs of the kit's models, writes xschem schematics and ngspice benches, generates every device in Magic and places and wires them with klayout.db. The device data are described in the design note "gm/ID tables and mismatch coefficients", and the first cell through this flow, the amplifier's NMOS input pair `inpair`, in the design note "Input pair", both in `doc/`.
+alpine-sizer sizes, draws and signs off the charge amplifier of a probe-array readout channel on SKY130 1.8 V devices. It builds its own gm/ID data from ngspice runs of the kit's models, sizes the amplifier from a hand model of those data with optuna, writes xschem schematics and ngspice benches, generates every device in Magic and places and wires them with klayout.db. The design notes in `doc/` describe the device data ("gm/ID tables and mismatch coefficients"), the amplifier at transistor level ("Charge amplifier at transistor level") and the first cell through the layout flow, the amplifier's input pair `inpair` ("Input pair").
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ make        # builds tables, designs, schematics, netlists and layouts, then run
 make test   # the same build, the test suite, and one sign-off run
 ```
 
-`make build` stops before sign-off. `make tables` sweeps the 36 gm/ID tables into `build/gmid/` and fits the mismatch coefficients into `designs/mismatch.toml`. The simulations run in parallel on every core that the process may use, and `JOBS=N` sets another count. `make gmid-doc` remakes the gm/ID picture and the generated table of the gm/ID note. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+`make build` stops before sign-off. `make tables` sweeps the 36 gm/ID tables into `build/gmid/` and fits the mismatch coefficients into `designs/mismatch.toml`. `make designs` sizes the amplifier from them into `designs/chargeamp.json`, with every predicted figure and its tolerance, and `make schematics benches` writes its xschem cells, netlists and the `headroom` bench. The simulations run in parallel on every core that the process may use, and `JOBS=N` sets another count. `make gmid-doc` remakes the gm/ID picture and the generated table of the gm/ID note, and `make chargeamp-doc` the generated tables of the amplifier's note. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
 ## Tools
 
@@ -25,9 +25,10 @@ The project needs these tools on `PATH`: ngspice, Magic, netgen, xschem, KLayout
 |---|---|
 | `alpine/` | the Python package |
 | `designs/` | sizing results and mismatch coefficients, generated |
-| `xschem/` | schematics, generated, and the repository rcfile |
+| `xschem/` | schematics and symbols, generated, and the repository rcfile |
 | `netlist/` | SPICE netlists from xschem, generated |
 | `magic/` | device generation scripts, generated |
+| `benches/` | ngspice benches, generated |
 | `signoff/` | `chargeamp.toml`, the locked limits, `pending` |
 | `tests/` | pytest suites, `cases/` (own inputs), `fixtures/` (files from elsewhere), `faults/` |
 | `doc/` | design notes, the design review, studies |

@@ -1,6 +1,6 @@
 # Input pair
 
-`inpair` is the charge amplifier's NMOS input pair. M1 takes `inp` and drives `dp`, M2 takes `inn` and drives `dn`, and both sources meet at `tail`. The devices are `sky130_fd_pr__nfet_01v8`, because a PMOS pair has no tail headroom at an input common mode near 0.9 V. The body is the substrate, which the cell's own p-tap ring ties to `vss`.
+`inpair` is the charge amplifier's NMOS input pair. M1 takes `inp` and drives `dp`, M2 takes `inn` and drives `dn`, and both sources meet at `tail`. The devices are `sky130_fd_pr__nfet_01v8_lvt`. A PMOS pair has no tail headroom at an input common mode near 0.9 V, and the regular `nfet_01v8` leaves the tail sink 23 mV to 72 mV short of VDSAT + 50 mV at the lowest `vcm` of 0.80 V (Design review of the channel plan, Review of the rules, E1 to E4). The body is the substrate, which the cell's own p-tap ring ties to `vss`.
 
 ![inpair layout](inpair.png)
 
@@ -20,31 +20,42 @@ The picture is generated from `build/gds/inpair.gds` by `make picture`.
 
 ## Sizes
 
-`alpine size-inpair` sweeps one 2.0 um finger at L = 1.0 um at tt and 27 C, with VDS = 1.0 V and VSB = 0.2 V, and picks the finger count, in steps of the four units, whose gm/ID at 12 uA a side lies nearest 17. `designs/inpair.json` keeps the result.
+The gm/ID tables size the pair as devices M1 and M2 of the cell `chargeamp_core` in the amplifier's design file. `alpine size-inpair --from FILE` copies their model, finger width, finger count and length into `designs/inpair.json`, adds the four dummies in the same model, width and length, and keeps the cell's own net names. It stops with an error if the file is missing or not JSON, if the core, M1 or M2 is absent, if M1 and M2 differ in size, source or body, if the model is not an NMOS device, if the finger count is not a multiple of the four units, or if the body is not on `vss`.
+
+Until the sizer writes `designs/chargeamp.json`, the size comes from `tests/cases/chargeamp_pair.json`, which holds only the pair at a provisional size.
 
 | Device | Fingers | Finger width | L | Units | Nets (d, g, s, b) |
 |---|---|---|---|---|---|
-| M1 | 8 | 2.0 um | 1.0 um | 4 of 2 fingers | `dp`, `inp`, `tail`, `vss` |
-| M2 | 8 | 2.0 um | 1.0 um | 4 of 2 fingers | `dn`, `inn`, `tail`, `vss` |
-| MD | 4 | 2.0 um | 1.0 um | 4 of 1 finger | all on `vss` |
+| M1 | 12 | 2.0 um | 0.5 um | 4 of 3 fingers | `dp`, `inp`, `tail`, `vss` |
+| M2 | 12 | 2.0 um | 0.5 um | 4 of 3 fingers | `dn`, `inn`, `tail`, `vss` |
+| MD | 4 | 2.0 um | 0.5 um | 4 of 1 finger | all on `vss` |
 
-At that point the sweep gives a gm/ID of 17.7 and a VGS of 0.683 V (run: `alpine size-inpair` in `make build`). The schematic emits every finger as its own `nf=1` instance, 20 in all, so that ngspice bins each finger as Magic extracts it.
+The schematic emits every finger as its own `nf=1` instance, 28 in all, so that ngspice bins each finger as Magic extracts it.
 
 ## Layout
 
-Magic generates each unit with `magic::gencell` and no guard ring of its own (`magic/inpair_devices.tcl`). klayout.db places the units in two rows, D A B B A D over D B A A B D, where A is M1, B is M2 and D a dummy. The bottom row is the top row turned by 180 degrees with M1 and M2 exchanged, so every drawn layer of the cell is point-symmetric and both sides see the same wiring. Each row has met2 trunks for `tail`, `dp`, `dn`, `inp` and `inn`, and five met3 lines join the rows.
+Magic generates each unit with `magic::gencell` and no guard ring of its own (`magic/inpair_devices.tcl`). The script stops if the kit's generator changes any parameter it was given, which it does below L = 0.15 um or W = 0.42 um for `nfet_01v8_lvt`. klayout.db places the units in two rows, D A B B A D over D B A A B D, where A is M1, B is M2 and D a dummy. The bottom row is the top row turned by 180 degrees with M1 and M2 exchanged, so every drawn layer of the cell is point-symmetric and both sides see the same wiring. Each row has met2 trunks for `tail`, `dp`, `dn`, `inp` and `inn`, and five met3 lines join the rows.
+
+Each generated unit carries its own lvtn, which encloses the gates by 0.18 um and stops 0.11 um inside the diffusion's side edges. With 0.6 um of diffusion between units, the lvtn shapes are 0.82 um apart, clear of the 0.38 um spacing rule, so we do not merge them over the row as we do the nsdm.
 
 A p-tap ring tied to `vss` surrounds the array and is its only substrate tap. An n-well ring with an n-tap tied to `vdd` surrounds that, to collect carriers injected by digital logic nearby. `python -m alpine guardring` checks that both rings are closed, contacted with no bare stretch over 1.0 um and tied to their nets, that the p-tap ring holds every gate, and that no other substrate tap lies inside it.
 
+The figures below come from runs on 2026-12-24 in a copy of commit 28d841a with the lvt pair applied, at the provisional size.
+
 | Figure | `inpair` | `inpair_nf3` | Run |
 |---|---|---|---|
-| Area | 479.22 um2 | 577.77 um2 | `signoff run signoff/chargeamp.toml`, figure `CELL.area_um2` |
-| Outline | 25.09 um x 19.10 um | 30.25 um x 19.10 um | prBoundary written by `alpine layout` |
-| Wiring capacitance | 59.79 fF | 76.16 fF | `signoff run signoff/chargeamp.toml`, figure `CELL.wiring_fF` |
-| DRC and LVS | clean | clean | `signoff run signoff/chargeamp.toml`, checks `drc` and `lvs` |
+| Area | 444.07 um2 | 577.77 um2 | `signoff run signoff/chargeamp.toml --only drc,lvs,faults -j 2`, figure `CELL.area_um2` |
+| Outline | 23.25 um x 19.10 um | 30.25 um x 19.10 um | prBoundary written by `alpine layout` |
+| Wiring capacitance | 62.56 fF | 76.16 fF | `signoff run signoff/chargeamp.toml --only pex -j 2`, figure `CELL.wiring_fF` |
+| DRC and LVS | clean | clean | `signoff run signoff/chargeamp.toml --only drc,lvs,faults -j 2` |
+| Guard-ring fault | caught | | same run, fault `guard_ring` |
 
-`inpair_nf3` (`tests/cases/inpair_nf3.json`) is the same pair with three fingers a unit, so each unit ends on a drain. It is signed off beside `inpair` to show that the generator handles an odd finger count.
+LVS tells the two models apart. A run of `--only lvs` with the schematic of `inpair` edited to `nfet_01v8` failed on the device counts of both models.
+
+`inpair_nf3` (`tests/cases/inpair_nf3.json`) is the lvt pair with three fingers a unit at L = 1.0 um, so each unit ends on a drain. It is signed off beside `inpair` so that the generator is checked on an odd finger count whatever count the sizer picks.
 
 ## Open points
 
-The pair needs more gate-source voltage than the plan assumes. The device studies (Device studies for the second plan review, Input pair tail) give 0.63 V to 0.75 V over the corners and crossings instead of 0.52 V, so at the lowest `vcm` of 0.80 V the tail sits at 0.08 V to 0.17 V and a tail sink is 23 mV to 72 mV short of VDSAT + 50 mV. Our review of that case (Design review of the channel plan, Review of the rules, E1 to E4) prefers an `nfet_01v8_lvt` pair, which leaves at least 23 mV, and the sizer settles it before the first stage is built. The same review finds that this pair alone gives about 2.8 fC of input charge noise from 100 Hz to 50 kHz, against the 0.5 fC stretch row.
+- The size is provisional until the sizer writes `designs/chargeamp.json`, and the figures above must be remade then.
+- More than one finger a unit needs L of at least 0.3 um, because Magic otherwise alternates the gate contacts above and below the diffusion and the placer refuses the unit.
+- The lvt pair lowers the pair's input charge noise from about 2.8 fC to 0.72 fC from 100 Hz to 50 kHz (Design review of the channel plan, Review of the rules, E2 to E4), which is still above the 0.5 fC stretch row. The offset sigma rises from 1.37 mV to 1.76 mV (same review, Second review).
