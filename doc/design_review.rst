@@ -24,7 +24,7 @@ First review
      - The MIM corners move a 50 fF C_F to 57.9 fF (ss) and 42.8 fF (ff), so the gain reads 64.75 dB and 67.37 dB with ideal loop gain, and 95 dB of open-loop gain at ss gives 64.44 dB.
      - serious
      - C_F as one square plate, corner area capacitance and dw in the hand model, open-loop gain of at least 100 dB at ss as a sizing constraint, one trim after the first extraction, symmetric feedback crossings.
-     - Not covered yet. The hand model and the ``ac`` bench come with the sizer and the amplifier.
+     - Partly. ``tests/test_model.py`` holds the hand model's C_F at 57.9 fF and 42.8 fF from the kit's capacitor corners, and a case at 95 dB of open-loop gain, which gives 64.48 dB and fails the row (the plan's 64.44 dB takes 1/beta of the typical plate; that case is a listed miss). The sizer holds 100 dB at ss with a guard band. The ``ac`` bench comes with the next issue, and the trim with the layout.
    * - 3
      - Multi-finger instances bin on their total width in ngspice while Magic extracts each finger, so a 20 x 1 um ``pfet_01v8`` instance carries 0.63 times the current of twenty 1 um devices, and a 1:10 mirror gave 15.85 uA emitted against 19.88 uA extracted.
      - serious
@@ -34,12 +34,12 @@ First review
      - PSRR is invisible before sign-off, because a symmetric schematic has no differential response to ``vdd`` and reads about 306 dB for any sizing.
      - serious
      - A hand-model PSRR term with 3 sigma offsets from fitted Pelgrom coefficients, and a schematic ``ac`` run with 30 samples at each corner in the sizer's check.
-     - Not covered yet. It comes with the mismatch fit, the hand model and the ``ac`` bench.
+     - Partly. The hand model's PSRR sums the supply paths with 3 sigma threshold mismatch from ``designs/mismatch.toml``, and the sizer holds it to 65 dB. The ``ac`` bench with 30 samples comes with the next issue.
    * - 5
      - The Miller-factor fault reaches the prediction check only through a re-size, under which no trial is feasible, so the build stops or the check reads the clean predictions.
      - serious
      - ``alpine predict`` re-evaluates the hand model on the fixed sizes, ``pm_cm`` comes from the two-pole transfer function with C_MIN at ``cm1g``, and "no feasible trial" is its own exit.
-     - Not covered yet. It comes with the prediction check, and the fault entry comes with it.
+     - Partly. The hand model's CMFB1 loop carries C_MIN = 2 C_M (1 + gm9 R1) at ``cm1g``, checked against a hand calculation, and dropping the factor moves its margin from 83 degrees to below 0 (``tests/test_model.py``). The infeasible exit (code 3, naming the unmet constraints) has its test. ``alpine predict``, the prediction check and the fault entry come with the next issue.
    * - 6
      - The half-width load fault is caught only through unequal supply coupling of about Delta g_ds / gm1, roughly 60 dB, so it may escape.
      - minor
@@ -69,7 +69,7 @@ First review
      - A gm1 of 220 uS at 10 uA asks for a gm/ID of 22, and the replica's VDS offset with a CMFB1 offset leaves 4 uA of the 80 uA row in one sample.
      - minor
      - Budget from the tables (gm/ID 17 to 20), and the current row of the hand model includes the replica offset and a 3 sigma CMFB1 offset.
-     - Partly. The input pair is sized at 12 uA a side for a gm/ID near 17 from a short sweep (``alpine size-inpair``). The tables and the hand model are not built yet.
+     - Yes for the budget, partly for the check. ``alpine size`` sizes from the gm/ID tables, and the hand model's current includes the replica's VDS offset and a 3 sigma CMFB1 offset on both second-stage sides. ``idd_ua`` against the hand model at ff with 30 samples comes with the ``ac`` bench.
 
 Second review
 -------------
@@ -184,3 +184,43 @@ The rules above change the plan, so a reviewer with no part in them got only the
      - The lvt pair is preferred, rechecked at the final DAC range.
 
 The reviewer rejected rule A as first written and accepted B to E with the changes above. Two further points came out of the review. The drawn pair alone gives 2.8 fC of input charge noise from 100 Hz to 50 kHz against the 0.5 fC stretch row, so that row looks out of reach with ``nfet_01v8``. R_F reaches about 2e18 ohm at -40 C, where keeping gmin under 1 % of its conductance needs 4e-21 S, and no floating-node op converged reliably at any gmin tried.
+
+Second round of the plan review
+-------------------------------
+
+The second round of "Design review of the channel plan" took the five cases above and the rules that answered them, and one fresh reviewer, who saw only the requirements, the plan and the earlier findings, worked the changed architecture with short ngspice runs at the nine process and temperature points. Its findings, and what covers each of them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A PMOS second stage puts the first-stage outputs near ``vdd`` minus 1.0 V, and CMFB1's NMOS sense tail goes negative at 1.71 V and -40 C. A ``pfet_01v8_lvt`` second stage moves 0.40 V over the corners and runs out of room at ff and 85 C.
+     - serious
+     - NMOS second stage (``nfet_01v8``), so the first-stage outputs sit one NMOS VGS above ``vss``. CMFB1 senses with ``pfet_01v8_lvt`` pairs on PMOS tails, ``vref1`` comes from an NMOS replica of the second stage, and CMFB2 senses with ``nfet_01v8_lvt`` pairs.
+     - The sizer's headroom constraint at all 18 points, and the ``headroom`` bench on the schematic ``signoff sim signoff/chargeamp.toml headroom --schematic`` on commit d53acff: at least 81.1 mV at all 18 points. ``tests/test_chargeamp.py`` holds the hand model's least margin to the bench within 10 mV at ff, 85 C, 1.71 V and at ss, -40 C, 1.71 V. The row stays on the pending list until the layout exists.
+   * - 13
+     - The regular-threshold pair leaves its tail sink 23 mV to 72 mV short at ``vcm`` = 0.80 V.
+     - serious
+     - ``nfet_01v8_lvt`` input pair, with the tail sink's size left to the sizer under the headroom constraint.
+     - The pair in ``designs/chargeamp.json`` and the redrawn ``inpair`` cell are ``nfet_01v8_lvt``, and ``inpair`` passes DRC and LVS in sign-off. The ``headroom`` bench at ``vcm`` = 0.80 V the tail sink keeps at least 123.8 mV, same run.
+   * - 14
+     - With the pair off at power-up, CMFB1 cannot pull the first-stage outputs down against the folding sources, because a cross-coupled amplifier with diode loads reaches only twice its balanced current, and the outputs fall to 0 V at all nine points.
+     - serious
+     - A start-up pair of ``nfet_01v8_lvt`` devices with its gates at ``vcm`` while ``rst`` is high shares the tail and keeps the output branches' current, and never touches an input.
+     - The start-up pair, its switches and the reset path are in the schematic. ``tests/test_chargeamp.py`` runs the op with ``rst`` high and both inputs held at 0 V at tt, ss and ff against the hand model's reset operating point on commit d53acff both outputs lie within 7 mV of ``vcm`` and the output branches carry 4.50 uA to 5.44 uA, as the hand model predicts. The ``startup`` bench and row come with the next issue and are on the pending list.
+   * - 15
+     - The half-width folding source carries 8.5 uA against the pair's 12 uA, so CMFB1 cuts M9 and M10 and the second stage starves; a Delta g_ds / gm1 estimate does not describe it.
+     - minor
+     - The hand model re-solves the operating point with the changed source and predicts PSRR from it, and the fault is simulated as it stands.
+     - Partly. The hand model evaluates both folding sources and shares what they leave between M9 and M10 (``tests/test_model.py`` halves one source and checks the output branch's current against that split). The fault's patch, its PSRR prediction and the comparison with the patched netlist's op come with the layout.
+   * - 16
+     - The reset path's beta zero costs atan(fz / f_c) at the crossover: 21 degrees at R_rst = 100 Mohm with the ff plate.
+     - minor
+     - R_rst of at least 250 Mohm, and a row of our own, ``pm_reset``, of at least 45 degrees.
+     - The sizer holds R_rst between 250 Mohm and 2 Gohm, with 20 % guard bands, at all nine process and temperature points 0.96 Gohm to 1.2 Gohm predicted in ``designs/chargeamp.json``, and predicts the margin in reset. The ``loop`` bench in reset and the ``pm_reset`` row come with the next issue and are on the pending list.

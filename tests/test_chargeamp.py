@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -86,3 +87,26 @@ def test_design_note_without_a_block_fails(tmp_path):
     copy.write_text(Path("doc/chargeamp.md").read_text().replace("<!-- begin generated levels -->", ""))
     with pytest.raises(ValueError, match="levels"):
         doc.write(copy, DESIGN)
+
+
+def test_reset_resistance_against_ngspice(tmp_path, predictions):
+    """The reset stack's resistance from an op at tt with rst high and the inputs held 5 mV under the
+    predicted output level, against the hand model's N / (gm + gmbs) of a replica finger."""
+    from alpine import kit, spice
+    level = predictions["reset"]["tt"]["output_reset_v"] - 0.005
+    deck = "\n".join([
+        "reset resistance at tt",
+        f'.lib "{kit.model_lib()}" tt', ".temp 27", f'.include "{Path(NETLIST).resolve()}"',
+        "vvdd vdd 0 1.8", "vvss vss 0 0", "iibias vdd ibias 2u", "vrst rst 0 1.8", "vvcm vcm 0 0.9",
+        f"vinp inp 0 {level}", f"vinn inn 0 {level}",
+        "xdut inp inn outp outn vcm ibias rst vdd vss chargeamp",
+        ".control", "set num_threads=1", "option gmin=1e-15", "optran 1 1 1 0 0 0", "op",
+        "let across = v(outp) - v(inn)", "let current = i(vinn)", "print across current", ".endc", ".end", ""])
+    _, log = spice.run(deck, tmp_path, "reset")
+    across = float(re.search(r"^across = (\S+)", log, re.M).group(1))
+    current = abs(float(re.search(r"^current = (\S+)", log, re.M).group(1)))
+    assert 0.002 < across < 0.03
+    # a weak-inversion channel carries I_F (1 - exp(-V / U_T)); the small-signal value is U_T / I_F
+    thermal = model.THERMAL * (27 + 273.15)
+    small_signal = thermal / (current / (1 - math.exp(-across / thermal)))
+    assert small_signal == pytest.approx(predictions["r_rst_ohm"]["tt 27 C"], rel=0.25)
