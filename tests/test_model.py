@@ -166,3 +166,38 @@ def test_no_feasible_trial_exits_with_its_own_code(tmp_path):
     assert result.returncode == sizer.EXIT_INFEASIBLE, result.stderr
     assert "idd" in result.stderr
     assert not (tmp_path / "out.json").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extreme_over_corners_in_either_order(order):
+    corners = dict(list({"ss": {"gain_db": 64.7}, "ff": {"gain_db": 67.3}, "tt": {"gain_db": 66.0}}.items())[::order])
+    assert sizer.extreme(corners, "gain_db", min) == 64.7
+    assert sizer.extreme(corners, "gain_db", max) == 67.3
+
+
+def test_extreme_of_nothing_fails():
+    with pytest.raises(sizer.SizingError):
+        sizer.extreme({}, "gain_db", min)
+    with pytest.raises(KeyError):
+        sizer.extreme({"tt": {}}, "gain_db", min)
+
+
+def test_three_db_of_a_one_pole_response():
+    frequencies = np.logspace(0, 8, 8001)
+    response = 2000 / (1 + 1j * frequencies / 2e5)
+    assert model.three_db(frequencies, response, 1e3) == pytest.approx(2e5, rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.three_db(frequencies, np.full(frequencies.size, 2000 + 0j), 1e3)
+
+
+def test_garbled_capacitor_corner_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_cap_nom.spice").write_text(".param sw_cap_mim_ca = 2e-15\n")
+    monkeypatch.setattr(passives.kit, "kit_dir", lambda kit="sky130": tmp_path)
+    passives.mim.cache_clear()
+    try:
+        with pytest.raises(passives.PassiveError, match="cannot read"):
+            passives.mim("nom")
+    finally:
+        passives.mim.cache_clear()

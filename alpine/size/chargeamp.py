@@ -252,6 +252,14 @@ def area_um2(sizes):
     return total
 
 
+def extreme(corners, key, pick):
+    """The least (pick=min) or greatest (pick=max) of one figure over the corners."""
+    values = [figures[key] for figures in corners.values()]
+    if not values:
+        raise SizingError(f"no corner gives {key}")
+    return pick(values)
+
+
 def margin_excess(margin, limit, guard):
     """Scaled amount by which a least margin falls short of its guarded limit; at most 0 where it holds."""
     return (limit + guard - margin) / 0.05
@@ -285,7 +293,10 @@ class Evaluator:
         folder = str(self.folder)
         values = {}
         corners = {corner: model.figures(sizes, corner, self.coefficients, folder) for corner in model.CORNERS}
-        worst = lambda key, pick: pick(figures[key] for figures in corners.values())  # noqa: E731
+
+        def worst(key, pick):
+            return extreme(corners, key, pick)
+
         values["gain_low"] = (limits["gain_min"] + GUARD["gain"] - worst("gain_db", min)) / 0.5
         values["gain_high"] = (worst("gain_db", max) - limits["gain_max"] + GUARD["gain"]) / 0.5
         values["f_high"] = (limits["f_high_min"] * (1 + GUARD["f_high"]) - worst("f_high_hz", min)) / limits["f_high_min"]
@@ -529,7 +540,7 @@ def _rounded(value):
     return value
 
 
-def write_design(params, sizes, evaluator, out_path, search_record):
+def write_design(params, sizes, evaluator, out_path, search_record, found=None):
     from .. import design as designs
     result = {
         "kit": "sky130",
@@ -537,7 +548,7 @@ def write_design(params, sizes, evaluator, out_path, search_record):
         "cells": cells_of(sizes),
         "sizing": {"search": search_record, "variables": _rounded(params)},
         "tolerances": TOLERANCES,
-        "predictions": predictions(sizes, evaluator),
+        "predictions": found or predictions(sizes, evaluator),
     }
     designs.save(result, out_path, GENERATOR)
     return result
@@ -565,7 +576,13 @@ def build(out_path, limits_path, config_path, mismatch_path, trials=None, seed=N
         sizes = sizes_from(params)
         record = {"sampler": "optuna TPE, multivariate, with constraints", "seed": seed, "trials": trials,
                   "feasible_trials": feasible, "chosen_trial": number, "guard": GUARD}
-        return write_design(params, sizes, evaluator, out_path, record)
+        # the search judges headroom at the ends of the vcm range; the design must hold at every level
+        found = predictions(sizes, evaluator)
+        least = min(found["headroom"], key=lambda row: row["margin_min_mv"])
+        if least["margin_min_mv"] < limits["headroom_min"] * 1e3:
+            raise SizingError(f"the chosen design keeps only {least['margin_min_mv']} mV on {least['device']} at "
+                              f"{least['process']} {least['temp']} C {least['vdd']} V, vcm {least['vcm']} V")
+        return write_design(params, sizes, evaluator, out_path, record, found)
     finally:
         if pool:
             pool.close()
