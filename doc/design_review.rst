@@ -24,7 +24,7 @@ First review
      - The MIM corners move a 50 fF C_F to 57.9 fF (ss) and 42.8 fF (ff), so the gain reads 64.75 dB and 67.37 dB with ideal loop gain, and 95 dB of open-loop gain at ss gives 64.44 dB.
      - serious
      - C_F as one square plate, corner area capacitance and dw in the hand model, open-loop gain of at least 100 dB at ss as a sizing constraint, one trim after the first extraction, symmetric feedback crossings.
-     - Partly. ``tests/test_model.py`` holds the hand model's C_F at 57.9 fF and 42.8 fF from the kit's capacitor corners, and a case at 95 dB of open-loop gain, which gives 64.48 dB and fails the row (the plan's 64.44 dB takes 1/beta of the typical plate; that case is a listed miss). The sizer holds 100 dB at ss with a guard band. The ``ac`` bench comes with the next issue, and the trim with the layout.
+     - Partly. ``tests/test_model.py`` holds the hand model's C_F at 57.9 fF and 42.8 fF from the kit's capacitor corners, and a case at 95 dB of open-loop gain, which gives 64.48 dB and fails the row (the plan's 64.44 dB takes 1/beta of the typical plate; that case is a listed miss). The sizer holds 100 dB at ss with a guard band. R_F and the reset stack add 1.6 fF to 2.0 fF across C_F, which alone would put the 4.85 um plate under the row at ss (64.46 dB), so the sizer trims the plate to put plate and parasitics at 49.85 fF at tt (4.75 um, with 0.27 dB of the window left at ss and 0.14 dB at ff in the hand model). An AC run at tt in ``tests/test_chargeamp.py`` holds the gain to that capacitance within 0.05 dB. The ``ac`` bench at every corner comes with the next issue, and the trim for the wiring with the layout.
    * - 3
      - Multi-finger instances bin on their total width in ngspice while Magic extracts each finger, so a 20 x 1 um ``pfet_01v8`` instance carries 0.63 times the current of twenty 1 um devices, and a 1:10 mirror gave 15.85 uA emitted against 19.88 uA extracted.
      - serious

@@ -66,11 +66,12 @@ def test_reset_with_inputs_at_ground(tmp_path, predictions, corner):
 def test_sizes_survive_the_design_file():
     loaded = design.load(DESIGN)
     sizes = sizer.sizes_of_design(loaded)
-    again = sizer.sizes_from({key: value for key, value in loaded["sizing"]["variables"].items()})
+    again = sizer.sizes_from(dict(loaded["sizing"]["variables"]), parasitic=loaded["sizing"]["feedback_parasitic_f"])
     for name, size in again.devices.items():
         assert sizes.devices[name]["fingers"] == size["fingers"], name
         assert sizes.devices[name]["length_um"] == pytest.approx(size["length_um"]), name
     assert sizes.reset_stack == again.reset_stack
+    assert sizes.cf_plate_um == again.cf_plate_um
 
 
 def test_design_note_tables_are_current(tmp_path):
@@ -110,3 +111,33 @@ def test_reset_resistance_against_ngspice(tmp_path, predictions):
     thermal = model.THERMAL * (27 + 273.15)
     small_signal = thermal / (current / (1 - math.exp(-across / thermal)))
     assert small_signal == pytest.approx(predictions["r_rst_ohm"]["tt 27 C"], rel=0.25)
+
+
+def test_feedback_capacitance_against_the_closed_loop_gain(tmp_path, predictions):
+    """The gain at 1 kHz of an AC run at tt against C_PZT over the plate and the parasitic capacitance
+    of R_F and the reset stack; a missing parasitic would read 0.3 dB high."""
+    from alpine import kit, spice
+    loaded = design.load(DESIGN)
+    levels = predictions["levels"]["tt"]
+    plate = loaded["cells"]["chargeamp_core"]["devices"]["CFP"]["width_um"]
+    c_f = model.passives.mim("nom").capacitance(plate, plate) + loaded["sizing"]["feedback_parasitic_f"]["tt 27"]
+    # the nodeset keeps the op away from the second DC solution with both outputs at vss
+    nodeset = (f".nodeset v(inp)=0.9 v(inn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.o1p)={levels['o1']} "
+               f"v(xdut.xcore.o1n)={levels['o1']} v(xdut.xcore.fp)={levels['fp']} v(xdut.xcore.fn)={levels['fp']} "
+               f"v(xdut.xcore.tail)={levels['tail']}")
+    deck = "\n".join([
+        "closed-loop gain at tt",
+        f'.lib "{kit.model_lib()}" tt', ".temp 27", f'.include "{Path(NETLIST).resolve()}"',
+        "vvdd vdd 0 1.8", "vvss vss 0 0", "iibias vdd ibias 2u", "vrst rst 0 0", "vvcm vcm 0 0.9",
+        "vsensp sensp vcm 0 ac 0.5", "vsensn sensn vcm 0 ac -0.5", "csensp sensp inp 100p", "csensn sensn inn 100p",
+        "cloadp outp vss 1p", "cloadn outn vss 1p",
+        "xdut inp inn outp outn vcm ibias rst vdd vss chargeamp", nodeset,
+        ".control", "set num_threads=1", "option gmin=1e-15", "optran 1 1 1 0 0 0", "op",
+        "let outputs = v(outp)", "print outputs", "ac lin 1 1k 1k", "let gain = db(v(outp) - v(outn))",
+        "print gain", ".endc", ".end", ""])
+    _, log = spice.run(deck, tmp_path, "gain")
+    outputs = float(re.search(r"^outputs = (\S+)", log, re.M).group(1))
+    assert abs(outputs - 0.9) < 0.05, "the op left the working state"
+    gain = float(re.search(r"^gain = (\S+)", log, re.M).group(1))
+    assert gain == pytest.approx(20 * math.log10(model.C_PZT / c_f), abs=0.05)
+    assert gain == pytest.approx(predictions["corners"]["tt"]["gain_db"], abs=0.05)

@@ -220,6 +220,13 @@ class Sizes:
     cf_plate_um: float = CF_PLATE_UM
     cm_plate_um: float = 0.0
     reset_stack: int = 1
+    feedback_parasitic: dict = field(default_factory=dict)  # F from each output to the opposite input, by "process temp"
+
+    def parasitic(self, point):
+        key = f"{point.process} {point.temp}"
+        if key not in self.feedback_parasitic:
+            raise ModelError(f"no feedback parasitic capacitance at {key} C")
+        return self.feedback_parasitic[key]
 
     def fingers(self, name):
         return self.devices[name]["fingers"]
@@ -460,7 +467,8 @@ def area_of(size):
 
 
 def stage_values(op, sizes, process):
-    """The half-circuit values that every figure below uses."""
+    """The half-circuit values that every figure below uses. C_F is the plate at the process's
+    capacitor corner and the junctions and overlaps of R_F and the reset stack across it."""
     ops = op.ops
     pair = "M1S" if op.reset else "M1"
     m1, m3, m5, m7, m9, m11, m13 = (ops[name] for name in (pair, "M3", "M5", "M7", "M9", "M11", "M13"))
@@ -469,7 +477,7 @@ def stage_values(op, sizes, process):
     r1 = 1 / (1 / r_up + 1 / r_down)
     g2 = m11.gds + m13.gds
     a2 = m11.gm / g2
-    c_f = passives.mim_of(process).capacitance(sizes.cf_plate_um, sizes.cf_plate_um)
+    c_f = passives.mim_of(process).capacitance(sizes.cf_plate_um, sizes.cf_plate_um) + sizes.parasitic(op.point)
     c_m = passives.mim_of(process).capacitance(sizes.cm_plate_um, sizes.cm_plate_um)
     c_in = m1.cgg
     c_total = C_PZT + c_in

@@ -1,6 +1,6 @@
 from ..model import chargeamp as model
 from ..model import device as devices
-from ..model import passives
+from ..model import parasitics, passives
 from . import topology
 
 TABLE_FOLDER = devices.tables.FOLDER
@@ -37,6 +37,9 @@ QUANTUM = 1e-6  # every branch current is a whole number of microamperes
 CASCODE_BIAS_LENGTH_UM = 4.0
 CASCODE_BIAS_MARGIN_V = 0.15  # the folding source's and sink's VDS above their vdsat, at tt
 REPLICA_LENGTH_UM = 4.0
+# the middle of the 49.2 fF to 50.5 fF that the plan's trim of C_F aims at, wiring aside
+FEEDBACK_TARGET_F = 49.85e-15
+PLATE_GRID_UM = 0.005
 
 
 def _models():
@@ -58,7 +61,21 @@ def fingers_for(current, per_finger, multiple=1, least=1):
     return int(max(count, multiple))
 
 
-def sizes_from(params, folder=TABLE_FOLDER):
+def feedback_parasitic(jobs=1):
+    """The capacitance that R_F and the reset stack add across C_F, at each process and temperature."""
+    values = parasitics.characterise(FIXED["MFP1"][1], REPLICA_LENGTH_UM, topology.FINGER_WIDTH_UM, jobs)
+    return {f"{process} {temp}": value for (process, temp), value in values.items()}
+
+
+def feedback_plate(parasitic):
+    """Side of the square C_F plate that puts the whole feedback capacitance at tt, plate and parasitics,
+    in the middle of the window that the plate's trim aims at."""
+    tt = model.CORNERS["tt"]
+    plate = passives.mim("nom").side_for(FEEDBACK_TARGET_F - parasitic[f"{tt.process} {tt.temp}"])
+    return round(plate / PLATE_GRID_UM) * PLATE_GRID_UM
+
+
+def sizes_from(params, folder=TABLE_FOLDER, parasitic=None):
     """Fingers and lengths of every device from the sizer's variables."""
     models = _models()
     chosen = {}
@@ -125,7 +142,10 @@ def sizes_from(params, folder=TABLE_FOLDER):
                             "fingers": 1, "length_um": REPLICA_LENGTH_UM}
     cm = params["c_m"]
     plate = passives.mim("nom").side_for(cm)
-    sizes = model.Sizes(devices=result, cm_f=cm, cm_plate_um=round(plate, 2), reset_stack=params["reset_stack"])
+    parasitic = parasitic if parasitic is not None else feedback_parasitic()
+    sizes = model.Sizes(devices=result, cm_f=cm, cf_plate_um=round(feedback_plate(parasitic), 3),
+                        cm_plate_um=round(plate, 2), reset_stack=params["reset_stack"],
+                        feedback_parasitic=dict(parasitic))
     return balanced(sizes, folder)
 
 
@@ -276,9 +296,10 @@ def _headroom_task(args):
 
 
 class Evaluator:
-    def __init__(self, limits, coefficients, folder=TABLE_FOLDER, pool=None):
+    def __init__(self, limits, coefficients, parasitic, folder=TABLE_FOLDER, pool=None):
         self.limits = limits
         self.coefficients = coefficients
+        self.parasitic = parasitic
         self.folder = folder
         self.pool = pool
 
@@ -359,7 +380,7 @@ def search(evaluator, trials=TRIALS, seed=SEED, log=print):
     def objective(trial):
         params = suggest(trial)
         try:
-            sizes = sizes_from(params, evaluator.folder)
+            sizes = sizes_from(params, evaluator.folder, evaluator.parasitic)
             values, corners = evaluator.constraints(sizes)
             score = evaluator.objective(sizes, corners)
         except (model.ModelError, devices.tables.TableError, ValueError) as error:
@@ -486,7 +507,8 @@ def sizes_of_design(design):
     c_m = passives.mim("nom").capacitance(plate, plate)
     stack = sum(1 for entry in core.values() if entry.get("stack") == "MRDP")
     return model.Sizes(devices=devices_by_name, cm_f=c_m, cf_plate_um=core["CFP"]["width_um"],
-                       cm_plate_um=plate, reset_stack=stack)
+                       cm_plate_um=plate, reset_stack=stack,
+                       feedback_parasitic=dict(design["sizing"]["feedback_parasitic_f"]))
 
 
 LEVEL_NODES = ("vcm", "tail", "fp", "o1", "sp", "cm1g", "out", "cm2g", "vbp", "vbpc", "vbnc", "vref1")
@@ -546,7 +568,8 @@ def write_design(params, sizes, evaluator, out_path, search_record, found=None):
         "kit": "sky130",
         "top": "chargeamp",
         "cells": cells_of(sizes),
-        "sizing": {"search": search_record, "variables": _rounded(params)},
+        "sizing": {"search": search_record, "variables": _rounded(params),
+                   "feedback_parasitic_f": dict(sizes.feedback_parasitic)},
         "tolerances": TOLERANCES,
         "predictions": found or predictions(sizes, evaluator),
     }
@@ -568,12 +591,13 @@ def build(out_path, limits_path, config_path, mismatch_path, trials=None, seed=N
     for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
         if name not in coefficients or "a_vt_mv_um" not in coefficients[name]:
             raise SizingError(f"{mismatch_path} has no A_VT for {name}")
+    parasitic = feedback_parasitic(jobs)
     context = multiprocessing.get_context("fork")
     pool = context.Pool(jobs) if jobs > 1 else None
     try:
-        evaluator = Evaluator(limits, coefficients, pool=pool)
+        evaluator = Evaluator(limits, coefficients, parasitic, pool=pool)
         params, number, feasible = search(evaluator, trials, seed, log)
-        sizes = sizes_from(params)
+        sizes = sizes_from(params, parasitic=parasitic)
         record = {"sampler": "optuna TPE, multivariate, with constraints", "seed": seed, "trials": trials,
                   "feasible_trials": feasible, "chosen_trial": number, "guard": GUARD}
         # the search judges headroom at the ends of the vcm range; the design must hold at every level

@@ -70,11 +70,11 @@ def levels_block(sizes, predictions):
 
 
 def predictions_block(predictions, tolerances):
-    rows = [("gain_db", "gain at 1 kHz (dB)", 3), ("f_high_hz", "f_high (Hz)", 3), ("pm_dm_deg", "pm_dm (deg)", 3),
+    rows = [("gain_db", "gain at 1 kHz (dB)", 4), ("f_high_hz", "f_high (Hz)", 3), ("pm_dm_deg", "pm_dm (deg)", 3),
             ("crossover_hz", "differential crossover (Hz)", 3), ("pm_cm1_deg", "CMFB1 margin (deg)", 3),
             ("pm_cm2_deg", "CMFB2 margin (deg)", 3), ("c_min_f", "C_MIN at cm1g (F)", 3),
             ("open_loop_db", "open-loop gain (dB)", 4), ("idd_ua", "idd with 3 sigma CMFB1 offset (uA)", 3),
-            ("psrr_db", "PSRR at 10 kHz, 3 sigma (dB)", 3), ("c_f_ff", "C_F (fF)", 3),
+            ("psrr_db", "PSRR at 10 kHz, 3 sigma (dB)", 3), ("c_f_ff", "C_F with the parasitics across it (fF)", 3),
             ("r_rst_ohm", "R_rst (ohm)", 3), ("reset_phase_cost_deg", "reset zero's phase cost (deg)", 2),
             ("pm_reset_deg", "pm in reset (deg)", 3)]
     corners = predictions["corners"]

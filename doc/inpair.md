@@ -22,15 +22,15 @@ The picture is generated from `build/gds/inpair.gds` by `make picture`.
 
 The gm/ID tables size the pair as devices M1 and M2 of the cell `chargeamp_core` in the amplifier's design file. `alpine size-inpair --from FILE` copies their model, finger width, finger count and length into `designs/inpair.json`, adds the four dummies in the same model, width and length, and keeps the cell's own net names. It stops with an error if the file is missing or not JSON, if the core, M1 or M2 is absent, if M1 and M2 differ in size, source or body, if the model is not an NMOS device, if the finger count is not a multiple of the four units, or if the body is not on `vss`.
 
-Until the sizer writes `designs/chargeamp.json`, the size comes from `tests/cases/chargeamp_pair.json`, which holds only the pair at a provisional size.
+`make designs` runs it on `designs/chargeamp.json`, which `alpine size` has just written. `tests/cases/chargeamp_pair.json` holds a pair alone at another size (12 fingers at L = 0.5 um) for the layout tests.
 
 | Device | Fingers | Finger width | L | Units | Nets (d, g, s, b) |
 |---|---|---|---|---|---|
-| M1 | 12 | 2.0 um | 0.5 um | 4 of 3 fingers | `dp`, `inp`, `tail`, `vss` |
-| M2 | 12 | 2.0 um | 0.5 um | 4 of 3 fingers | `dn`, `inn`, `tail`, `vss` |
-| MD | 4 | 2.0 um | 0.5 um | 4 of 1 finger | all on `vss` |
+| M1 | 8 | 2.0 um | 1.45 um | 4 of 2 fingers | `dp`, `inp`, `tail`, `vss` |
+| M2 | 8 | 2.0 um | 1.45 um | 4 of 2 fingers | `dn`, `inn`, `tail`, `vss` |
+| MD | 4 | 2.0 um | 1.45 um | 4 of 1 finger | all on `vss` |
 
-The schematic emits every finger as its own `nf=1` instance, 28 in all, so that ngspice bins each finger as Magic extracts it.
+The schematic emits every finger as its own `nf=1` instance, 20 in all, so that ngspice bins each finger as Magic extracts it.
 
 ## Layout
 
@@ -40,22 +40,21 @@ Each generated unit carries its own lvtn, which encloses the gates by 0.18 um an
 
 A p-tap ring tied to `vss` surrounds the array and is its only substrate tap. An n-well ring with an n-tap tied to `vdd` surrounds that, to collect carriers injected by digital logic nearby. `python -m alpine guardring` checks that both rings are closed, contacted with no bare stretch over 1.0 um and tied to their nets, that the p-tap ring holds every gate, and that no other substrate tap lies inside it.
 
-The figures below come from runs on 2026-12-24 in a copy of commit 28d841a with the lvt pair applied, at the provisional size.
+The figures below come from runs on 2026-12-24 at the sizer's size.
 
 | Figure | `inpair` | `inpair_nf3` | Run |
 |---|---|---|---|
-| Area | 444.07 um2 | 577.77 um2 | `signoff run signoff/chargeamp.toml --only drc,lvs,faults -j 2`, figure `CELL.area_um2` |
-| Outline | 23.25 um x 19.10 um | 30.25 um x 19.10 um | prBoundary written by `alpine layout` |
-| Wiring capacitance | 62.56 fF | 76.16 fF | `signoff run signoff/chargeamp.toml --only pex -j 2`, figure `CELL.wiring_fF` |
-| DRC and LVS | clean | clean | `signoff run signoff/chargeamp.toml --only drc,lvs,faults -j 2` |
+| Area | 565.17 um2 | 577.77 um2 | `.ci/run` on a clean clone of commit 88264a4, figure `CELL.area_um2` |
+| Outline | 29.59 um x 19.10 um | 30.25 um x 19.10 um | prBoundary written by `alpine layout`, same build |
+| Wiring capacitance | 68.32 fF | 76.16 fF | `signoff run signoff/chargeamp.toml` on the tree committed as d53acff, figure `CELL.wiring_fF` |
+| DRC and LVS | clean | clean | `.ci/run` on commit 88264a4 |
 | Guard-ring fault | caught | | same run, fault `guard_ring` |
 
-LVS tells the two models apart. A run of `--only lvs` with the schematic of `inpair` edited to `nfet_01v8` failed on the device counts of both models.
+LVS tells the two models apart. A run of `--only lvs` at the earlier, provisional size, with the schematic of `inpair` edited to `nfet_01v8`, failed on the device counts of both models.
 
 `inpair_nf3` (`tests/cases/inpair_nf3.json`) is the lvt pair with three fingers a unit at L = 1.0 um, so each unit ends on a drain. It is signed off beside `inpair` so that the generator is checked on an odd finger count whatever count the sizer picks.
 
 ## Open points
 
-- The size is provisional until the sizer writes `designs/chargeamp.json`, and the figures above must be remade then.
 - More than one finger a unit needs L of at least 0.3 um, because Magic otherwise alternates the gate contacts above and below the diffusion and the placer refuses the unit.
 - The lvt pair lowers the pair's input charge noise from about 2.8 fC to 0.72 fC from 100 Hz to 50 kHz (Design review of the channel plan, Review of the rules, E2 to E4), which is still above the 0.5 fC stretch row. The offset sigma rises from 1.37 mV to 1.76 mV (same review, Second review).
