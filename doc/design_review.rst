@@ -203,7 +203,7 @@ The second round of "Design review of the channel plan" took the five cases abov
      - A PMOS second stage puts the first-stage outputs near ``vdd`` minus 1.0 V, and CMFB1's NMOS sense tail goes negative at 1.71 V and -40 C. A ``pfet_01v8_lvt`` second stage moves 0.40 V over the corners and runs out of room at ff and 85 C.
      - serious
      - NMOS second stage (``nfet_01v8``), so the first-stage outputs sit one NMOS VGS above ``vss``. CMFB1 senses with ``pfet_01v8_lvt`` pairs on PMOS tails, ``vref1`` comes from an NMOS replica of the second stage, and CMFB2 senses with ``nfet_01v8_lvt`` pairs.
-     - The sizer's headroom constraint at all 18 points, and the ``headroom`` bench on the schematic ``signoff sim signoff/chargeamp.toml headroom --schematic`` on commit d53acff: at least 81.1 mV at all 18 points. ``tests/test_chargeamp.py`` holds the hand model's least margin to the bench within 10 mV at ff, 85 C, 1.71 V and at ss, -40 C, 1.71 V. The row stays on the pending list until the layout exists.
+     - The sizer's headroom constraint at all 18 points, and the ``headroom`` bench on the schematic (``signoff sim signoff/chargeamp.toml headroom --schematic`` on commit c61066a: at least 81.1 mV at all 18 points). ``tests/test_chargeamp.py`` holds the hand model's least margin to the bench within 10 mV at ff, 85 C, 1.71 V and at ss, -40 C, 1.71 V. The row stays on the pending list until the layout exists.
    * - 13
      - The regular-threshold pair leaves its tail sink 23 mV to 72 mV short at ``vcm`` = 0.80 V.
      - serious
@@ -213,7 +213,7 @@ The second round of "Design review of the channel plan" took the five cases abov
      - With the pair off at power-up, CMFB1 cannot pull the first-stage outputs down against the folding sources, because a cross-coupled amplifier with diode loads reaches only twice its balanced current, and the outputs fall to 0 V at all nine points.
      - serious
      - A start-up pair of ``nfet_01v8_lvt`` devices with its gates at ``vcm`` while ``rst`` is high shares the tail and keeps the output branches' current, and never touches an input.
-     - The start-up pair, its switches and the reset path are in the schematic. ``tests/test_chargeamp.py`` runs the op with ``rst`` high and both inputs held at 0 V at tt, ss and ff against the hand model's reset operating point on commit d53acff both outputs lie within 7 mV of ``vcm`` and the output branches carry 4.50 uA to 5.44 uA, as the hand model predicts. The ``startup`` bench and row come with the next issue and are on the pending list.
+     - The start-up pair, its switches and the reset path are in the schematic. ``tests/test_chargeamp.py`` runs the op with ``rst`` high and both inputs held at 0 V at tt, ss and ff against the hand model's reset operating point. On commit c61066a both outputs lie within 7 mV of ``vcm`` and the output branches carry 4.50 uA to 5.44 uA, as the hand model predicts. The ``startup`` bench and row come with the next issue and are on the pending list.
    * - 15
      - The half-width folding source carries 8.5 uA against the pair's 12 uA, so CMFB1 cuts M9 and M10 and the second stage starves; a Delta g_ds / gm1 estimate does not describe it.
      - minor
@@ -223,4 +223,4 @@ The second round of "Design review of the channel plan" took the five cases abov
      - The reset path's beta zero costs atan(fz / f_c) at the crossover: 21 degrees at R_rst = 100 Mohm with the ff plate.
      - minor
      - R_rst of at least 250 Mohm, and a row of our own, ``pm_reset``, of at least 45 degrees.
-     - The sizer holds R_rst between 250 Mohm and 2 Gohm, with 20 % guard bands, at all nine process and temperature points 0.96 Gohm to 1.2 Gohm predicted in ``designs/chargeamp.json``, and predicts the margin in reset. The ``loop`` bench in reset and the ``pm_reset`` row come with the next issue and are on the pending list.
+     - The sizer holds R_rst between 250 Mohm and 2 Gohm, with 20 % guard bands, at all nine process and temperature points (0.96 Gohm to 1.2 Gohm predicted in ``designs/chargeamp.json``; an op at tt in ``tests/test_chargeamp.py`` reads 0.87 Gohm against the 0.96 Gohm predicted there), and predicts the margin in reset. The ``loop`` bench in reset and the ``pm_reset`` row come with the next issue and are on the pending list.

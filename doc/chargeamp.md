@@ -26,7 +26,7 @@ Every transistor is a set of `nf=1` fingers of 2 um at the table's lengths, and 
 
 The junctions and overlaps of R_F and of the reset stack's last finger sit across C_F: the pseudo-resistors' drains face their middle node's well, and the reset stack's drain at the input lies in the n-well of the output. Together they add 1.64 fF (ff, -40 C) to 1.97 fF (ss, 85 C) from each output to the opposite input. With the plan's 4.85 um plate that is 51.8 fF at tt and 59.9 fF at ss, 64.46 dB, under the gain row even with infinite loop gain. The sizer therefore trims the plate before any layout, so that plate and parasitics make 49.85 fF at tt, the middle of the 49.2 fF to 50.5 fF that the plan's trim after extraction aims at. The plate comes out at 4.75 um, and the hand model then leaves 0.27 dB at ss and 0.14 dB at ff of the gain window. The trim after extraction then only has the wiring to take up.
 
-The parasitic capacitance is device data: `alpine size` runs the two pseudo-resistors and two stack fingers alone, at the emitted geometry and the nine process and temperature points, and reads the current into the input at 1 kHz (`alpine/model/parasitics.py`, cached in `build/size/feedback/`). An AC run of the whole amplifier at tt (`tests/test_chargeamp.py`, on commit COMMIT_C) reads 66.03 dB at 1 kHz, against 66.05 dB from C_PZT over plate and parasitics and 66.03 dB predicted, and 255 kHz for f_high against 270 kHz predicted.
+The parasitic capacitance is device data: `alpine size` runs the two pseudo-resistors and two stack fingers alone, at the emitted geometry and the nine process and temperature points, and reads the current into the input at 1 kHz (`alpine/model/parasitics.py`, cached in `build/size/feedback/`). An AC run of the whole amplifier at tt (`tests/test_chargeamp.py`, on commit c61066a) reads 66.03 dB at 1 kHz, against 66.05 dB from C_PZT over plate and parasitics and 66.03 dB predicted, and 255 kHz for f_high against 270 kHz predicted.
 
 ### Start-up and reset
 
@@ -37,7 +37,7 @@ While `rst` is high:
 
 With `rst` low, MRU pulls `rg` to `vdd`, the stack is off with its gate above its well, MRE cuts the replica's current, and every device at an input has its junctions in a well on an input, an output or R_F's middle node.
 
-The hand model takes the stack's small-signal resistance as N / (gm + gmbs) of one replica finger, which is exact for a long channel in weak inversion. It predicts 0.96 Gohm at tt. An op at tt with `rst` high and both inputs held 5 mV under the predicted output level (the check in `tests/test_chargeamp.py`, on commit d53acff) drives 9.67 pA through the stack at 10.1 mV, which is 0.87 Gohm small-signal once the weak-inversion law is taken out. At about 1 Gohm the zero that R_rst gives beta in reset lies near 3 kHz, well under the crossover near 170 kHz, and costs about 1 degree there.
+The hand model takes the stack's small-signal resistance as N / (gm + gmbs) of one replica finger, which is exact for a long channel in weak inversion. It predicts 0.96 Gohm at tt. An op at tt with `rst` high and both inputs held 5 mV under the predicted output level (the check in `tests/test_chargeamp.py`, on commit c61066a) drives 9.67 pA through the stack at 10.1 mV, which is 0.87 Gohm small-signal once the weak-inversion law is taken out. At about 1 Gohm the zero that R_rst gives beta in reset lies near 3 kHz, well under the crossover near 170 kHz, and costs about 1 degree there.
 
 Note that a weak-inversion stack carries at most about U_T / R_rst. Charging 100 pF by 0.9 V through it takes about (0.9 V / U_T) R_rst C_PZT, some 3.5 s at 1 Gohm, against the 125 ms to 1 s of a linear resistor. The start-up bench of the next issue holds `rst` for that time or the reset path gets a faster large-signal branch.
 
@@ -205,7 +205,7 @@ The `headroom` bench (`benches/headroom.sp`, written by `alpine bench headroom`)
 
 The schematic meets the row at all 18 points, with 81.1 mV at ff, 85 C and 1.89 V on MC2, the CMFB1 reference device, against 50 mV. The tail sink keeps at least 123.8 mV at `vcm` = 0.80 V. The hand model's least margin lies within 1 mV of the bench at every point.
 
-Run: `signoff sim signoff/chargeamp.toml headroom --schematic` on commit d53acff, 2026-12-24. The hand model's column is the least over the same four `vcm` levels, from the design file of that commit.
+Run: `signoff sim signoff/chargeamp.toml headroom --schematic` on commit c61066a, 2026-12-24. The hand model's column is the least over the same four `vcm` levels, from the design file of that commit.
 
 | Point | Bench, least margin (mV) | Device | Hand model (mV) | Device |
 |---|---|---|---|---|
@@ -232,7 +232,7 @@ Run: `signoff sim signoff/chargeamp.toml headroom --schematic` on commit d53acff
 
 With `rst` high and both inputs held at 0 V by sources, the op lands with both outputs within 7 mV of `vcm` and the output branches at their normal current. The input pair carries under 1 nA and the start-up pair the whole tail.
 
-Run: `alpine.bench.headroom.operating_point` (the op of `tests/test_chargeamp.py`) on `netlist/chargeamp.spice` of commit d53acff at each corner's process, temperature, `vdd` and `ibias`, 2026-12-24.
+Run: `alpine.bench.headroom.operating_point` (the op of `tests/test_chargeamp.py`) on `netlist/chargeamp.spice` of commit c61066a at each corner's process, temperature, `vdd` and `ibias`, 2026-12-24.
 
 | Corner | vcm (V) | outp (V) | outn (V) | Hand model (V) | Output branch (uA) | Hand model (uA) | Normal operation, hand model (uA) |
 |---|---|---|---|---|---|---|---|
