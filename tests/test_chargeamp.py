@@ -108,7 +108,7 @@ def test_reset_resistance_against_ngspice(tmp_path, predictions):
     current = abs(float(re.search(r"^current = (\S+)", log, re.M).group(1)))
     assert 0.002 < across < 0.03
     # a weak-inversion channel carries I_F (1 - exp(-V / U_T)); the small-signal value is U_T / I_F
-    thermal = model.THERMAL * (27 + 273.15)
+    thermal = 1.380649e-23 / 1.602176634e-19 * (27 + 273.15)
     small_signal = thermal / (current / (1 - math.exp(-across / thermal)))
     assert small_signal == pytest.approx(predictions["r_rst_ohm"]["tt 27 C"], rel=0.25)
 

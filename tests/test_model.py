@@ -201,3 +201,26 @@ def test_garbled_capacitor_corner_fails(tmp_path, monkeypatch):
             passives.mim("nom")
     finally:
         passives.mim.cache_clear()
+
+
+def test_device_off_the_table_grid_is_a_fault(sizes):
+    # at vcm 0.5 V the tail sits below vss, where no table reaches
+    op = model.operating_point(sizes, model.CORNERS["tt"], 0.5)
+    assert any(fault.startswith("M0 off the table grid") for fault in op.faults)
+    assert not model.operating_point(sizes, model.CORNERS["tt"], 0.9).faults
+
+
+def test_search_fails_when_every_trial_fails():
+    parasitic = design.load(DESIGN)["sizing"]["feedback_parasitic_f"]
+
+    class Broken:
+        folder = sizer.TABLE_FOLDER
+
+        def __init__(self):
+            self.parasitic = parasitic
+
+        def constraints(self, sizes):
+            raise model.ModelError("no operating point")
+
+    with pytest.raises(sizer.SizingError, match="every one of 2 trials failed.*no operating point"):
+        sizer.search(Broken(), trials=2, log=None)

@@ -10,12 +10,9 @@ from . import passives
 C_PZT = 100e-12
 C_LOAD = 1e-12
 IBIAS = 2e-6
-THERMAL = 1.380649e-23 / 1.602176634e-19  # k/q in V/K
 CF_PLATE_UM = 4.85
 GAIN_FREQUENCY = 1e3
-PSRR_FREQUENCY = 10e3
 SIGMAS = 3.0
-TAIL_FINGER_OF_REPLICA_UM = 4.0  # the replica and the table's longest L
 
 
 @dataclass(frozen=True)
@@ -372,6 +369,11 @@ def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, 
     add("MD2", vcm - t2, cm2g - t2, t2)
     add("MD7", vdd - cm2g, vdd - cm2g)
     add("MD8", vdd - c2x, vdd - c2x)
+
+    # a lookup clamped at a grid edge has no table behind it, so it must not pass as a margin
+    for name, op in ops.items():
+        if op.off_grid:
+            faults.append(f"{name} off the table grid ({', '.join(op.off_grid)})")
 
     currents = {
         "ibias": point.ibias, "tail": i0, "fold": i3, "fold_n": i4, "branch": i9, "second": i11,

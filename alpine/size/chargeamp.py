@@ -291,7 +291,7 @@ def _headroom_task(args):
         op = model.operating_point(sizes, point, vcm, folder=folder)
     except model.ModelError:
         return None
-    name, value = op.least_margin()
+    value = op.least_margin()[1]
     return value if not op.faults else min(value, -0.1)
 
 
@@ -348,7 +348,7 @@ class Evaluator:
         values["output_level"] = (offset - OUTPUT_OFFSET_MAX_V) / OUTPUT_OFFSET_MAX_V
 
         faults = sorted({fault for figures in corners.values() for fault in figures["faults"]})
-        values["cmfb_range"] = 1.0 if faults else -1.0
+        values["operating_point"] = 1.0 if faults else -1.0
 
         # headroom last, and only for a trial that holds everything else, because it costs 36 solves
         if all(value <= 0 for value in values.values()):
@@ -397,6 +397,9 @@ def search(evaluator, trials=TRIALS, seed=SEED, log=print):
         return score
 
     study.optimize(objective, n_trials=trials)
+    failed = [trial.user_attrs["error"] for trial in study.trials if "error" in trial.user_attrs]
+    if len(failed) == trials:
+        raise SizingError(f"every one of {trials} trials failed in the hand model, the first with: {failed[0]}")
     feasible = [record for record in records if all(value <= 0 for value in record[2].values())]
     if not feasible:
         unmet = [name for name in CONSTRAINT_NAMES if all(record[2][name] > 0 for record in records)]
@@ -406,12 +409,11 @@ def search(evaluator, trials=TRIALS, seed=SEED, log=print):
 
 
 CONSTRAINT_NAMES = ("gain_low", "gain_high", "f_high", "pm_dm", "pm_cmfb", "idd", "psrr", "area", "open_loop",
-                    "pm_reset", "r_rst_low", "r_rst_high", "reset_branch", "output_level", "cmfb_range", "headroom")
+                    "pm_reset", "r_rst_low", "r_rst_high", "reset_branch", "output_level", "operating_point", "headroom")
 
 
 # DESIGN FILE
 GENERATOR = "alpine size"
-CELLS = ("chargeamp_bias", "chargeamp_core", "chargeamp")
 BIAS_PINS = {port: port for port in topology.BIAS_PORTS}
 TOLERANCES = {
     # stated before any ngspice run of the design; the prediction check holds ngspice to them at tt

@@ -139,6 +139,7 @@ The C_F plate is no variable; it follows from the parasitics across it (Feedback
 | R_rst at nine process and temperature points | 250 Mohm to 2 Gohm | 20 % |
 | output branch current in reset, inputs at 0 V | at least half of its normal value | none |
 | outputs' common mode against `vcm`, normal and reset | within 25 mV | none |
+| every device on the tables' grid and both CMFB amplifiers in range, at the corners and the 18 points | | none |
 | headroom at 18 points, `vcm` 0.80 V and 1.00 V | at least 50 mV | 20 mV |
 
 The headroom constraint is evaluated only for a trial that holds all the others, because it costs 36 operating points. The design file records the run: the chosen trial, the number of feasible trials and the guard bands. When no trial is feasible, `alpine size` exits with code 3 and names every constraint that no trial met.
@@ -151,7 +152,7 @@ The operating point is solved from table lookups alone: the bias chain first, th
 - CMFB1 is a two-pole loop with C_MIN = 2 C_M (1 + gm9 R1) at `cm1g`, the split second pole at the first-stage outputs and the right-half-plane zero gm9 / C_M.
 - CMFB2 is a two-pole loop with the output node and `cm2g`.
 - PSRR sums the paths that survive a 3 sigma threshold mismatch from the fitted coefficients: the pair's drains follow `vdd` through the cascode bias, the PMOS bias moves by the gds of its sink, and the second stage's loads see the whole supply step. It is an estimate, stated with a wide tolerance, and the `ac` bench with 30 samples is its check.
-- Junction capacitances are not in the tables and are left out. So is R_F in the gain, whose pole lies far below 1 kHz.
+- Junction capacitances are not in the tables, so they are left out at the internal nodes. Those across C_F come from the device runs of Feedback capacitance. R_F is left out of the gain, because its pole lies far below 1 kHz.
 
 ## Predictions
 
