@@ -129,6 +129,8 @@ def pins(design, netlist=None):
 # DECK
 RELEASE = ("2u", "2.01u")  # rst falls
 TRANSIENT = ("0.2u", "60u")  # step and stop of the settling run after the release
+
+
 def deck(design, source, netlist, include=None):
     found = devices(design)
     judged = [device for device in found if device.saturated]
