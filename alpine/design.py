@@ -21,14 +21,20 @@ class DesignError(ValueError):
     pass
 
 
-def load(path):
+def read_json(path, error=DesignError):
+    """A design file's JSON, with a missing or garbled file raised as the caller's error."""
     path = Path(path)
     try:
-        design = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
-        raise DesignError(f"design file missing: {path}") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"design file {path} is not JSON: {error}") from None
+        raise error(f"design file missing: {path}") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"design file {path} is not JSON: {problem}") from None
+
+
+def load(path):
+    path = Path(path)
+    design = read_json(path)
     if not isinstance(design, dict):
         raise DesignError(f"design file {path} does not hold a JSON object")
     check(design, path)
@@ -284,12 +290,13 @@ def fingers(design, cell=None, prefix=""):
 
     Names are lower case. A port of the cell keeps its own name, and every other net is
     named by its path (xcore.fp); prefix is the path of the cell itself in a bench (xdut).
+    The label is the device's path in the design's own names (XCORE.XBIAS.MB1).
     """
     cell = cell or top(design)
     every = cells(design)
     result = []
 
-    def walk(name, path, outside):
+    def walk(name, path, outside, label):
         def net(local):
             if local in outside:
                 return outside[local]
@@ -304,6 +311,7 @@ def fingers(design, cell=None, prefix=""):
                 instance = ".".join([*path, f"x{device_name}_{finger}".lower()])
                 result.append({
                     "name": instance,
+                    "label": label + device_name,
                     "spice_device": f"m.{instance}.msky130_fd_pr__{device['model']}",
                     "cell": name,
                     "device": device_name,
@@ -317,8 +325,8 @@ def fingers(design, cell=None, prefix=""):
                 })
         for instance_name, instance in body.get("instances", {}).items():
             pins = {port: net(parent) for port, parent in instance["pins"].items()}
-            walk(instance["cell"], [*path, instance_name.lower()], pins)
+            walk(instance["cell"], [*path, instance_name.lower()], pins, f"{label}{instance_name}.")
 
     base = [prefix.lower()] if prefix else []
-    walk(cell, base, {port: port for port in every[cell]["ports"]})
+    walk(cell, base, {port: port for port in every[cell]["ports"]}, "")
     return result

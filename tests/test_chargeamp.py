@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from alpine import design
+from alpine import design, kit, spice
 from alpine.bench import headroom
 from alpine.model import chargeamp as model
 from alpine.size import chargeamp as sizer
@@ -90,22 +90,32 @@ def test_design_note_without_a_block_fails(tmp_path):
         doc.write(copy, DESIGN)
 
 
+def deck_at_tt(title, rst, sources, control):
+    """A deck of the amplifier at tt with the bench's supplies, the given rst level and input sources,
+    and the control lines after an op with the transient fallback off."""
+    pins = headroom.pins(design.load(DESIGN), NETLIST)
+    return "\n".join([
+        title, f'.lib "{kit.model_lib()}" tt', ".temp 27", f'.include "{Path(NETLIST).resolve()}"',
+        "vvdd vdd 0 1.8", "vvss vss 0 0", "iibias vdd ibias 2u", f"vrst rst 0 {rst}", "vvcm vcm 0 0.9",
+        *sources, f"xdut {' '.join(pins)} chargeamp",
+        ".control", "set num_threads=1", f"option gmin={headroom.GMIN_S:g}", "optran 1 1 1 0 0 0", "op",
+        *control, ".endc", ".end", ""])
+
+
+def printed(log, name):
+    match = re.search(rf"^{name} = (\S+)", log, re.M)
+    assert match, f"the run printed no {name}"
+    return float(match.group(1))
+
+
 def test_reset_resistance_against_ngspice(tmp_path, predictions):
     """The reset stack's resistance from an op at tt with rst high and the inputs held 5 mV under the
     predicted output level, against the hand model's N / (gm + gmbs) of a replica finger."""
-    from alpine import kit, spice
     level = predictions["reset"]["tt"]["output_reset_v"] - 0.005
-    deck = "\n".join([
-        "reset resistance at tt",
-        f'.lib "{kit.model_lib()}" tt', ".temp 27", f'.include "{Path(NETLIST).resolve()}"',
-        "vvdd vdd 0 1.8", "vvss vss 0 0", "iibias vdd ibias 2u", "vrst rst 0 1.8", "vvcm vcm 0 0.9",
-        f"vinp inp 0 {level}", f"vinn inn 0 {level}",
-        "xdut inp inn outp outn vcm ibias rst vdd vss chargeamp",
-        ".control", "set num_threads=1", "option gmin=1e-15", "optran 1 1 1 0 0 0", "op",
-        "let across = v(outp) - v(inn)", "let current = i(vinn)", "print across current", ".endc", ".end", ""])
+    deck = deck_at_tt("reset resistance at tt", 1.8, [f"vinp inp 0 {level}", f"vinn inn 0 {level}"],
+                      ["let across = v(outp) - v(inn)", "let current = i(vinn)", "print across current"])
     _, log = spice.run(deck, tmp_path, "reset")
-    across = float(re.search(r"^across = (\S+)", log, re.M).group(1))
-    current = abs(float(re.search(r"^current = (\S+)", log, re.M).group(1)))
+    across, current = printed(log, "across"), abs(printed(log, "current"))
     assert 0.002 < across < 0.03
     # a weak-inversion channel carries I_F (1 - exp(-V / U_T)); the small-signal value is U_T / I_F
     thermal = 1.380649e-23 / 1.602176634e-19 * (27 + 273.15)
@@ -116,28 +126,21 @@ def test_reset_resistance_against_ngspice(tmp_path, predictions):
 def test_feedback_capacitance_against_the_closed_loop_gain(tmp_path, predictions):
     """The gain at 1 kHz of an AC run at tt against C_PZT over the plate and the parasitic capacitance
     of R_F and the reset stack; a missing parasitic would read 0.3 dB high."""
-    from alpine import kit, spice
     loaded = design.load(DESIGN)
     levels = predictions["levels"]["tt"]
     plate = loaded["cells"]["chargeamp_core"]["devices"]["CFP"]["width_um"]
     c_f = model.passives.mim("nom").capacitance(plate, plate) + loaded["sizing"]["feedback_parasitic_f"]["tt 27"]
-    # the nodeset keeps the op away from the second DC solution with both outputs at vss
-    nodeset = (f".nodeset v(inp)=0.9 v(inn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.o1p)={levels['o1']} "
+    sources = ["vsensp sensp vcm 0 ac 0.5", "vsensn sensn vcm 0 ac -0.5", "csensp sensp inp 100p",
+               "csensn sensn inn 100p", "cloadp outp vss 1p", "cloadn outn vss 1p",
+               # the nodeset keeps the op away from the second DC solution with both outputs at vss
+               f".nodeset v(inp)=0.9 v(inn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.o1p)={levels['o1']} "
                f"v(xdut.xcore.o1n)={levels['o1']} v(xdut.xcore.fp)={levels['fp']} v(xdut.xcore.fn)={levels['fp']} "
-               f"v(xdut.xcore.tail)={levels['tail']}")
-    deck = "\n".join([
-        "closed-loop gain at tt",
-        f'.lib "{kit.model_lib()}" tt', ".temp 27", f'.include "{Path(NETLIST).resolve()}"',
-        "vvdd vdd 0 1.8", "vvss vss 0 0", "iibias vdd ibias 2u", "vrst rst 0 0", "vvcm vcm 0 0.9",
-        "vsensp sensp vcm 0 ac 0.5", "vsensn sensn vcm 0 ac -0.5", "csensp sensp inp 100p", "csensn sensn inn 100p",
-        "cloadp outp vss 1p", "cloadn outn vss 1p",
-        "xdut inp inn outp outn vcm ibias rst vdd vss chargeamp", nodeset,
-        ".control", "set num_threads=1", "option gmin=1e-15", "optran 1 1 1 0 0 0", "op",
-        "let outputs = v(outp)", "print outputs", "ac lin 1 1k 1k", "let gain = db(v(outp) - v(outn))",
-        "print gain", ".endc", ".end", ""])
+               f"v(xdut.xcore.tail)={levels['tail']}"]
+    deck = deck_at_tt("closed-loop gain at tt", 0, sources,
+                      ["let outputs = v(outp)", "print outputs", "ac lin 1 1k 1k",
+                       "let gain = db(v(outp) - v(outn))", "print gain"])
     _, log = spice.run(deck, tmp_path, "gain")
-    outputs = float(re.search(r"^outputs = (\S+)", log, re.M).group(1))
-    assert abs(outputs - 0.9) < 0.05, "the op left the working state"
-    gain = float(re.search(r"^gain = (\S+)", log, re.M).group(1))
+    assert abs(printed(log, "outputs") - 0.9) < 0.05, "the op left the working state"
+    gain = printed(log, "gain")
     assert gain == pytest.approx(20 * math.log10(model.C_PZT / c_f), abs=0.05)
     assert gain == pytest.approx(predictions["corners"]["tt"]["gain_db"], abs=0.05)

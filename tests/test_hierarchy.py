@@ -221,8 +221,6 @@ def test_stale_symbol_of_a_top_cell_is_removed(tmp_path):
     sch = schematic.write_cells(path, folder)["chargeamp_core"]
     assert not (folder / "chargeamp_core.sym").exists()
     expect = netlist.expected(design.load(path))
-    # the repository's own xschem/ holds a chargeamp_core.sym of the real design, so it stays off the path
-    rcfile = tmp_path / "xschemrc"
-    rcfile.write_text("".join(line for line in open(netlist.RCFILE).readlines() if "info script" not in line))
-    assert rcfile.read_text().count("XSCHEM_LIBRARY_PATH") == 3
-    netlist.netlist(sch, tmp_path / "netlist", expect, home=tmp_path / "home", rcfile=rcfile)
+    # the repository's xschem/ holds a chargeamp_core.sym of the real design, which must not stand in
+    assert (netlist.RCFILE.parent / "chargeamp_core.sym").exists()
+    netlist.netlist(sch, tmp_path / "netlist", expect, home=tmp_path / "home")

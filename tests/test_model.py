@@ -1,6 +1,7 @@
 import json
 import math
 import subprocess
+import tomllib
 import sys
 
 import numpy as np
@@ -224,3 +225,14 @@ def test_search_fails_when_every_trial_fails():
 
     with pytest.raises(sizer.SizingError, match="every one of 2 trials failed.*no operating point"):
         sizer.search(Broken(), trials=2, log=None)
+
+
+def test_corners_are_the_specifications():
+    with open("signoff/chargeamp.limits.toml", "rb") as handle:
+        corners = {row["name"]: row for row in tomllib.load(handle)["corner"]}
+    assert set(corners) == set(model.CORNERS)
+    for name, point in model.CORNERS.items():
+        row = corners[name]
+        assert (point.process, point.temp, point.vdd, point.ibias_scale) == (
+            row["process"], row["temp"], row["vdd"], row["params"]["ibias_scale"])
+        assert passives.CAP_CORNERS[point.process] == {"high": "high", "low": "low"}.get(row.get("cap"), "nom")

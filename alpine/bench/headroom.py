@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import re
@@ -7,14 +6,13 @@ from pathlib import Path
 
 import jinja2
 
+from .. import design as designs
 from .. import kit, spice
 
 LEVELS_V = (0.80, 0.90, 1.00)
 # large enough for the op at -40 C; it only shunts R_F, see the deck
 GMIN_S = 1e-15
 IBIAS_A = 2e-6
-TRANSISTORS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
-CAPACITORS = ("cap_mim_m3_1",)
 # bench nets of the top cell's ports; every port must be one of these
 BENCH_PORTS = ("inp", "inn", "outp", "outn", "vcm", "rst", "ibias", "vdd", "vss")
 FALLBACK = re.compile(r"Transient op (started|finished)", re.I)
@@ -48,18 +46,9 @@ class Device:
 
 # DESIGN
 def load(path):
-    path = Path(path)
-    try:
-        design = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"design file missing: {path}") from None
-    except json.JSONDecodeError as error:
-        raise BenchError(f"design file {path} is not JSON: {error}") from None
-    for key in ("top", "cells"):
-        if key not in design:
-            raise BenchError(f"{path}: no '{key}'; the bench needs a multi-cell design")
-    if design["top"] not in design["cells"]:
-        raise BenchError(f"{path}: top cell {design['top']!r} is not among the cells")
+    design = designs.read_json(path, BenchError)
+    if not isinstance(design, dict) or "cells" not in design or "top" not in design:
+        raise BenchError(f"{path}: no 'top' and 'cells'; the bench needs a multi-cell design")
     return design
 
 
@@ -73,30 +62,14 @@ def _role(text, where):
 
 def devices(design, instance="xdut"):
     """Every transistor below the top cell, depth first, with finger 1's ngspice instance."""
-    found = []
-
-    def walk(cell_name, label, path, seen):
-        if cell_name in seen:
-            raise BenchError(f"cell {cell_name} instantiates itself through {' > '.join(seen)}")
-        cell = design["cells"].get(cell_name)
-        if cell is None:
-            raise BenchError(f"cell {cell_name} is instantiated but not in the design")
-        for name, device in cell.get("devices", {}).items():
-            where = f"device {name} of {cell_name}"
-            model = device.get("model")
-            if model in CAPACITORS:
-                continue
-            if model not in TRANSISTORS:
-                raise BenchError(f"{where} has unknown model {model!r}")
-            if not isinstance(device.get("saturated"), bool):
-                raise BenchError(f"{where} must say saturated = true or false")
-            found.append(Device(label + name, model, _role(device.get("role", ""), where), device["saturated"],
-                                f"{path}.x{name.lower()}_1"))
-        for name, child in cell.get("instances", {}).items():
-            walk(child.get("cell"), f"{label}{name}.", f"{path}.{name.lower()}", (*seen, cell_name))
-
-    walk(design["top"], "", instance, ())
-    return found
+    try:
+        designs.check(design)
+    except designs.DesignError as error:
+        raise BenchError(str(error)) from None
+    return [Device(finger["label"], finger["model"],
+                   _role(finger["role"], f"device {finger['device']} of {finger['cell']}"),
+                   finger["saturated"], finger["name"])
+            for finger in designs.fingers(design, prefix=instance) if finger["finger"] == 1]
 
 
 def netlist_ports(netlist, cell):

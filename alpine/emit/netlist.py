@@ -31,9 +31,14 @@ def expected(design, cell=None):
 
 
 def _rcfile(home, rcfile, folder):
-    """A run's own rcfile: the repository's, with the schematic's folder first on the library path."""
-    text = (f"source {{{Path(rcfile).resolve()}}}\n"
-            f"set XSCHEM_LIBRARY_PATH [join [list {{{folder}}} $XSCHEM_LIBRARY_PATH] :]\n")
+    """A run's own rcfile: the repository's, with the schematic's folder in place of the rcfile's own.
+
+    Cell symbols are written next to their schematics, so a cell netlisted outside the repository's
+    folder must not find a symbol of the same name there."""
+    rcfile = Path(rcfile).resolve()
+    text = (f"source {{{rcfile}}}\n"
+            f"set XSCHEM_LIBRARY_PATH [join [concat [list {{{folder}}}] "
+            f"[lsearch -all -inline -not -exact [split $XSCHEM_LIBRARY_PATH :] {{{rcfile.parent}}}]] :]\n")
     handle, name = tempfile.mkstemp(prefix="xschemrc_", dir=home)
     with os.fdopen(handle, "w") as stream:
         stream.write(text)

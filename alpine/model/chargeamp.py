@@ -230,6 +230,22 @@ class Sizes:
 
 
 # OPERATING POINT
+LEAST_SHARE = 0.02  # of a CMFB pair's tail current, below which the pair counts as out of range
+
+
+def cmfb_split(tail, diode, name, faults):
+    """Sense-side and reference-side current of one of a CMFB amplifier's two pairs: the diode on the
+    reference side carries the reference devices of both pairs. A pair driven past its range is
+    held at its edge and named in faults."""
+    reference = diode / 2
+    sense = tail - reference
+    if sense <= LEAST_SHARE * tail:
+        faults.append(name)
+        sense = LEAST_SHARE * tail
+        reference = tail - sense
+    return sense, reference
+
+
 def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, tolerance=1e-5, damping=0.5):
     """Node voltages and device operating points of the symmetric amplifier in closed loop.
 
@@ -288,12 +304,7 @@ def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, 
         # CMFB1: the diode at cm1g sets the split of each sense pair
         i_c7 = circuit.current("MC7", cm1g, cm1g)
         i_t1 = circuit.current("MC5", vdd - vbp, max(vdd - t1, 0.05))
-        reference_side = i_c7 / 2
-        sense_side = i_t1 - reference_side
-        if sense_side <= 0.02 * i_t1:
-            faults.append("CMFB1")
-            sense_side = 0.02 * i_t1
-            reference_side = i_t1 - sense_side
+        sense_side, reference_side = cmfb_split(i_t1, i_c7, "CMFB1", faults)
         vsg_sense = circuit.vgs_for("MC1", sense_side, max(t1 - c1x, 0.05))
         vsg_reference = circuit.vgs_for("MC2", reference_side, max(t1 - cm1g, 0.05))
         t1 = vref1 + vsg_reference
@@ -305,12 +316,7 @@ def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, 
         cm2g = vdd - circuit.vgs_for("M13", i11 + i_replica, max(vdd - out, 0.05))
         i_d7 = circuit.current("MD7", vdd - cm2g, vdd - cm2g)
         i_t2 = circuit.current("MD5", vbn, max(t2, 0.05))
-        reference_side2 = i_d7 / 2
-        sense_side2 = i_t2 - reference_side2
-        if sense_side2 <= 0.02 * i_t2:
-            faults.append("CMFB2")
-            sense_side2 = 0.02 * i_t2
-            reference_side2 = i_t2 - sense_side2
+        sense_side2, reference_side2 = cmfb_split(i_t2, i_d7, "CMFB2", faults)
         t2 = vcm - circuit.vgs_for("MD2", reference_side2, max(cm2g - t2, 0.05), max(t2, 0.0))
         out = t2 + circuit.vgs_for("MD1", sense_side2, max(c2x - t2, 0.05), max(t2, 0.0))
         c2x = vdd - circuit.diode("MD8", 2 * sense_side2, vdd - c2x, passes=2)
@@ -326,11 +332,11 @@ def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, 
 
     faults = sorted(set(faults))
     # the split of the pair that the folding sources leave, and the input difference it needs
-    split = (i3 - i9, i4 - i9)
+    shares = (i3 - i9, i4 - i9)
     pair_offset = 0.0
-    if not reset and abs(split[0] - split[1]) > 1e-12:
-        pair_offset = (circuit.vgs_for("M1", split[0], max(fp - tail, 0.05), max(tail, 0.0))
-                       - circuit.vgs_for("M2", split[1], max(fp - tail, 0.05), max(tail, 0.0)))
+    if not reset and abs(shares[0] - shares[1]) > 1e-12:
+        pair_offset = (circuit.vgs_for("M1", shares[0], max(fp - tail, 0.05), max(tail, 0.0))
+                       - circuit.vgs_for("M2", shares[1], max(fp - tail, 0.05), max(tail, 0.0)))
     nodes = dict(pair_offset=pair_offset, vdd=vdd, vcm=vcm, vbn=vbn, vbp=vbp, vbpc=vbpc, vbnc=vbnc, vref1=vref1, tail=tail, fp=fp,
                  o1=o1, sp=sp, cm1g=cm1g, t1=t1, c1x=c1x, out=out, cm2g=cm2g, t2=t2, c2x=c2x)
 

@@ -531,14 +531,11 @@ def predictions(sizes, evaluator):
             name, value = op.least_margin()
             headroom.append({"process": point.process, "temp": point.temp, "vdd": point.vdd, "vcm": vcm,
                              "margin_min_mv": round(value * 1e3, 1), "device": name})
-    levels = {}
-    for corner, point in model.CORNERS.items():
-        op = model.operating_point(sizes, point, round(point.vdd / 2, 4), folder=folder)
-        levels[corner] = {name: op.nodes[name] for name in LEVEL_NODES}
-    reset = {}
+    levels, reset = {}, {}
     for corner, point in model.CORNERS.items():
         vcm = round(point.vdd / 2, 4)
         normal = model.operating_point(sizes, point, vcm, folder=folder)
+        levels[corner] = {name: normal.nodes[name] for name in LEVEL_NODES}
         held = model.operating_point(sizes, point, vcm, reset=True, folder=folder)
         reset[corner] = {"vcm": vcm, "output_reset_v": held.nodes["out"], "output_v": normal.nodes["out"],
                          "branch_reset_ua": held.currents["branch"] * 1e6,

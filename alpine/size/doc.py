@@ -1,12 +1,11 @@
-import re
 from pathlib import Path
 
 from .. import design as designs
+from ..gmid.doc import replace_block
 from ..model import chargeamp as model
 from . import chargeamp as sizer
 from . import topology
 
-BLOCK = re.compile(r"(<!-- begin generated (\w+) -->\n)(.*?)(<!-- end generated \2 -->)", re.S)
 LEVEL_NAMES = (("vbn", "NMOS bias (ibias)"), ("vbp", "PMOS bias"), ("vbpc", "PMOS cascode bias"),
                ("vbnc", "NMOS cascode bias"), ("vref1", "vref1"), ("tail", "pair tail"),
                ("fp", "folding node"), ("o1", "first-stage output"), ("sp", "sink drain"),
@@ -101,13 +100,7 @@ def write(doc_path, design_path):
     }
     path = Path(doc_path)
     text = path.read_text()
-    found = {match.group(2) for match in BLOCK.finditer(text)}
-    missing = sorted(set(blocks) - found)
-    if missing:
-        raise ValueError(f"{path} has no generated block {', '.join(missing)}")
-
-    def replace(match):
-        return match.group(1) + "\n".join(blocks[match.group(2)]) + "\n" + match.group(4)
-
-    path.write_text(BLOCK.sub(replace, text))
+    for name, lines in blocks.items():
+        text = replace_block(text, name, "\n".join(lines) + "\n")
+    path.write_text(text)
     return path

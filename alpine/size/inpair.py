@@ -1,4 +1,3 @@
-import json
 import math
 from pathlib import Path
 
@@ -22,12 +21,7 @@ class SizeError(ValueError):
 def read_pair(path):
     """The kit and the size of M1 in the amplifier core, once M2 is found to match it and the cell can hold both."""
     path = Path(path)
-    try:
-        source = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizeError(f"design file missing: {path}") from None
-    except json.JSONDecodeError as error:
-        raise SizeError(f"design file {path} is not JSON: {error}") from None
+    source = design.read_json(path, SizeError)
 
     if not isinstance(source, dict) or not isinstance(source.get("cells"), dict):
         raise SizeError(f"{path}: no 'cells', so not a multi-cell design file")
