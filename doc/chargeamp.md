@@ -24,7 +24,7 @@ Every transistor is a set of `nf=1` fingers of 2 um at the table's lengths, and 
 
 ### Feedback capacitance
 
-The junctions and overlaps of R_F and of the reset stack's last finger sit across C_F: the pseudo-resistors' drains face their middle node's well, and the reset stack's drain at the input lies in the n-well of the output. Together they add 1.64 fF (ff, -40 C) to 1.97 fF (ss, 85 C) from each output to the opposite input. With the plan's 4.85 um plate that is 51.8 fF at tt and 59.9 fF at ss, 64.46 dB, under the gain row even with infinite loop gain. The sizer therefore trims the plate before any layout, so that plate and parasitics make 49.85 fF at tt, the middle of the 49.2 fF to 50.5 fF that the plan's trim after extraction aims at. The plate comes out at 4.75 um, and the hand model then leaves 0.27 dB at ss and 0.14 dB at ff of the gain window. The trim after extraction then only has the wiring to take up.
+The junctions and overlaps of R_F and of the reset stack's last finger sit across C_F: the pseudo-resistors' drains face their middle node's well, and the reset stack's drain at the input lies in the n-well of the output. Together they add 1.64 fF (ff, -40 C) to 1.97 fF (ss, 85 C) from each output to the opposite input (the device runs below, as `alpine size` of commit c61066a stored them in `designs/chargeamp.json`). Added by hand to the plan's 4.85 um plate, that is 51.8 fF at tt and 59.9 fF at ss, 64.46 dB, under the gain row even with infinite loop gain. The sizer therefore trims the plate before any layout, so that plate and parasitics make 49.85 fF at tt, the middle of the 49.2 fF to 50.5 fF that the plan's trim after extraction aims at. The plate comes out at 4.75 um, and the hand model then leaves 0.27 dB at ss and 0.14 dB at ff of the gain window. The trim after extraction then only has the wiring to take up.
 
 The parasitic capacitance is device data: `alpine size` runs the two pseudo-resistors and two stack fingers alone, at the emitted geometry and the nine process and temperature points, and reads the current into the input at 1 kHz (`alpine/model/parasitics.py`, cached in `build/size/feedback/`). An AC run of the whole amplifier at tt (`tests/test_chargeamp.py`, on commit c61066a) reads 66.03 dB at 1 kHz, against 66.05 dB from C_PZT over plate and parasitics and 66.03 dB predicted, and 255 kHz for f_high against 270 kHz predicted.
 
