@@ -16,7 +16,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 GENERATED := designs xschem netlist magic benches
 design_of = $(filter %/$(1).json,$(DESIGNS))
 
-.PHONY: all build test venv tables gmid mismatch gmid-doc chargeamp-doc designs schematics benches layouts picture pytest current clean FORCE
+.PHONY: all build test venv tables gmid mismatch gmid-doc chargeamp-doc designs predict schematics benches layouts picture pytest current check-predictions clean FORCE
 .DELETE_ON_ERROR:
 
 all: build
@@ -24,7 +24,7 @@ all: build
 
 build: venv tables designs schematics benches layouts
 
-test: build pytest current
+test: build pytest current check-predictions
 	$(SIGNOFF) run $(CONFIG)
 
 # SET-UP
@@ -62,12 +62,20 @@ designs: tables
 	$(ALPINE) size --out designs/chargeamp.json $(jobs)
 	$(ALPINE) size-inpair --from designs/chargeamp.json --out designs/inpair.json
 
+# the hand model's predictions for the sizes already in the design file, remade on request
+predict: venv
+	$(ALPINE) predict --design designs/chargeamp.json
+
 # SCHEMATICS, NETLISTS AND BENCHES
 schematics: designs
 	$(ALPINE) schematic designs/chargeamp.json $(DESIGNS)
 
+BENCHES := headroom ac loop startup noise rf
+
 benches: schematics
-	$(ALPINE) bench headroom --design designs/chargeamp.json --netlist netlist/chargeamp.spice --out benches/headroom.sp
+	for bench in $(BENCHES); do \
+	  $(ALPINE) bench $$bench --design designs/chargeamp.json --netlist netlist/chargeamp.spice --out benches/$$bench.sp || exit 1; \
+	done
 
 # LAYOUTS
 layouts: $(LAYOUTS)
@@ -88,6 +96,10 @@ picture: build/gds/inpair.gds
 # CHECKS
 pytest: build
 	$(VENV)/bin/python -m pytest -q
+
+# ngspice at tt against the predictions and tolerances that the design file stated
+check-predictions: schematics
+	$(ALPINE) check-predictions --design designs/chargeamp.json --netlist netlist/chargeamp.spice --work build/predictions
 
 # the committed generated files must be the ones that this build made
 current: build

@@ -76,13 +76,41 @@ def guardring(args):
     return rule.main(args)
 
 
+BENCHES = ("headroom", "ac", "loop", "startup", "noise", "rf")
+
+
 def bench(args):
-    from .bench import headroom
+    import importlib
+    module = importlib.import_module(f".bench.{args.name}", __package__)
     if args.read:
-        print("\n".join(headroom.read_log(args.read)))
+        print("\n".join(module.read_log(args.read)))
         return 0
-    out = headroom.write(args.design, args.out, args.netlist)
+    out = module.write(args.design, args.out or f"benches/{args.name}.sp", args.netlist)
     print(f"{args.name} bench of {args.design} -> {out}")
+
+
+def predict(args):
+    from .size import predict as predictions
+    found = predictions.predict(Path(args.design), Path(args.mismatch))
+    tt = found["corners"]["tt"]
+    print(f"predictions of {args.design} rewritten: gain {tt['gain_db']} dB, pm_dm {tt['pm_dm_deg']} deg, "
+          f"pm_cm {tt['pm_cm1_deg']} and {tt['pm_cm2_deg']} deg at tt")
+
+
+def check_predictions(args):
+    from .size import predict as predictions
+    lines, missed = predictions.check(Path(args.design), Path(args.netlist), Path(args.work))
+    print("\n".join(lines))
+    if missed:
+        print(f"alpine check-predictions: {', '.join(missed)} outside the stated tolerance", file=sys.stderr)
+        return 1
+
+
+def check(args):
+    from .size import check as schematic
+    commands, lines = schematic.run(Path(args.config), Path(args.design), samples=args.samples)
+    print("\n".join(f"run: {command}" for command in commands))
+    print("\n".join(lines))
 
 
 def main(argv=None):
@@ -158,11 +186,28 @@ def main(argv=None):
     command.add_argument("--cell")
     command.set_defaults(run=guardring)
 
-    command = commands.add_parser("bench", help="write a bench deck from a design, or read a run of it")
-    command.add_argument("name", choices=("headroom",))
+    command = commands.add_parser("predict", help="rewrite a design file's predictions from the hand model")
     command.add_argument("--design", default="designs/chargeamp.json")
-    command.add_argument("--netlist", default="netlist/chargeamp.spice")
-    command.add_argument("--out", default="benches/headroom.sp")
+    command.add_argument("--mismatch", default="designs/mismatch.toml")
+    command.set_defaults(run=predict)
+
+    command = commands.add_parser("check-predictions", help="hold ngspice at tt to the design file's predictions")
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.add_argument("--netlist", default="netlist/chargeamp.spice", help="the netlist that holds every cell")
+    command.add_argument("--work", default="build/predictions", help="run folder")
+    command.set_defaults(run=check_predictions)
+
+    command = commands.add_parser("check", help="the ac and loop benches on the schematic at every corner with mismatch")
+    command.add_argument("--config", default="signoff/chargeamp.toml")
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.add_argument("--samples", type=int, help="default: the rows' own count")
+    command.set_defaults(run=check)
+
+    command = commands.add_parser("bench", help="write a bench deck from a design, or read a run of it")
+    command.add_argument("name", choices=BENCHES)
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.add_argument("--netlist", default="netlist/chargeamp.spice", help="the netlist that holds every cell")
+    command.add_argument("--out", help="default: benches/NAME.sp")
     command.add_argument("--read", metavar="LOG", help="print the figures of a run's log instead")
     command.set_defaults(run=bench)
 

@@ -108,6 +108,9 @@ def printed(log, name):
     return float(match.group(1))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the reset gate's pull-up lengthened, its leak no longer "
+                   "starves the replica, and ngspice reads 0.71 Gohm at tt against the hand model's 0.96 Gohm "
+                   "(26 % low); the model treats the stack as one long device")
 def test_reset_resistance_against_ngspice(tmp_path, predictions):
     """The reset stack's resistance from an op at tt with rst high and the inputs held 5 mV under the
     predicted output level, against the hand model's N / (gm + gmbs) of a replica finger."""

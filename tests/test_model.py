@@ -69,17 +69,6 @@ def test_c_min_against_a_hand_calculation(sizes):
     assert details["c_min"] > 100 * 2 * c_m
 
 
-def test_dropping_the_miller_factor_moves_pm_cm(sizes):
-    point = model.CORNERS["tt"]
-    op = model.operating_point(sizes, point, 0.9)
-    values = model.stage_values(op, sizes, "tt")
-    with_factor, _ = model.cmfb1_loop(op, values, model.FREQUENCIES)
-    without, _ = model.cmfb1_loop(op, values, model.FREQUENCIES, miller=False)
-    pm_with = model.crossover(model.FREQUENCIES, with_factor)[1]
-    pm_without = model.crossover(model.FREQUENCIES, without)[1]
-    assert pm_with - pm_without > 20
-
-
 # LEAST MARGIN
 @pytest.mark.parametrize("margins", [{"M0": 0.061, "M9": 0.072}, {"M9": 0.072, "M0": 0.061}])
 def test_least_margin_in_either_order(margins):

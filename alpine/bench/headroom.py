@@ -1,34 +1,18 @@
-import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
+from . import common
+from .common import (FALLBACK, GMIN_S, IBIAS_A, NUMBER, TEMPLATES, BenchError, include, load,
+                     netlist_ports, number as _number)
 from .. import design as designs
 from .. import kit, spice
 
 LEVELS_V = (0.80, 0.90, 1.00)
-# large enough for the op at -40 C; it only shunts R_F, see the deck
-GMIN_S = 1e-15
-IBIAS_A = 2e-6
-# bench nets of the top cell's ports; every port must be one of these
-BENCH_PORTS = ("inp", "inn", "outp", "outn", "vcm", "rst", "ibias", "vdd", "vss")
-FALLBACK = re.compile(r"Transient op (started|finished)", re.I)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HEADER = re.compile(r"^headroom: ops=(\d+) devices=(\d+)\s*$")
 OP = re.compile(rf"^headroom: op vcm=({NUMBER})\s*$")
 DEVICE = re.compile(r"^headroom: device=(\S+) vds=(\S*) vdsat=(\S*) role=(.*)$")
 END = re.compile(r"^headroom: end\s*$")
-
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
-    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -45,13 +29,6 @@ class Device:
 
 
 # DESIGN
-def load(path):
-    design = designs.read_json(path, BenchError)
-    if not isinstance(design, dict) or "cells" not in design or "top" not in design:
-        raise BenchError(f"{path}: no 'top' and 'cells'; the bench needs a multi-cell design")
-    return design
-
-
 def _role(text, where):
     role = " ".join(str(text).split())
     # the role lands inside an ngspice echo, where $, ; and quotes have meanings of their own
@@ -72,31 +49,9 @@ def devices(design, instance="xdut"):
             for finger in designs.fingers(design, prefix=instance) if finger["finger"] == 1]
 
 
-def netlist_ports(netlist, cell):
-    """The port order of a cell's .subckt line in a netlist."""
-    text = Path(netlist).read_text().replace("\n+", " ")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
-    if not match:
-        raise BenchError(f"{netlist} has no .subckt {cell}")
-    return [word for word in match.group(1).split() if "=" not in word]
-
-
 def pins(design, netlist=None):
     """The top cell's ports in the netlist's order where the netlist exists, else the design's."""
-    top = design["top"]
-    ports = list(design["cells"][top]["ports"])
-    unknown = [port for port in ports if port not in BENCH_PORTS]
-    if unknown:
-        raise BenchError(f"the headroom bench does not know how to drive port {', '.join(unknown)} of {top}")
-    missing = [port for port in BENCH_PORTS if port not in ports]
-    if missing:
-        raise BenchError(f"{top} has no port {', '.join(missing)}, which the headroom bench drives")
-    if netlist is not None and Path(netlist).is_file():
-        order = netlist_ports(netlist, top)
-        if sorted(order) != sorted(ports):
-            raise BenchError(f"{netlist}: .subckt {top} has ports {' '.join(order)}, the design {' '.join(ports)}")
-        ports = order
-    return ports
+    return common.pins(design, netlist)
 
 
 # DECK
@@ -119,24 +74,13 @@ def deck(design, source, netlist, include=None):
 def write(design_path, out, netlist):
     """Write the bench; it includes the netlist by a path relative to the bench's own folder."""
     out = Path(out)
-    include = os.path.relpath(Path(netlist).resolve(), out.resolve().parent)
-    text = deck(load(design_path), design_path, netlist, include)
+    text = deck(load(design_path), design_path, netlist, include(netlist, out))
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
 
 
 # READING A RUN
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} is {text}")
-    return value
-
-
 def read(text):
     """The ops that a run printed: [(vcm, {label: (vds, vdsat, role)})], checked for completeness."""
     if FALLBACK.search(text):

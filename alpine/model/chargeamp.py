@@ -460,9 +460,10 @@ def three_db(frequencies, response, reference_frequency):
 
 
 def two_pole(frequencies, gain, pole_a, pole_b, zero=None):
-    s = 2j * math.pi * frequencies
-    numerator = gain * (1 - s / zero) if zero else gain
-    return numerator / ((1 + s / pole_a) * (1 + s / pole_b))
+    """A two-pole loop gain with an optional right-half-plane zero, every frequency in Hz."""
+    ratio = 1j * frequencies
+    numerator = gain * (1 - ratio / zero) if zero else gain
+    return numerator / ((1 + ratio / pole_a) * (1 + ratio / pole_b))
 
 
 def sigma_vt(model_name, area_um2, coefficients):
@@ -505,7 +506,7 @@ def open_loop(values, frequencies, gm1=None):
     return first * second
 
 
-def cmfb1_loop(op, values, frequencies, miller=True):
+def cmfb1_loop(op, values, frequencies):
     """CMFB1 as a two-pole loop: the sense pairs into the diode at cm1g, which C_MIN loads, and the
     first-stage outputs as the second pole after pole splitting by C_M."""
     ops = op.ops
@@ -514,13 +515,12 @@ def cmfb1_loop(op, values, frequencies, miller=True):
     c_a = 2 * ops["M9"].cgg + ops["MC7"].cgg
     gm_m, r_o = 2 * gm9, values["r1"] / 2
     c_b, c_c = 2 * values["c1"], 2 * values["c_m"]
-    c_min = c_c * (1 + gm_m * r_o) if miller else c_c
+    c_min = c_c * (1 + gm_m * r_o)
     gain = ops["MC1"].gm / g_a * gm_m * r_o
     pole_a = g_a / (c_a + c_min)
     pole_b = gm_m * c_c / (c_a * c_b + c_c * (c_a + c_b))
     zero = gm_m / c_c
-    loop = two_pole(frequencies / (2 * math.pi) * 2 * math.pi, gain, pole_a / (2 * math.pi), pole_b / (2 * math.pi),
-                    zero / (2 * math.pi))
+    loop = two_pole(frequencies, gain, pole_a / (2 * math.pi), pole_b / (2 * math.pi), zero / (2 * math.pi))
     return loop, dict(c_min=c_min, gain=gain, pole_a_hz=pole_a / (2 * math.pi), pole_b_hz=pole_b / (2 * math.pi),
                       zero_hz=zero / (2 * math.pi))
 
@@ -564,7 +564,7 @@ def reset_path(sizes, point, vcm, folder=None):
     return dict(i_replica=i_r, vsg_replica=vsg_replica, r_rst=resistance, gm_id_replica=replica.gm_id)
 
 
-def figures(sizes, corner, coefficients, folder=None, miller=True):
+def figures(sizes, corner, coefficients, folder=None):
     """Every predicted row at one of the specification's corners."""
     point = CORNERS[corner]
     vcm = round(point.vdd / 2, 4)
@@ -583,7 +583,7 @@ def figures(sizes, corner, coefficients, folder=None, miller=True):
     open_loop_db = 20 * math.log10(values["gm1"] * values["r1"] * values["a2"])
 
     # common-mode loops
-    loop1, cm1 = cmfb1_loop(op, values, frequencies, miller)
+    loop1, cm1 = cmfb1_loop(op, values, frequencies)
     f_cm1, pm_cm1 = crossover(frequencies, loop1)
     loop2, cm2 = cmfb2_loop(op, values, frequencies)
     f_cm2, pm_cm2 = crossover(frequencies, loop2)

@@ -31,7 +31,9 @@ FIXED = {
     "MS1": (1, 0.15), "MS2": (1, 0.15), "MS3": (1, 0.15), "MI1": (1, 0.15), "MI2": (1, 0.15),
     "MFP1": (1, 0.5),
     "MRS": (1, 4.0), "MRE": (1, 0.15), "MRQ": (16, 0.5), "MRQ2": (1, 4.0), "MRT": (1, 4.0), "MRT2": (1, 4.0),
-    "MRG": (1, 0.15), "MRU": (1, 0.15),
+    "MRG": (1, 0.15),
+    # a short pull-up leaks up to 6 nA when off at 85 C, more than the reset replica's 1.4 nA bias
+    "MRU": (1, 4.0),
 }
 QUANTUM = 1e-6  # every branch current is a whole number of microamperes
 CASCODE_BIAS_LENGTH_UM = 4.0
@@ -494,16 +496,17 @@ def sizes_of_design(design):
         for name, entry in design["cells"][cell]["devices"].items():
             if entry["model"] == "cap_mim_m3_1":
                 continue
-            stack = entry.get("stack")
-            key = stack or name
             size = {"model": entry["model"], "finger_width_um": entry["finger_width_um"],
                     "fingers": entry["fingers"], "length_um": entry["length_um"]}
+            stack = entry.get("stack")
+            # the reset stacks keep their devices apart, as the sizer names them
+            if stack and stack.startswith("MRD"):
+                stack = None
+            key = stack or name
             if stack and key in devices_by_name:
                 devices_by_name[key]["length_um"] = round(devices_by_name[key]["length_um"] + entry["length_um"], 6)
             else:
                 devices_by_name[key] = size
-            if stack and stack.startswith("MRD"):
-                devices_by_name[name] = dict(size)
     core = design["cells"]["chargeamp_core"]["devices"]
     plate = core["CMP"]["width_um"]
     c_m = passives.mim("nom").capacitance(plate, plate)

@@ -1,0 +1,163 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import jinja2
+
+from .. import design as designs
+from .. import kit, spice
+
+IBIAS_A = 2e-6
+# large enough for the op at -40 C; it only shunts R_F, whose own bench prints the share
+GMIN_S = 1e-15
+# bench nets of the amplifier's ports and of the core's break ports
+TOP_PORTS = ("inp", "inn", "outp", "outn", "vcm", "rst", "ibias", "vdd", "vss")
+CORE_PORTS = TOP_PORTS + ("fbp", "fbn", "cm1o", "cm1g", "cm2o", "cm2g")
+FALLBACK = re.compile(r"Transient op (started|finished)", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+OP_LINE = re.compile(rf"^op: vcm=(\S*) outp=(\S*) outn=(\S*) inp=(\S*) inn=(\S*)\s*$", re.M)
+# an op further than this from vcm has left the working state for the one with both outputs at vss
+WORKING_MV = 100.0
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DESIGN
+def load(path):
+    design = designs.read_json(path, BenchError)
+    if not isinstance(design, dict) or "cells" not in design or "top" not in design:
+        raise BenchError(f"{path}: no 'top' and 'cells'; the bench needs a multi-cell design")
+    return design
+
+
+def netlist_ports(netlist, cell):
+    """The port order of a cell's .subckt line in a netlist."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not match:
+        raise BenchError(f"{netlist} has no .subckt {cell}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def pins(design, netlist=None, cell=None, known=TOP_PORTS):
+    """A cell's ports in the netlist's order where the netlist exists, else the design's."""
+    cell = cell or design["top"]
+    if cell not in design["cells"]:
+        raise BenchError(f"the design has no cell {cell}")
+    ports = list(design["cells"][cell]["ports"])
+    unknown = [port for port in ports if port not in known]
+    if unknown:
+        raise BenchError(f"the bench does not know how to drive port {', '.join(unknown)} of {cell}")
+    missing = [port for port in known if port not in ports]
+    if missing:
+        raise BenchError(f"{cell} has no port {', '.join(missing)}, which the bench drives")
+    if netlist is not None and Path(netlist).is_file():
+        order = netlist_ports(netlist, cell)
+        if sorted(order) != sorted(ports):
+            raise BenchError(f"{netlist}: .subckt {cell} has ports {' '.join(order)}, the design {' '.join(ports)}")
+        ports = order
+    return ports
+
+
+def include(netlist, out):
+    """The netlist's path as a bench in out's folder includes it."""
+    return os.path.relpath(Path(netlist).resolve(), Path(out).resolve().parent)
+
+
+# OP NODESETS
+# With rst low the amplifier has a second DC solution with both outputs at vss. A nodeset at the hand
+# model's levels of the bench's corner keeps the op in the working state. The corner table gives each
+# corner its own ibias_scale, so the deck picks the corner's levels by it.
+CORNER_SCALE = {"ss": 0.9, "tt": 1.0, "ff": 1.1}
+
+
+def core_nets(core, cm1, cm2, inputs=("inp", "inn"), outputs=("outp", "outn")):
+    """The nodes of each hand-model level, for a core instance path and the nets of its CMFB gates."""
+    return {"tail": [f"{core}.tail"], "fp": [f"{core}.fp", f"{core}.fn"], "o1": [f"{core}.o1p", f"{core}.o1n"],
+            "sp": [f"{core}.sp", f"{core}.sn"], "cm1g": [cm1], "cm2g": [cm2], "out": [*outputs, *inputs],
+            "vbp": [f"{core}.vbp"], "vbpc": [f"{core}.vbpc"], "vbnc": [f"{core}.vbnc"], "vref1": [f"{core}.vref1"]}
+
+
+def nodesets(design, nets):
+    """.nodeset lines at each corner's predicted levels, chosen in the deck by ibias_scale."""
+    try:
+        levels = design["predictions"]["levels"]
+        values = {key: {corner: float(levels[corner][key]) for corner in CORNER_SCALE} for key in nets}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the design's predicted levels lack {error}; run alpine predict first") from None
+    lines = []
+    for key, nodes in nets.items():
+        level = values[key]
+        expression = (f"{{ibias_scale < 0.95 ? {level['ss']:.4f} : "
+                      f"ibias_scale > 1.05 ? {level['ff']:.4f} : {level['tt']:.4f}}}")
+        lines += [f".nodeset v({node})={expression}" for node in nodes]
+    return lines
+
+
+# READING A RUN
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is {text}")
+    return value
+
+
+def no_fallback(text):
+    if FALLBACK.search(text):
+        raise BenchError("an op converged only through ngspice's transient fallback, which is no DC solution")
+
+
+def working_op(text):
+    """Each 'op:' line's levels; refuses a run with none, or one that found the state with the outputs at vss."""
+    found = OP_LINE.findall(text)
+    if not found:
+        raise BenchError("the run printed no 'op:' line")
+    ops = []
+    for fields in found:
+        vcm, outp, outn, inp, inn = (number(value, name) for value, name in
+                                     zip(fields, ("vcm", "outp", "outn", "inp", "inn")))
+        error_mv = 1e3 * abs((outp + outn) / 2 - vcm)
+        if error_mv > WORKING_MV:
+            raise BenchError(f"the op's output common mode is {error_mv:.0f} mV from vcm, so it is not the working state")
+        ops.append({"vcm": vcm, "outp": outp, "outn": outn, "inp": inp, "inn": inn})
+    return ops
+
+
+def lines_of(text, prefix):
+    return [line.strip()[len(prefix):].strip() for line in text.splitlines() if line.strip().startswith(prefix)]
+
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"run log missing: {path}")
+    return path.read_text(errors="replace")
+
+
+# RUNS OUTSIDE SIGNOFF
+def simulate(text, process, temp, vdd, folder, ibias_scale=1.0, kit_name="sky130", name="bench"):
+    """Run a bench deck with the kit's models after its title and the corner's values at its end.
+
+    The kit's process sections carry typical resistors and capacitors, so a run at ss or ff here is not
+    the specification's corner; figures at those corners come from signoff sim."""
+    title, _, body = text.partition("\n")
+    # ngspice keeps the last .param of a name, and signoff puts the corner's values last too
+    if ".end\n" not in body:
+        raise BenchError("the deck has no .end line")
+    body = body.replace(".end\n", f".param vdd={vdd}\n.param ibias_scale={ibias_scale}\n.end\n")
+    deck = "\n".join([title, f'.lib "{kit.model_lib(kit_name)}" {process}', f".temp {temp}", body])
+    try:
+        _, log = spice.run(deck, folder, name)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return log
