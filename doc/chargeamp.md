@@ -245,7 +245,7 @@ Run: `alpine.bench.headroom.operating_point` (the op of `tests/test_chargeamp.py
 
 ## Schematic check
 
-Each binding row of the amplifier was run on the schematic by `.venv/bin/python -m alpine check`, which runs `signoff sim signoff/chargeamp.toml ac --schematic` and `... loop --schematic` with the rows' 30 fixed-seed mismatch samples at tt, ss and ff. The table gives each row's worst sample at each corner beside the hand model's prediction of that corner (which has no mismatch). `pm_reset` has no samples. Run on the tree of commit 4c0ffee, 2026-12-24.
+Each binding row of the amplifier was run on the schematic by `.venv/bin/python -m alpine check`, which runs `signoff sim signoff/chargeamp.toml ac --schematic` and `... loop --schematic` with the rows' 30 fixed-seed mismatch samples at tt, ss and ff. The table gives each row's worst sample at each corner beside the hand model's prediction of that corner (which has no mismatch). `pm_reset` has no samples. Run on the tree of commit 8ce2af8, 2026-12-24.
 
 | Row | Corner | Worst | Where | Limit | Predicted | Unit |
 |---|---|---|---|---|---|---|
@@ -288,7 +288,7 @@ The guard band alone does not reach the row, because the search then settles jus
 
 ### Predictions against ngspice
 
-`alpine check-predictions` (run by `make test`) runs the `ac` and `loop` benches at tt without mismatch and holds each figure to the tolerance stated in the design file. On the tree of commit 4c0ffee:
+`alpine check-predictions` (run by `make test`) runs the `ac` and `loop` benches at tt without mismatch and holds each figure to the tolerance stated in the design file. On the tree of commit 8ce2af8:
 
 | Figure | Predicted | ngspice | Tolerance |
 |---|---|---|---|
@@ -317,13 +317,13 @@ With `rst` low the amplifier has a second DC solution with both outputs at `vss`
 
 ### Start-up
 
-The sensor halves return to `vss`, so the inputs start at 0 V and the reset path must charge 100 pF each. At all 18 points the worst of the three distances (inputs' and outputs' common mode against the op's output level, differential output) 1 ms after release is 1.62 mV (ss, -40 C, 1.71 V), against 50 mV. The inputs reach within 10 mV of their level after 1.9 s to 2.9 s. Run: `signoff sim signoff/chargeamp.toml startup --schematic` on the tree of commit 4c0ffee.
+The sensor halves return to `vss`, so the inputs start at 0 V and the reset path must charge 100 pF each. At all 18 points the worst of the three distances (inputs' and outputs' common mode against the op's output level, differential output) 1 ms after release is 1.62 mV (ss, -40 C, 1.71 V), against 50 mV. The inputs reach within 10 mV of their level after 1.9 s to 2.9 s. Run: `signoff sim signoff/chargeamp.toml startup --schematic` on the tree of commit 8ce2af8.
 
 ### Noise and R_F
 
 The charge noise from 100 Hz to 50 kHz reads 1.43 fC at tt, 1.57 fC at ss and 1.28 fC at ff, against the stretch row's 0.5 fC. At tt the flicker noise of M9 and M10 gives 56 % of the output noise power, the pair's flicker 15 %, M3 and M4 9 % and the pair's thermal noise 8.6 %. The bench's integral agrees with ngspice's own input-referred total within 0.07 %.
 
-R_F reads 4.8e13 ohm at tt and 1.2e11 ohm at ss. The conductance between each feedback terminal and its input is 1.6e13 ohm at tt, because the reset stack's last drain junction lies in the output's n-well, straight across R_F, and conducts about twice what R_F does. The plan allows the reset path 10 % of R_F's conductance, so this is a listed miss. At ff, -40 C no op converges at a gmin under 1 % of R_F, and the bench fails there. f_low follows from the input conductance and C_F, 69 Hz at ss. Runs: `signoff sim signoff/chargeamp.toml noise --schematic` and `... rf --schematic` at each corner without mismatch, on the tree of commit 4c0ffee.
+R_F reads 4.8e13 ohm at tt and 1.2e11 ohm at ss. The conductance between each feedback terminal and its input is 1.6e13 ohm at tt, because the reset stack's last drain junction lies in the output's n-well, straight across R_F, and conducts about twice what R_F does. The plan allows the reset path 10 % of R_F's conductance, so this is a listed miss. At ff, -40 C no op converges at a gmin under 1 % of R_F, and the bench fails there. f_low follows from the input conductance and C_F, 69 Hz at ss. Runs: `signoff sim signoff/chargeamp.toml noise --schematic` and `... rf --schematic` at each corner without mismatch, on the tree of commit 8ce2af8.
 
 ## Open points
 
