@@ -56,7 +56,7 @@ def test_deck_reads_both_sides_at_three_gmins():
 
 def test_design_capacitance_is_the_plate_and_its_parasitic():
     design = common.load(DESIGN)
-    values = rf.feedback_capacitance(design)
+    values = common.feedback_capacitance(design)
     plate = design["cells"]["chargeamp_core"]["devices"]["CFP"]["width_um"]
     tt = passives.mim("nom").capacitance(plate, plate) + design["sizing"]["feedback_parasitic_f"]["tt 27"]
     assert values["tt"] == pytest.approx(tt, rel=1e-12)

@@ -1,7 +1,6 @@
 import cmath
 import math
 import re
-from pathlib import Path
 
 from . import common
 from .common import BenchError, number
@@ -27,11 +26,7 @@ def deck(design, source, netlist, include=None):
 
 
 def write(design_path, out, netlist):
-    out = Path(out)
-    text = deck(common.load(design_path), design_path, netlist, common.include(netlist, out))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return common.write(deck, design_path, out, netlist)
 
 
 # READING A RUN

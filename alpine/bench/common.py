@@ -7,6 +7,8 @@ import jinja2
 
 from .. import design as designs
 from .. import kit, spice
+from ..model import chargeamp as hand
+from ..model import passives
 
 IBIAS_A = 2e-6
 # large enough for the op at -40 C; it only shunts R_F, whose own bench prints the share
@@ -71,11 +73,51 @@ def include(netlist, out):
     return os.path.relpath(Path(netlist).resolve(), Path(out).resolve().parent)
 
 
+def write(deck, design_path, out, netlist):
+    """Write a bench from its deck function; it includes the netlist by a path relative to its own folder."""
+    out = Path(out)
+    text = deck(load(design_path), design_path, netlist, include(netlist, out))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def feedback_capacitance(design, cell="chargeamp_core"):
+    """C_F of each corner as a deck chooses it: the plate at the corner's capacitor corner plus the
+    parasitic capacitance across it at the corner's temperature."""
+    try:
+        plates = [design["cells"][cell]["devices"][name] for name in ("CFP", "CFN")]
+        parasitic = design["sizing"]["feedback_parasitic_f"]
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"the design lacks {error}, which sets C_F") from None
+    sides = {(float(plate["width_um"]), float(plate["length_um"])) for plate in plates}
+    if len(sides) != 1:
+        raise BenchError(f"CFP and CFN differ ({sorted(sides)}), so one C_F does not describe the feedback")
+    width, length = sides.pop()
+    values = {}
+    for corner in CORNER_SCALE:
+        point = hand.CORNERS[corner]
+        key = f"{point.process} {point.temp}"
+        if key not in parasitic:
+            raise BenchError(f"the design has no feedback parasitic capacitance at {key} C")
+        values[corner] = passives.mim_of(point.process).capacitance(width, length) + float(parasitic[key])
+    return values
+
+
 # OP NODESETS
 # With rst low the amplifier has a second DC solution with both outputs at vss. A nodeset at the hand
 # model's levels of the bench's corner keeps the op in the working state. The corner table gives each
 # corner its own ibias_scale, so the deck picks the corner's levels by it.
 CORNER_SCALE = {"ss": 0.9, "tt": 1.0, "ff": 1.1}
+
+
+def corner_of(ibias_a):
+    """The corner that a run's ibias names."""
+    scale = ibias_a / IBIAS_A
+    near = [corner for corner, value in CORNER_SCALE.items() if abs(scale - value) < 0.02]
+    if not near:
+        raise BenchError(f"ibias_scale {scale:.3f} names no corner")
+    return near[0]
 
 
 def core_nets(core, cm1, cm2, inputs=("inp", "inn"), outputs=("outp", "outn")):

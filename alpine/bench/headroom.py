@@ -3,8 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import common
-from .common import (FALLBACK, GMIN_S, IBIAS_A, NUMBER, TEMPLATES, BenchError, include, load,
-                     netlist_ports, number as _number)
+from .common import FALLBACK, GMIN_S, IBIAS_A, NUMBER, TEMPLATES, BenchError, load, number as _number
 from .. import design as designs
 from .. import kit, spice
 
@@ -72,12 +71,7 @@ def deck(design, source, netlist, include=None):
 
 
 def write(design_path, out, netlist):
-    """Write the bench; it includes the netlist by a path relative to the bench's own folder."""
-    out = Path(out)
-    text = deck(load(design_path), design_path, netlist, include(netlist, out))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return common.write(deck, design_path, out, netlist)
 
 
 # READING A RUN

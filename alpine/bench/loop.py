@@ -2,12 +2,10 @@ import cmath
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import common
-from .common import CORE_PORTS, GMIN_S, IBIAS_A, NUMBER, TEMPLATES, BenchError, include, load
+from .common import CORE_PORTS, GMIN_S, IBIAS_A, NUMBER, TEMPLATES, BenchError
 from ..model import chargeamp as hand
-from ..model import passives
 
 CELL = "chargeamp_core"
 SWEEP = ("dec", 20, 1.0, 1e8)
@@ -113,32 +111,10 @@ def control(probe, run=None, sweep=SWEEP):
 
 
 # DECK
-def feedback_capacitance(design):
-    """C_F of each corner as the deck chooses it: the plate at the corner's capacitor corner plus the
-    parasitic capacitance across it at the corner's temperature."""
-    try:
-        plates = [design["cells"][CELL]["devices"][name] for name in ("CFP", "CFN")]
-        parasitic = design["sizing"]["feedback_parasitic_f"]
-    except (KeyError, TypeError) as error:
-        raise BenchError(f"the design lacks {error}, which sets C_F") from None
-    sides = {(float(plate["width_um"]), float(plate["length_um"])) for plate in plates}
-    if len(sides) != 1:
-        raise BenchError(f"CFP and CFN differ ({sorted(sides)}), so one beta does not describe the loop")
-    width, length = sides.pop()
-    values = {}
-    for corner in common.CORNER_SCALE:
-        point = hand.CORNERS[corner]
-        key = f"{point.process} {point.temp}"
-        if key not in parasitic:
-            raise BenchError(f"the design has no feedback parasitic capacitance at {key} C")
-        values[corner] = passives.mim_of(point.process).capacitance(width, length) + float(parasitic[key])
-    return values
-
-
 def deck(design, source, netlist, include=None):
     ports = common.pins(design, netlist, CELL, known=CORE_PORTS)
     nets = common.core_nets("xdut", "cm1g", "cm2g")
-    c_f = feedback_capacitance(design)
+    c_f = common.feedback_capacitance(design, CELL)
     return TEMPLATES.get_template("loop.sp.j2").render(
         cell=CELL, source=source, netlist=include or netlist, pins=ports, ibias=f"{IBIAS_A:g}",
         c_pzt=f"{hand.C_PZT:g}", c_load=f"{hand.C_LOAD:g}",
@@ -155,12 +131,7 @@ def points(sweep):
 
 
 def write(design_path, out, netlist):
-    """Write the bench; it includes the netlist by a path relative to the bench's own folder."""
-    out = Path(out)
-    text = deck(load(design_path), design_path, netlist, include(netlist, out))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return common.write(deck, design_path, out, netlist)
 
 
 # LOOP GAIN

@@ -1,12 +1,10 @@
 import math
 import re
-from pathlib import Path
 
 from . import common
 from .common import BenchError, number
 from .. import design as designs
 from ..model.chargeamp import C_PZT, CORNERS
-from .rf import corner_of
 
 BAND_HZ = (100.0, 50e3)
 POINTS = 50  # a decade
@@ -51,11 +49,7 @@ def deck(design, source, netlist, include=None):
 
 
 def write(design_path, out, netlist):
-    out = Path(out)
-    text = deck(common.load(design_path), design_path, netlist, common.include(netlist, out))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return common.write(deck, design_path, out, netlist)
 
 
 # INTEGRATION
@@ -173,7 +167,7 @@ def figures(run):
 
 def report(text):
     run = read(text)
-    corner = corner_of(run["bias"]["ibias_a"])
+    corner = common.corner_of(run["bias"]["ibias_a"])
     values, checks = figures(run)
     floor, gm = thermal_floor(run, corner)
     if 1e15 * floor > values["qn_rms_fc"]:

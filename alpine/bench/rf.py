@@ -1,12 +1,9 @@
 import math
 import re
-from pathlib import Path
 
 from . import common
 from .common import BenchError, number
 from .. import design as designs
-from ..model import passives
-from ..model.chargeamp import CORNERS
 
 CELL = "chargeamp_core"
 SIDES = {"p": ("inn", "fbp"), "n": ("inp", "fbn")}  # input and feedback terminal
@@ -56,25 +53,6 @@ def network(design):
     return found
 
 
-def feedback_capacitance(design):
-    """C_F at each corner: the plate at the corner's capacitor corner and the parasitic at its temperature."""
-    devices = design["cells"][CELL]["devices"]
-    try:
-        parasitic = design["sizing"]["feedback_parasitic_f"]
-        plate, other = devices["CFP"], devices["CFN"]
-    except KeyError as error:
-        raise BenchError(f"the design lacks {error}, which C_F needs") from None
-    if (plate["width_um"], plate["length_um"]) != (other["width_um"], other["length_um"]):
-        raise BenchError("CFP and CFN differ, and the bench reads one C_F")
-    values = {}
-    for corner in common.CORNER_SCALE:
-        key = f"{corner} {CORNERS[corner].temp}"
-        if key not in parasitic:
-            raise BenchError(f"the design has no feedback parasitic at {key}")
-        values[corner] = passives.mim_of(corner).capacitance(plate["width_um"], plate["length_um"]) + float(parasitic[key])
-    return values
-
-
 # DECK
 def deck(design, source, netlist, include=None):
     ports = common.pins(design, netlist, CELL, common.CORE_PORTS)
@@ -85,16 +63,12 @@ def deck(design, source, netlist, include=None):
         gmin=f"{GMIN_S:g}", probes=[f"{value:g}" for value in PROBE_GMIN_S],
         middle={side: sides[side]["middle"] for side in SIDES},
         stack={side: " + ".join(sides[side]["junctions"]) for side in SIDES},
-        c_f={corner: f"{value:.6g}" for corner, value in feedback_capacitance(design).items()},
+        c_f={corner: f"{value:.6g}" for corner, value in common.feedback_capacitance(design, CELL).items()},
         read_hz=f"{READ_HZ:g}", capacitance_hz=f"{CAPACITANCE_HZ:g}")
 
 
 def write(design_path, out, netlist):
-    out = Path(out)
-    text = deck(common.load(design_path), design_path, netlist, common.include(netlist, out))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return common.write(deck, design_path, out, netlist)
 
 
 # READING A RUN
@@ -153,14 +127,6 @@ def read(text):
     return run
 
 
-def corner_of(ibias_a):
-    scale = ibias_a / common.IBIAS_A
-    near = [corner for corner, value in common.CORNER_SCALE.items() if abs(scale - value) < 0.02]
-    if not near:
-        raise BenchError(f"ibias_scale {scale:.3f} names no corner")
-    return near[0]
-
-
 def sides(run):
     """Per side: total, R_F and stack conductance at the bench's gmin, and the share that gmin carries."""
     bench, high, low = (run["header"][key] for key in ("bench", "high", "low"))
@@ -192,7 +158,7 @@ def sides(run):
 
 
 def figures(run):
-    corner = corner_of(run["bias"]["ibias_a"])
+    corner = common.corner_of(run["bias"]["ibias_a"])
     c_f = run["design"][corner]
     found = sides(run)
     for side, values in found.items():

@@ -1,14 +1,12 @@
 import re
-from pathlib import Path
 
 from . import common
 from .common import GMIN_S, NUMBER, TEMPLATES, BenchError
 
 # TIMING
 RAMP = "10u"         # vdd, ibias, vcm and rst from 0 V
-# Of the points whose inputs settle at all, ss at 85 C and 1.89 V is the slowest with 5.69 s
-# (input_settle_s of signoff sim signoff/chargeamp.toml startup --schematic, 2026-12-24, on top of
-# c6df73d), so rst is held 8 s.
+# The slowest point, ss at -40 C and 1.71 V, settles in 2.89 s (input_settle_s of signoff sim
+# signoff/chargeamp.toml startup --schematic on the tree of commit 8ce2af8), so rst is held 8 s.
 HOLD_S = 8.0
 FALL_S = 10e-9
 READ_AFTER_S = 1e-3  # from the start of rst's fall
@@ -48,12 +46,7 @@ def deck(design, source, netlist, include=None):
 
 
 def write(design_path, out, netlist):
-    """Write the bench; it includes the netlist by a path relative to the bench's own folder."""
-    out = Path(out)
-    text = deck(common.load(design_path), design_path, netlist, common.include(netlist, out))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    return common.write(deck, design_path, out, netlist)
 
 
 # READING A RUN

@@ -274,7 +274,7 @@ Each binding row of the amplifier was run on the schematic by `.venv/bin/python 
 | f_low (stretch) | ss | 68.94 | ss sample 18 | at most 100 | none | Hz |
 | f_low (stretch) | ff | 0.005564 | ff sample 18 | at most 100 | none | Hz |
 
-The open-loop gain (`dc_gain`, stretch) reads 120.0 dB at tt and 120.6 dB at ff without mismatch, against 120.1 dB and 120.7 dB predicted. At ss the bench prints none, because R_F's pole near 69 Hz already sets beta at the 10 Hz reading. The outputs over the inputs read 118.3 dB there against 118.4 dB predicted.
+The open-loop gain (`dc_gain`, stretch) reads 120.0 dB at tt and 120.6 dB at ff without mismatch, against 120.1 dB and 120.7 dB predicted. At ss the bench prints none, because R_F's pole near 69 Hz already sets beta at the 10 Hz reading. The outputs over the inputs read 118.3 dB there against 118.4 dB predicted. Run: `signoff sim signoff/chargeamp.toml loop --schematic --corner X --samples 0` at each corner on the tree of commit 8ce2af8.
 
 Every row but `pm_dm` holds on the schematic. `pm_dm` misses by 0.8 degrees in one sample (21) at ss, and that sample is the worst at every corner. The hand model's margin lies 5 degrees above ngspice's at each corner without mismatch (63.0 against 58.1 at tt), and mismatch costs up to 7 more. The tolerance of the prediction (10 degrees) holds, but the sizer's guard band of 5 degrees does not cover both.
 
@@ -313,7 +313,7 @@ The Miller-factor fault (`tests/faults/miller_factor.patch`) takes the factor of
 | `noise` | `chargeamp` | noise of the differential output, referred to the sensor's charge through the bench's own transfer |
 | `rf` | `chargeamp_core` | conductance between each feedback terminal and its input at 1 uHz, at three values of gmin |
 
-With `rst` low the amplifier has a second DC solution with both outputs at `vss`. Each op with `rst` low is started from `.nodeset` values at the hand model's levels of the run's corner, which the deck selects by `ibias_scale`, and every post step refuses an op whose outputs lie more than 100 mV from `vcm`. ngspice's transient op is switched off in every bench. gmin is 1e-15 S in `ac`, `loop`, `noise` and `startup`, which at tt carries 2.4 % of the input's DC conductance.
+With `rst` low the amplifier has a second DC solution with both outputs at `vss`. Each op with `rst` low is started from `.nodeset` values at the hand model's levels of the run's corner, which the deck selects by `ibias_scale`, and every post step refuses an op whose outputs lie more than 100 mV from `vcm`. ngspice's transient op is switched off in every bench. gmin is 1e-15 S in `ac`, `loop`, `noise` and `startup`. At tt that carries 2.4 % of the input's DC conductance, from the slope in gmin that the `rf` bench measures (run of Noise and R_F below).
 
 ### Start-up
 
@@ -321,7 +321,7 @@ The sensor halves return to `vss`, so the inputs start at 0 V and the reset path
 
 ### Noise and R_F
 
-The charge noise from 100 Hz to 50 kHz reads 1.43 fC at tt, 1.57 fC at ss and 1.28 fC at ff, against the stretch row's 0.5 fC. At tt the flicker noise of M9 and M10 gives 56 % of the output noise power, the pair's flicker 15 %, M3 and M4 9 % and the pair's thermal noise 8.6 %. The bench's integral agrees with ngspice's own input-referred total within 0.07 %.
+The charge noise from 100 Hz to 50 kHz reads 1.43 fC at tt, 1.57 fC at ss and 1.28 fC at ff, against the stretch row's 0.5 fC. At tt the flicker noise of M9 and M10 gives 56 % of the output noise power, the pair's flicker 15 %, M3 and M4 9 % and the pair's thermal noise 8.6 %, from a run of the same deck that printed ngspice's noise contributions by device (a one-off run, not a bench of the repository). The bench's integral agrees with ngspice's own input-referred total within 0.07 %.
 
 R_F reads 4.8e13 ohm at tt and 1.2e11 ohm at ss. The conductance between each feedback terminal and its input is 1.6e13 ohm at tt, because the reset stack's last drain junction lies in the output's n-well, straight across R_F, and conducts about twice what R_F does. The plan allows the reset path 10 % of R_F's conductance, so this is a listed miss. At ff, -40 C no op converges at a gmin under 1 % of R_F, and the bench fails there. f_low follows from the input conductance and C_F, 69 Hz at ss. Runs: `signoff sim signoff/chargeamp.toml noise --schematic` and `... rf --schematic` at each corner without mismatch, on the tree of commit 8ce2af8.
 
