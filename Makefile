@@ -44,7 +44,8 @@ build/gmid/.built: $(GMID_SOURCES) | venv
 	$(ALPINE) tables --out build/gmid $(jobs)
 	touch $@
 
-# remade on every build, so that the committed coefficients are checked against our own runs
+# remade on every build, so that the committed coefficients are checked against our own runs; an unchanged
+# fit leaves the file's time alone, so the amplifier is not sized again
 mismatch: venv
 	$(ALPINE) mismatch --out designs/mismatch.toml --work build/mismatch $(jobs)
 
@@ -57,10 +58,22 @@ chargeamp-doc: designs
 	$(ALPINE) chargeamp-doc --doc doc/chargeamp.md --design designs/chargeamp.json
 
 # SIZING
+# The command line (alpine/cli.py) is left out of the sizer's sources, because every command of the tool
+# lives there. designs/mismatch.toml has no rule of its own, so that a layout build does not fit again;
+# a full build runs the fit before it sizes.
+SIZER_SOURCES := $(filter-out alpine/size/inpair.py,$(wildcard alpine/size/*.py)) $(wildcard alpine/model/*.py) \
+  alpine/design.py alpine/kit.py alpine/spice.py alpine/gmid/table.py alpine/gmid/grid.py alpine/gmid/sweep.py
+SIZER_INPUTS := $(SIZER_SOURCES) build/gmid/.built designs/mismatch.toml signoff/chargeamp.limits.toml $(CONFIG) \
+  $(wildcard designs/guards.toml designs/wiring.toml)
+
+designs: designs/chargeamp.json designs/inpair.json
+
 # the amplifier from the tables, then the input pair's own cell at the amplifier's size
-designs: tables
-	$(ALPINE) size --out designs/chargeamp.json $(jobs)
-	$(ALPINE) size-inpair --from designs/chargeamp.json --out designs/inpair.json
+designs/chargeamp.json: $(SIZER_INPUTS) | venv
+	$(ALPINE) size --out $@ $(jobs)
+
+designs/inpair.json: designs/chargeamp.json alpine/size/inpair.py alpine/design.py alpine/layout/common.py | venv
+	$(ALPINE) size-inpair --from $< --out $@
 
 # the hand model's predictions for the sizes already in the design file, remade on request
 predict: venv

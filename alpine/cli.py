@@ -16,7 +16,8 @@ def size(args):
     from .size import chargeamp
     try:
         result = chargeamp.build(Path(args.out), Path(args.limits), Path(args.config), Path(args.mismatch),
-                                 args.trials, args.seed, args.jobs, log=print if args.verbose else None)
+                                 args.trials, args.seed, args.jobs, log=print if args.verbose else None,
+                                 guard_path=Path(args.guards), wiring_path=Path(args.wiring))
     except chargeamp.Infeasible as error:
         print(f"alpine size: {error}", file=sys.stderr)
         return chargeamp.EXIT_INFEASIBLE
@@ -108,9 +109,22 @@ def check_predictions(args):
 
 def check(args):
     from .size import check as schematic
-    commands, lines = schematic.run(Path(args.config), Path(args.design), samples=args.samples)
+    commands, lines, kept = schematic.run(Path(args.config), Path(args.design), samples=args.samples,
+                                          seed=args.seed, out=args.out)
     print("\n".join(f"run: {command}" for command in commands))
     print("\n".join(lines))
+    print("\n".join(f"values: {path}" for path in kept))
+
+
+def guards(args):
+    from .size import guards as bands
+    result, source = bands.build([Path(path) for path in args.values], Path(args.design), Path(args.config),
+                                 args.seed, args.samples, Path(args.out), args.shift_factor)
+    for name, row in result.items():
+        sides = [f"{key} {row[key]:.4g} {row['unit']} (set at {row[key.replace('band', 'set_by')]})"
+                 for key in ("band", "band_low", "band_high") if key in row]
+        print(f"{name}: {', '.join(sides)}")
+    print(f"bands from seed {args.seed}, {args.samples} samples a corner, predictions.{source} -> {args.out}")
 
 
 def main(argv=None):
@@ -129,6 +143,8 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/chargeamp.limits.toml")
     command.add_argument("--config", default="signoff/chargeamp.toml", help="configuration with the project's own rows")
     command.add_argument("--mismatch", default="designs/mismatch.toml")
+    command.add_argument("--guards", default="designs/guards.toml", help="guard bands drawn from mismatch samples")
+    command.add_argument("--wiring", default="designs/wiring.toml", help="wiring allowance of each net")
     command.add_argument("--trials", type=int, default=None)
     command.add_argument("--seed", type=int, default=None)
     command.add_argument("--jobs", type=int, default=cores, help="processes that share the headroom solves (default: the cores available)")
@@ -201,7 +217,20 @@ def main(argv=None):
     command.add_argument("--config", default="signoff/chargeamp.toml")
     command.add_argument("--design", default="designs/chargeamp.json")
     command.add_argument("--samples", type=int, help="default: the rows' own count")
+    command.add_argument("--seed", type=int, help="another draw than the rows' own; default: sign-off's")
+    command.add_argument("--out", help="folder for signoff's output, a subfolder a bench; default: signoff's own")
     command.set_defaults(run=check)
+
+    command = commands.add_parser("guards", help="the sizer's guard bands from a mismatch draw on the schematic")
+    command.add_argument("--values", nargs="+", required=True, metavar="PATH", help="signoff's values.csv files of the draw")
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.add_argument("--config", default="signoff/chargeamp.toml")
+    command.add_argument("--seed", type=int, help="the draw's seed, never sign-off's own")
+    command.add_argument("--samples", type=int, required=True, help="the draw's samples a corner, 100 or more")
+    command.add_argument("--shift-factor", type=float, default=0.5,
+                         help="share of the wiring allowance's move that the band carries")
+    command.add_argument("--out", default="designs/guards.toml")
+    command.set_defaults(run=guards)
 
     command = commands.add_parser("bench", help="write a bench deck from a design, or read a run of it")
     command.add_argument("name", choices=BENCHES)

@@ -66,7 +66,9 @@ def test_reset_with_inputs_at_ground(tmp_path, predictions, corner):
 def test_sizes_survive_the_design_file():
     loaded = design.load(DESIGN)
     sizes = sizer.sizes_of_design(loaded)
-    again = sizer.sizes_from(dict(loaded["sizing"]["variables"]), parasitic=loaded["sizing"]["feedback_parasitic_f"])
+    context = sizer.Context(loaded["sizing"]["feedback_parasitic_f"], loaded["sizing"]["output_load_f"],
+                            sizes.junctions, loaded["sizing"]["wiring_f"])
+    again = sizer.sizes_from(dict(loaded["sizing"]["variables"]), context=context)
     for name, size in again.devices.items():
         assert sizes.devices[name]["fingers"] == size["fingers"], name
         assert sizes.devices[name]["length_um"] == pytest.approx(size["length_um"]), name
@@ -127,23 +129,15 @@ def test_reset_resistance_against_ngspice(tmp_path, predictions):
 
 
 def test_feedback_capacitance_against_the_closed_loop_gain(tmp_path, predictions):
-    """The gain at 1 kHz of an AC run at tt against C_PZT over the plate and the parasitic capacitance
+    """The gain at 1 kHz of the ac bench at tt against C_PZT over the plate and the parasitic capacitance
     of R_F and the reset stack; a missing parasitic would read 0.3 dB high."""
+    from alpine.bench import ac, common
     loaded = design.load(DESIGN)
-    levels = predictions["levels"]["tt"]
     plate = loaded["cells"]["chargeamp_core"]["devices"]["CFP"]["width_um"]
     c_f = model.passives.mim("nom").capacitance(plate, plate) + loaded["sizing"]["feedback_parasitic_f"]["tt 27"]
-    sources = ["vsensp sensp vcm 0 ac 0.5", "vsensn sensn vcm 0 ac -0.5", "csensp sensp inp 100p",
-               "csensn sensn inn 100p", "cloadp outp vss 1p", "cloadn outn vss 1p",
-               # the nodeset keeps the op away from the second DC solution with both outputs at vss
-               f".nodeset v(inp)=0.9 v(inn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xdut.xcore.o1p)={levels['o1']} "
-               f"v(xdut.xcore.o1n)={levels['o1']} v(xdut.xcore.fp)={levels['fp']} v(xdut.xcore.fn)={levels['fp']} "
-               f"v(xdut.xcore.tail)={levels['tail']}"]
-    deck = deck_at_tt("closed-loop gain at tt", 0, sources,
-                      ["let outputs = v(outp)", "print outputs", "ac lin 1 1k 1k",
-                       "let gain = db(v(outp) - v(outn))", "print gain"])
-    _, log = spice.run(deck, tmp_path, "gain")
-    assert abs(printed(log, "outputs") - 0.9) < 0.05, "the op left the working state"
-    gain = printed(log, "gain")
-    assert gain == pytest.approx(20 * math.log10(model.C_PZT / c_f), abs=0.05)
-    assert gain == pytest.approx(predictions["corners"]["tt"]["gain_db"], abs=0.05)
+    text = ac.deck(common.load(DESIGN), DESIGN, NETLIST, str(Path(NETLIST).resolve()))
+    lines = ac.report(common.simulate(text, "tt", 27, 1.8, tmp_path, name="ac"))
+    gain = [float(line.split("=")[1]) for line in lines if line.startswith("gain_db =")]
+    assert len(gain) == 1
+    assert gain[0] == pytest.approx(20 * math.log10(model.C_PZT / c_f), abs=0.05)
+    assert gain[0] == pytest.approx(predictions["schematic"]["tt"]["gain_db"], abs=0.05)

@@ -1,3 +1,5 @@
+import sys
+
 import pytest
 
 from alpine.size import check
@@ -68,3 +70,45 @@ def test_a_row_the_configuration_lacks_fails(tmp_path):
     path = write_values(tmp_path, ["noise,tt sample 1,0.7,fC,schematic"])
     with pytest.raises(check.CheckError, match="lacks"):
         check.table(check.read_values(path), {"idd": IDD}, {})
+
+
+# SIGNOFF COMMANDS
+def test_without_options_the_command_is_unchanged():
+    line, values = check.command("signoff/chargeamp.toml", "ac")
+    assert line == ["signoff", "sim", "signoff/chargeamp.toml", "ac", "--schematic"]
+    assert str(values) == "build/signoff/chargeamp.sim.ac/spec/values.csv"
+
+
+def test_seed_samples_and_out_reach_signoff(tmp_path):
+    line, values = check.command("signoff/chargeamp.toml", "loop", samples=100, seed=1224, out=tmp_path)
+    assert line[5:] == ["--samples", "100", "--seed", "1224", "--out", str(tmp_path / "loop")]
+    assert values == tmp_path / "loop" / "spec" / "values.csv"
+
+
+FAKE_SIGNOFF = """#!{python}
+import sys
+from pathlib import Path
+words = sys.argv[1:]
+folder = Path(words[words.index("--out") + 1])
+seed = int(words[words.index("--seed") + 1])
+(folder / "spec").mkdir(parents=True, exist_ok=True)
+row, unit = ("idd", "uA") if "ac" in words else ("psrr", "dB")
+lines = [f"{{row}},tt sample {{seed * 10000 + index}},{{50 + index}},{{unit}},schematic" for index in (1, 2)]
+(folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\\n" + "\\n".join(lines) + "\\n")
+sys.exit(1)
+"""
+
+
+def test_a_run_keeps_the_values_where_signoff_left_them(tmp_path):
+    fake = tmp_path / "signoff"
+    fake.write_text(FAKE_SIGNOFF.format(python=sys.executable))
+    fake.chmod(0o755)
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "idd"\nmax = 80\nunit = "uA"\n\n[[spec]]\nname = "psrr"\nmin = 60\nunit = "dB"\n')
+    design = tmp_path / "design.json"
+    design.write_text('{"predictions": {"corners": {"tt": {"idd_ua": 52.7, "psrr_db": 66.6}}}}')
+    commands, lines, kept = check.run(config, design, str(fake), samples=2, seed=3, out=tmp_path / "draw")
+    assert kept == [tmp_path / "draw" / bench / "spec" / "values.csv" for bench in ("ac", "loop")]
+    assert all(path.is_file() for path in kept)
+    assert all("--seed 3" in command and command.endswith("(exit 1)") for command in commands)
+    assert "| idd | tt | 52 | tt sample 30002 | at most 80 | 52.7 | uA |" in lines

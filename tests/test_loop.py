@@ -86,17 +86,18 @@ def tt_run(tmp_path_factory):
     return common.simulate(text, "tt", 27, 1.8, tmp_path_factory.mktemp("loop_tt"), 1.0, name="loop")
 
 
-def test_open_loop_gain_is_loop_gain_over_beta_at_tt(tt_run):
+def test_open_loop_gain_agrees_with_loop_gain_over_beta_at_tt(tt_run):
     found, c_f, c_pzt = loop.read(tt_run)
-    frequencies, va, vb, vi, ib, ic = found["dm"]
-    k = [index for index, frequency in enumerate(frequencies) if frequency == pytest.approx(loop.READ_HZ)][0]
-    gain = loop.tian(va[k], vb[k], ib[k], ic[k])
-    lines = loop.report(tt_run)
-    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
-    assert printed["dc_gain_db"] - 20 * math.log10(abs(gain)) == pytest.approx(66.0, abs=0.1)
     assert c_f == pytest.approx(49.85e-15, abs=0.01e-15)
-    # the open-loop gain read from the inputs agrees, so R_F plays no part at the reading frequency
-    assert 20 * math.log10(abs(va[k] / vi[k])) == pytest.approx(printed["dc_gain_db"], abs=0.1)
+    frequencies, va, vb, vi, ib, ic = found["dm"]
+    # at 10 Hz R_F no longer sets beta at tt, so T/beta is the open-loop gain there too
+    k = [index for index, frequency in enumerate(frequencies) if frequency == pytest.approx(10.0)][0]
+    beta = c_f / (c_f + c_pzt)
+    assert 20 * math.log10(abs(vi[k] / vb[k]) / beta) == pytest.approx(0, abs=0.1)
+    loop_over_beta_db = 20 * math.log10(abs(loop.tian(va[k], vb[k], ib[k], ic[k])) / beta)
+    assert 20 * math.log10(abs(va[k] / vi[k])) == pytest.approx(loop_over_beta_db, abs=0.5)
+    printed = figures(loop.report(tt_run))
+    assert printed["dc_gain_db"][0] == pytest.approx(loop_over_beta_db, abs=0.5)
 
 
 def test_tt_run_prints_every_figure(tt_run):
@@ -215,20 +216,31 @@ def test_both_cmfb_margins_are_printed_in_either_order(order):
     assert min(found["pm_cm_deg"]) == pytest.approx(found["pm_cm2_deg" if order == 1 else "pm_cm1_deg"][0])
 
 
-@pytest.mark.parametrize("beta_db, printed", [(0.09, True), (-0.09, True), (0.11, False), (-0.11, False)])
-def test_open_loop_gain_needs_the_capacitors_beta(beta_db, printed):
-    lines = loop.report(log_of(beta_db=beta_db))
+@pytest.mark.parametrize("beta_db", [17.0, -3.0])
+def test_open_loop_gain_is_read_from_the_inputs_where_r_f_sets_beta(beta_db):
+    found = figures(loop.report(log_of(beta_db=beta_db)))
+    assert found["dc_gain_db"][0] == pytest.approx(20 * math.log10(500 / BETA) - beta_db, abs=0.01)
+
+
+def turned(phase_deg):
+    """The dm loop of LOOPS, turned so that its phase at the reading frequency is phase_deg."""
+    base = LOOPS["dm"]
+    turn = cmath.rect(1, math.radians(phase_deg) - cmath.phase(base(loop.READ_HZ)))
+    return lambda frequency: turn * base(frequency)
+
+
+@pytest.mark.parametrize("phase_deg, printed", [(-14.9, True), (-15.1, False), (14.9, True), (15.1, False)])
+def test_open_loop_gain_needs_a_flat_gain(phase_deg, printed):
+    lines = loop.report(log_of({"dm": turned(phase_deg)}))
     assert ("dc_gain_db" in figures(lines)) == printed
-    assert any(line.startswith("dc_gain_db is not printed: beta from the inputs") for line in lines) != printed
+    assert any("so the gain is no longer flat" in line for line in lines) != printed
     assert "pm_dm_deg" in figures(lines)
 
 
-@pytest.mark.parametrize("phase_deg, printed", [(4.9, True), (5.1, False)])
-def test_open_loop_gain_needs_a_flat_loop_gain(phase_deg, printed):
-    first = loop.READ_HZ / math.tan(math.radians(phase_deg))
-    lines = loop.report(log_of({"dm": two_pole(500, first, 400e3)}))
-    assert ("dc_gain_db" in figures(lines)) == printed
-    assert any("so |T| is no longer flat" in line for line in lines) != printed
+def test_detail_line_gives_both_readings():
+    detail = [line for line in loop.report(log_of(beta_db=17.0)) if line.startswith(f"loop dm at {loop.READ_HZ:g} Hz")]
+    assert len(detail) == 1
+    assert "outputs over inputs" in detail[0] and "T/beta" in detail[0] and "+17.000 dB off" in detail[0]
 
 
 def test_reading_frequency_must_be_swept():
@@ -338,6 +350,22 @@ def test_voltage_line_without_inputs_fails_the_open_loop_gain():
         loop.report(text)
 
 
+def test_inputs_missing_at_the_reading_frequency_alone_fail():
+    text = "\n".join(line.split(" vi=")[0] if line.startswith("loop: dm voltage f=10 ") else line
+                     for line in log_of().splitlines())
+    with pytest.raises(loop.BenchError, match="printed no inputs"):
+        loop.report(text)
+
+
+@pytest.mark.parametrize("inputs, message", [("0.1.2 0", "vi is not a number"), ("nan 0", "vi is nan"),
+                                             ("inf 0", "vi is inf"), ("0 0", "inputs \\(vi\\) read zero")])
+def test_garbled_inputs_fail_the_open_loop_gain(inputs, message):
+    text = re.sub(r"(loop: dm voltage f=10 .* vi=)\S+ \S+", rf"\g<1>{inputs}", log_of())
+    assert text != log_of()
+    with pytest.raises(loop.BenchError, match=message):
+        loop.report(text)
+
+
 def test_missing_log_fails_the_command(tmp_path, capsys):
     assert cli.main(["bench", "loop", "--read", str(tmp_path / "run.log")]) == 1
     assert "run log missing" in capsys.readouterr().err
@@ -366,3 +394,10 @@ def test_reset_loop_with_low_frequency_lead_reads_its_margin_at_the_crossover():
 def test_same_lead_in_the_differential_loop_is_refused():
     with pytest.raises(common.BenchError, match="positive sense"):
         loop.report(log_of({"dm": leading(1e5, 100.0)}))
+
+
+def test_open_loop_gain_is_taken_back_to_dc_through_the_dominant_pole():
+    # T0 = 500 with its dominant pole where it lags 12 deg at the reading frequency
+    pole = loop.READ_HZ / math.tan(math.radians(12.0))
+    found = figures(loop.report(log_of({"dm": two_pole(500, pole, 400e3)})))
+    assert found["dc_gain_db"][0] == pytest.approx(20 * math.log10(500 / BETA), abs=0.01)

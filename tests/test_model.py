@@ -59,8 +59,11 @@ def test_c_min_against_a_hand_calculation(sizes):
     values = model.stage_values(op, sizes, "tt")
     _, details = model.cmfb1_loop(op, values, model.FREQUENCIES)
     gm9 = op.ops["M9"].gm
-    r_out = (op.ops["M7"].gm + op.ops["M7"].gmbs) / op.ops["M7"].gds / op.ops["M9"].gds
-    r_in = (op.ops["M5"].gm + op.ops["M5"].gmbs) / op.ops["M5"].gds / (op.ops["M3"].gds + op.ops["M1"].gds)
+    # a cascode over a source of output resistance r: r_o (1 + (gm + gmbs) r) + r
+    r_sink = 1 / op.ops["M9"].gds
+    r_out = (1 + (op.ops["M7"].gm + op.ops["M7"].gmbs) * r_sink) / op.ops["M7"].gds + r_sink
+    r_fold = 1 / (op.ops["M3"].gds + op.ops["M1"].gds)
+    r_in = (1 + (op.ops["M5"].gm + op.ops["M5"].gmbs) * r_fold) / op.ops["M5"].gds + r_fold
     r1 = r_out * r_in / (r_out + r_in)
     c_m = passives.mim("nom").capacitance(sizes.cm_plate_um, sizes.cm_plate_um)
     # both sides' C_M at cm1g, each multiplied by 1 + gm9 R1
@@ -203,11 +206,14 @@ def test_device_off_the_table_grid_is_a_fault(sizes):
 def test_search_fails_when_every_trial_fails():
     parasitic = design.load(DESIGN)["sizing"]["feedback_parasitic_f"]
 
+    loaded = design.load(DESIGN)["sizing"]
+    context = sizer.Context(parasitic, loaded["output_load_f"], None, loaded["wiring_f"])
+
     class Broken:
         folder = sizer.TABLE_FOLDER
 
         def __init__(self):
-            self.parasitic = parasitic
+            self.context = context
 
         def constraints(self, sizes):
             raise model.ModelError("no operating point")

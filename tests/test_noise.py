@@ -190,7 +190,7 @@ def test_pair_channel_noise_at_tt_against_the_hand_estimate(tmp_path):
     charge falls outside that window."""
     text = noise.deck(common.load(DESIGN), DESIGN, NETLIST, str(Path(NETLIST).resolve()))
     summary = (f"noise v(outp, outn) vsensp dec {noise.POINTS} {noise.BAND_HZ[0]:g} {noise.sweep_stop():.6g} 1000\n"
-               "setplot noise4\nprint all\nquit\n")
+               "print all\nquit\n")
     assert text.count("quit\n") == 1
     text = text.replace("quit\n", summary)
     point = model.CORNERS["tt"]

@@ -15,13 +15,13 @@ TOLERANCES = json.loads(Path(DESIGN).read_text())["tolerances"]
 
 def design_with(**tt):
     design = json.loads(Path(DESIGN).read_text())
-    design["predictions"]["corners"]["tt"].update(tt)
+    design["predictions"]["schematic"]["tt"].update(tt)
     return design
 
 
 def measured_like(design, **changes):
     """ngspice figures equal to the predictions, with changes."""
-    tt = design["predictions"]["corners"]["tt"]
+    tt = design["predictions"]["schematic"]["tt"]
     measured = {"ac": {}, "loop": {}}
     for bench, figure, prediction, _ in predict.CHECKED:
         measured[bench][figure] = [changes.get(figure, tt[prediction])]
@@ -36,7 +36,7 @@ def measured_like(design, **changes):
 @pytest.mark.parametrize("sense", [1, -1])
 def test_a_prediction_just_outside_its_tolerance_fails(figure, tolerance, sense):
     design = design_with()
-    expected = design["predictions"]["corners"]["tt"][figure]
+    expected = design["predictions"]["schematic"]["tt"][figure]
     bound = TOLERANCES[tolerance]
     allowed = max(bound.get("abs", 0.0), bound.get("rel", 0.0) * abs(expected))
     inside = compare_one(design, figure, expected + sense * 0.99 * allowed)
@@ -74,7 +74,7 @@ def test_a_missing_or_doubled_figure_fails():
 
 def test_a_missing_prediction_or_tolerance_fails():
     design = design_with()
-    del design["predictions"]["corners"]["tt"]["pm_dm_deg"]
+    del design["predictions"]["schematic"]["tt"]["pm_dm_deg"]
     with pytest.raises(predict.PredictionError, match="predicts no pm_dm_deg"):
         predict.compare(design, measured_like(design_with()))
     design = design_with()
@@ -118,3 +118,21 @@ def test_miller_fault_moves_the_cmfb1_prediction(tmp_path):
     after = json.loads((tmp_path / DESIGN).read_text())["predictions"]["corners"]["tt"]
     assert abs(after["pm_cm1_deg"] - before["pm_cm1_deg"]) > 3 * TOLERANCES["pm_cm_deg"]["abs"]
     assert after["pm_cm2_deg"] == before["pm_cm2_deg"] and after["pm_dm_deg"] == before["pm_dm_deg"]
+
+
+# THE DIFFERENTIAL MARGIN AT SS
+def test_pm_dm_prediction_against_the_loop_bench_at_ss():
+    """The loop bench at ss on the schematic without mismatch, run by signoff sim so that the capacitors
+    sit at their high corner, against the hand model's schematic prediction and its stated tolerance."""
+    folder = Path("build/signoff/test_pm_dm_ss")
+    command = ["signoff", "sim", "signoff/chargeamp.toml", "loop", "--schematic", "--corner", "ss",
+               "--samples", "0", "-j", "1", "--out", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode in (0, 1), result.stdout[-2000:] + result.stderr[-2000:]
+    log = folder / "spec" / "loop" / "ss" / "post.log"
+    assert log.is_file(), f"{' '.join(command)} left no {log}"
+    found = predict.figures_of(log.read_text().splitlines(), "loop")
+    assert len(found.get("pm_dm_deg", [])) == 1, f"{log} gives pm_dm_deg {found.get('pm_dm_deg')}"
+    design = json.loads(Path(DESIGN).read_text())
+    expected = design["predictions"]["schematic"]["ss"]["pm_dm_deg"]
+    assert abs(found["pm_dm_deg"][0] - expected) <= TOLERANCES["pm_dm_deg"]["abs"]

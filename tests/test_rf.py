@@ -48,8 +48,11 @@ def test_deck_reads_both_sides_at_three_gmins():
     assert "xdut inp inn outp outn fbp fbn cm1 cm1 cm2 cm2 vcm ibias rst vdd vss chargeamp_core" in lines
     assert [line for line in lines if line.startswith("option gmin=")] == \
         ["option gmin=1e-13", "option gmin=1e-14", "option gmin=1e-21"]
-    assert "let stack_p = @m.xdut.xmrdp5_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
-    assert "let stack_n = @m.xdut.xmrdn5_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
+    # the stack's last finger, whose drain is the input, carries the junction
+    count = sum(1 for entry in common.load(DESIGN)["cells"]["chargeamp_core"]["devices"].values()
+                if entry.get("stack") == "MRDP")
+    assert f"let stack_p = @m.xdut.xmrdp{count}_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
+    assert f"let stack_n = @m.xdut.xmrdn{count}_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
     assert "optran 1 1 1 0 0 0" in lines
     assert any(line.startswith(".nodeset v(xdut.o1p)=") for line in lines)
 
@@ -72,7 +75,11 @@ def test_network_without_r_f_or_stack_junction_fails():
     with pytest.raises(rf.BenchError, match="no single R_F device at inn"):
         rf.network(broken)
     broken = copy.deepcopy(design)
-    broken["cells"]["chargeamp_core"]["devices"]["MRDN5"]["b"] = "rdn4"
+    last = [name for name, entry in broken["cells"]["chargeamp_core"]["devices"].items()
+            if name.startswith("MRDN") and entry["d"] == "inp"]
+    assert len(last) == 1
+    entry = broken["cells"]["chargeamp_core"]["devices"][last[0]]
+    entry["b"] = entry["s"]
     with pytest.raises(rf.BenchError, match="no junction from inp"):
         rf.network(broken)
 

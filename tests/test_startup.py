@@ -39,7 +39,7 @@ def test_deck_starts_discharged_and_seeds_the_op():
         assert f".ic v({node})=0" in lines
         assert f"alterparam {name} = $&level" in lines
     assert "tran 1u 8.001 0 10m uic" in lines
-    assert "vrst rst 0 dc {rst_dc*vdd} pwl(0 0 10u {vdd} 8 {vdd} 8.00000001 0)" in lines
+    assert "vrst rst 0 dc 0 pwl(0 0 10u {vdd} 8 {vdd} 8.00000001 0)" in lines
     assert "vsensp sensp vss 0" in lines
     # reset drops the options, so both come before each op
     assert lines.count("optran 1 1 1 0 0 0") == 2
@@ -166,7 +166,11 @@ def test_amplifier_starts_at_tt(tmp_path):
     found = figures(startup.report(common.simulate(text, "tt", 27, 1.8, tmp_path, name="startup")))
     assert set(found) == {"input_cm_error_mv", "output_cm_error_mv", "output_dm_mv", "input_settle_s", "error_mv"}
     assert found["error_mv"] < 5
-    assert 1 < found["input_settle_s"] < 4
+    # a weak-inversion stack charges C_PZT at about U_T / R_rst, so the inputs climb the 0.9 V in
+    # about (0.9 V / U_T) R_rst C_PZT; the run must lie within a factor of three of that
+    r_rst = common.load(DESIGN)["predictions"]["r_rst_ohm"]["tt 27 C"]
+    estimate = 0.9 / 0.0259 * r_rst * 100e-12
+    assert estimate / 3 < found["input_settle_s"] < 3 * estimate
 
 
 def test_bare_op_latches_and_fails(tmp_path):
@@ -176,3 +180,45 @@ def test_bare_op_latches_and_fails(tmp_path):
     log = common.simulate(bare, "tt", 27, 1.8, tmp_path, name="startup")
     with pytest.raises(startup.BenchError, match="not the working state"):
         startup.report(log)
+
+
+# RELEASE WITH MISMATCH
+MISMATCH_SEEDS = (5, 17)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with mismatch, releasing rst turns the start-up pair off, which "
+                   "changes the input-referred offset by millivolts, and the charge amplifier's noise gain of about "
+                   "2000 (C_PZT over C_F) turns that into hundreds of mV of differential output; the startup row "
+                   "runs without mismatch samples and does not see it")
+@pytest.mark.parametrize("seed", MISMATCH_SEEDS)
+def test_release_keeps_the_outputs_with_mismatch(tmp_path, seed):
+    """A mismatch draw of the kit's models at tt: the op with rst high, rst released over 1 us, and the
+    differential output 1 ms later held to the startup row's 50 mV."""
+    from alpine import kit, spice
+    text = ac_deck_head()
+    library = kit.model_lib()
+    lines = [f"release with mismatch, seed {seed}", f'.lib "{library}" tt_mm', f".option seed={seed}", ".temp 27",
+             text.replace("vrst rst 0 0", "vrst rst 0 pwl(0 {vdd} 1u {vdd} 2u 0)"),
+             ".control", "option gmin=1e-15", "optran 1 1 1 0 0 0", "tran 1u 1.1m",
+             *(f"meas tran {side}_{when} find v({side}) at={at}" for side in ("outp", "outn")
+               for when, at in (("before", "0.9u"), ("after", "1.002m"))),
+             ".endc", ".end", ""]
+    _, log = spice.run("\n".join(lines), tmp_path, "release")
+
+    def level(name):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        assert match, f"the run printed no {name}"
+        return float(match.group(1))
+
+    before = level("outp_before") - level("outn_before")
+    after = level("outp_after") - level("outn_after")
+    assert abs(before) < 0.05, f"the differential output reads {before * 1e3:.1f} mV in reset"
+    assert abs(after) < 0.05, f"the differential output reads {after * 1e3:.1f} mV 1 ms after release"
+
+
+def ac_deck_head():
+    """The ac bench's circuit without its control section, with its seeded nodesets at tt's levels."""
+    from alpine.bench import ac
+    text = ac.deck(common.load(DESIGN), DESIGN, NETLIST, str(common.Path(NETLIST).resolve()))
+    body = text.partition("\n")[2]
+    return body[:body.index(".control")]

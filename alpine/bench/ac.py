@@ -20,7 +20,7 @@ def deck(design, source, netlist, include=None):
     pins = common.pins(design, netlist)
     return common.TEMPLATES.get_template("ac.sp.j2").render(
         top=design["top"], source=source, netlist=include or netlist, pins=pins,
-        nodesets=common.nodesets(design, common.core_nets("xdut.xcore", "xdut.cm1", "xdut.cm2")),
+        seeds=common.seeds(design, common.TOP_NETS),
         gmin=f"{common.GMIN_S:g}", points=SWEEP[0], start=SWEEP[1], stop=SWEEP[2],
         spot_hz=[f"{frequency:g}" for frequency in SPOT_HZ])
 

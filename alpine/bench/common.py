@@ -1,4 +1,3 @@
-import math
 import os
 import re
 from pathlib import Path
@@ -7,6 +6,7 @@ import jinja2
 
 from .. import design as designs
 from .. import kit, spice
+from ..numbers import finite
 from ..model import chargeamp as hand
 from ..model import passives
 
@@ -105,9 +105,9 @@ def feedback_capacitance(design, cell="chargeamp_core"):
 
 
 # OP NODESETS
-# With rst low the amplifier has a second DC solution with both outputs at vss. A nodeset at the hand
-# model's levels of the bench's corner keeps the op in the working state. The corner table gives each
-# corner its own ibias_scale, so the deck picks the corner's levels by it.
+# With rst low the amplifier has a second DC solution with both outputs at vss. A deck starts its op from
+# the hand model's levels of its corner, which it picks by ibias_scale, because the corner table gives
+# each corner its own.
 CORNER_SCALE = {"ss": 0.9, "tt": 1.0, "ff": 1.1}
 
 
@@ -120,38 +120,57 @@ def corner_of(ibias_a):
     return near[0]
 
 
-def core_nets(core, cm1, cm2, inputs=("inp", "inn"), outputs=("outp", "outn")):
-    """The nodes of each hand-model level, for a core instance path and the nets of its CMFB gates."""
+def core_nets(core, cm1, cm2, inputs=("inp", "inn"), outputs=("outp", "outn"), feedback=False):
+    """The nodes of each hand-model level, for a core instance path and the nets of its CMFB gates.
+
+    feedback adds R_F's middle nodes at the outputs' level. Nothing but leakage sets them, so an op that
+    starts them elsewhere finds its level there only to within reltol, and at tt an op with rst low from
+    seeds without them landed at vss once reltol was 1e-4."""
+    middles = [f"{core}.rfp", f"{core}.rfn"] if feedback else []
     return {"tail": [f"{core}.tail"], "fp": [f"{core}.fp", f"{core}.fn"], "o1": [f"{core}.o1p", f"{core}.o1n"],
-            "sp": [f"{core}.sp", f"{core}.sn"], "cm1g": [cm1], "cm2g": [cm2], "out": [*outputs, *inputs],
+            "sp": [f"{core}.sp", f"{core}.sn"], "cm1g": [cm1], "cm2g": [cm2], "out": [*outputs, *inputs, *middles],
             "vbp": [f"{core}.vbp"], "vbpc": [f"{core}.vbpc"], "vbnc": [f"{core}.vbnc"], "vref1": [f"{core}.vref1"]}
 
 
-def nodesets(design, nets):
-    """.nodeset lines at each corner's predicted levels, chosen in the deck by ibias_scale."""
+# the amplifier's nodes as the closed-loop benches instantiate it (xdut)
+TOP_NETS = core_nets("xdut.xcore", "xdut.cm1", "xdut.cm2", feedback=True)
+
+
+def predicted(design, nets):
+    """Each node with an expression of each corner's predicted level, chosen in the deck by ibias_scale."""
     try:
         levels = design["predictions"]["levels"]
         values = {key: {corner: float(levels[corner][key]) for corner in CORNER_SCALE} for key in nets}
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the design's predicted levels lack {error}; run alpine predict first") from None
-    lines = []
+    found = []
     for key, nodes in nets.items():
         level = values[key]
         expression = (f"{{ibias_scale < 0.95 ? {level['ss']:.4f} : "
                       f"ibias_scale > 1.05 ? {level['ff']:.4f} : {level['tt']:.4f}}}")
-        lines += [f".nodeset v({node})={expression}" for node in nodes]
-    return lines
+        found += [(node, expression) for node in nodes]
+    return found
+
+
+def nodesets(design, nets):
+    """.nodeset lines at each corner's predicted levels."""
+    return [f".nodeset v({node})={expression}" for node, expression in predicted(design, nets)]
+
+
+def seeds(design, nets):
+    """Each node with the deck parameter of its nodeset, which starts at the corner's predicted level and
+    takes the level of the op with rst high."""
+    found = [{"node": node, "name": "seed_" + re.sub(r"\W", "_", node), "value": expression}
+             for node, expression in predicted(design, nets)]
+    names = [seed["name"] for seed in found]
+    if len(set(names)) != len(names):
+        raise BenchError(f"two seeded nodes share a parameter name among {' '.join(names)}")
+    return found
 
 
 # READING A RUN
 def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} is {text}")
-    return value
+    return finite(text, BenchError, what)
 
 
 def no_fallback(text):

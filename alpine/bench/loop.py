@@ -9,13 +9,13 @@ from ..model import chargeamp as hand
 
 CELL = "chargeamp_core"
 SWEEP = ("dec", 20, 1.0, 1e8)
-# The open-loop gain is read at 10 Hz, not 1 Hz. At tt R_F's lag already costs 11 deg and 0.17 dB at 1 Hz,
-# and at ss it moves beta far above the capacitors' value below about 100 Hz.
+# The open-loop gain is read as the outputs over the inputs, because R_F's pole near 69 Hz at ss moves beta
+# far off the capacitors' value at 10 Hz and T/beta with it. At 1 Hz mismatch turns the ss samples by up to
+# 24 deg, so the reading stays at 10 Hz, where the dominant pole (near 100 Hz with a large C_M) already lags
+# by up to 6 deg. The gain is therefore taken back to DC through that one pole, |A| / cos(phase).
 READ_HZ = 10.0
-# T/beta stands for the open-loop gain only where beta from the inputs matches the capacitors' value
-# and T is still flat
-BETA_DB = 0.1
-FLAT_DEG = 5.0
+# Beyond this lag the single pole no longer stands for the response at the reading frequency
+FLAT_DEG = 15.0
 # T at the sweep's first point may lag by up to 180 deg; more than this lead means positive sense
 LEAD_DEG = 45.0
 # The echo prints six digits, so |T| can read as exactly zero far above the crossover. Such points
@@ -28,7 +28,7 @@ class Break:
     name: str
     drivers: tuple  # driving side, where the current is injected
     loads: tuple    # loading side, across the series voltage source
-    inputs: tuple = ()  # amplifier inputs, read in the voltage run to check beta
+    inputs: tuple = ()  # amplifier inputs, read in the voltage run for the open-loop gain
 
     @property
     def differential(self):
@@ -113,13 +113,13 @@ def control(probe, run=None, sweep=SWEEP):
 # DECK
 def deck(design, source, netlist, include=None):
     ports = common.pins(design, netlist, CELL, known=CORE_PORTS)
-    nets = common.core_nets("xdut", "cm1g", "cm2g")
+    nets = common.core_nets("xdut", "cm1g", "cm2g", feedback=True)
     c_f = common.feedback_capacitance(design, CELL)
     return TEMPLATES.get_template("loop.sp.j2").render(
         cell=CELL, source=source, netlist=include or netlist, pins=ports, ibias=f"{IBIAS_A:g}",
         c_pzt=f"{hand.C_PZT:g}", c_load=f"{hand.C_LOAD:g}",
         c_f={corner: f"{value:.5e}" for corner, value in c_f.items()},
-        nodesets=common.nodesets(design, nets), gmin=f"{GMIN_S:g}",
+        seeds=common.seeds(design, nets), gmin=f"{GMIN_S:g}",
         sources={probe.name: sources(probe) for probe in BREAKS},
         probes={run: control(probe, run) for run, probe in RUNS.items()},
         runs=" ".join(RUNS), points=points(SWEEP))
@@ -191,30 +191,35 @@ def margin(frequencies, gains, name, sense=True):
 
 
 def open_loop(frequencies, gains, va, vb, vi, c_f, c_pzt):
-    """The open-loop gain T/beta at READ_HZ with beta from the capacitors, or None with the reason
-    where R_F or the dominant pole already shapes T there; also the gain read from the inputs."""
+    """The open-loop gain in dB at READ_HZ, the differential outputs over the differential inputs of the
+    voltage run, or None with the reason where that ratio is no longer flat; also a detail line beside
+    T/beta with beta from the capacitors."""
     found = [k for k, frequency in enumerate(frequencies) if math.isclose(frequency, READ_HZ, rel_tol=1e-4)]
     if not found:
         raise BenchError(f"the sweep has no point at the reading frequency {READ_HZ:g} Hz")
     k = found[0]
     if vi[k] is None:
         raise BenchError("the differential run printed no inputs (vi)")
+    if vi[k] == 0:
+        raise BenchError(f"the differential run's inputs (vi) read zero at {READ_HZ:g} Hz, so the gain is not finite")
+    direct = va[k] / vi[k]
+    if not cmath.isfinite(direct) or direct == 0:
+        raise BenchError(f"the outputs over the inputs read {direct} at {READ_HZ:g} Hz")
+    direct_db = 20 * math.log10(abs(direct))
+    direct_deg = math.degrees(cmath.phase(direct))
+
     beta = c_f / (c_f + c_pzt)
     gain = gains[k]
-    measured = abs(vi[k] / vb[k]) if vb[k] else math.inf
-    step_db = 20 * math.log10(measured / beta) if measured else -math.inf
-    phase = math.degrees(cmath.phase(gain))
-    direct_db = 20 * math.log10(abs(va[k] / vi[k])) if vi[k] else math.inf
-    detail = (f"loop dm at {READ_HZ:g} Hz: |T| {20 * math.log10(abs(gain)):.2f} dB at {phase:.2f} deg; "
-              f"beta {beta:.5g} from C_F {c_f * 1e15:.3f} fF and C_PZT {c_pzt * 1e12:g} pF, "
-              f"{step_db:+.3f} dB from the inputs; outputs over inputs {direct_db:.2f} dB")
-    if abs(step_db) > BETA_DB:
-        return None, detail, (f"dc_gain_db is not printed: beta from the inputs is {step_db:+.2f} dB off "
-                              f"the capacitors' value at {READ_HZ:g} Hz, over {BETA_DB:g} dB, so R_F sets it there")
-    if abs(phase) > FLAT_DEG:
-        return None, detail, (f"dc_gain_db is not printed: T is at {phase:.1f} deg at {READ_HZ:g} Hz, "
-                              f"beyond {FLAT_DEG:g} deg, so |T| is no longer flat there")
-    return 20 * math.log10(abs(gain) / beta), detail, None
+    loop_db = 20 * math.log10(max(abs(gain), FLOOR))
+    beta_off_db = 20 * math.log10(abs(vi[k] / vb[k]) / beta) if vb[k] else math.inf
+    detail = (f"loop dm at {READ_HZ:g} Hz: outputs over inputs {direct_db:.2f} dB at {direct_deg:.2f} deg; "
+              f"T/beta {loop_db - 20 * math.log10(beta):.2f} dB, |T| {loop_db:.2f} dB at "
+              f"{math.degrees(cmath.phase(gain)):.2f} deg, beta {beta:.5g} from C_F {c_f * 1e15:.3f} fF and "
+              f"C_PZT {c_pzt * 1e12:g} pF, {beta_off_db:+.3f} dB off from the inputs")
+    if abs(direct_deg) > FLAT_DEG:
+        return None, detail, (f"dc_gain_db is not printed: the outputs over the inputs are at {direct_deg:.1f} deg "
+                              f"at {READ_HZ:g} Hz, beyond {FLAT_DEG:g} deg, so the gain is no longer flat there")
+    return direct_db - 20 * math.log10(math.cos(math.radians(direct_deg))), detail, None
 
 
 # READING A RUN

@@ -17,7 +17,6 @@ NEAR_V = 0.010       # inputs settled for input_settle_s
 TIMING = re.compile(rf"^startup: hold=({NUMBER}) read=({NUMBER})\s*$", re.M)
 SETTLE = re.compile(r"^startup: settle near=(\S*) time=(\S*)\s*$", re.M)
 READ = re.compile(r"^startup: read time=(\S*) vcm=(\S*) outp=(\S*) outn=(\S*) inp=(\S*) inn=(\S*)\s*$", re.M)
-NODESET = re.compile(r"^\.nodeset v\(([^)]+)\)=(\{.+\})$")
 
 
 def _time(seconds):
@@ -25,24 +24,18 @@ def _time(seconds):
 
 
 # DECK
-def seeds(design):
-    """Each nodeset node with a deck parameter that starts at the corner's predicted level."""
-    found = []
-    for line in common.nodesets(design, common.core_nets("xdut.xcore", "xdut.cm1", "xdut.cm2")):
-        match = NODESET.match(line)
-        if not match:
-            raise BenchError(f"unreadable nodeset line: {line}")
-        node, value = match.groups()
-        found.append({"node": node, "name": "seed_" + re.sub(r"\W", "_", node), "value": value})
-    return found
+# The reference op is seeded without R_F's middle nodes, as before. With them it lands 4 uV away at tt,
+# inside the op's tolerance, and the start-up figures would move by as much.
+NETS = common.core_nets("xdut.xcore", "xdut.cm1", "xdut.cm2")
 
 
 def deck(design, source, netlist, include=None):
     return TEMPLATES.get_template("startup.sp.j2").render(
         top=design["top"], source=source, netlist=include or netlist, pins=common.pins(design, netlist),
         ramp=RAMP, hold=_time(HOLD_S), fall_end=_time(HOLD_S + FALL_S), read=_time(HOLD_S + READ_AFTER_S),
-        read_after=f"{READ_AFTER_S * 1e3:g} ms", step=STEP, max_step=MAX_STEP, seeds=seeds(design),
-        near_v=f"{NEAR_V:g}", near=f"{NEAR_V * 1e3:g} mV", gmin=f"{GMIN_S:g}")
+        read_after=f"{READ_AFTER_S * 1e3:g} ms", step=STEP, max_step=MAX_STEP,
+        seeds=common.seeds(design, NETS), near_v=f"{NEAR_V:g}", near=f"{NEAR_V * 1e3:g} mV",
+        gmin=f"{GMIN_S:g}")
 
 
 def write(design_path, out, netlist):

@@ -298,6 +298,18 @@ def render(result):
     return "\n".join(lines) + "\n"
 
 
+def write_changed(path, text):
+    """Write text to path unless the file holds it already; true if written."""
+    path = Path(path)
+    # An unchanged fit keeps the file's time, because the amplifier's design is a make target of this file
+    # and every build fits again.
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return True
+
+
 def build(out, work, jobs, report=print, devices=None, pairs=PAIRS, lengths=LENGTHS_UM, seeds=None):
     """Run the Monte Carlo, fit, write the TOML file out and return the fit."""
     devices = list(devices or grid.DEVICES)
@@ -320,10 +332,7 @@ def build(out, work, jobs, report=print, devices=None, pairs=PAIRS, lengths=LENG
                                        seed=seeds[name])
     result["meta"] = dict(counts, pairs=pairs, lengths=lengths, width=widths.pop(),
                           model_hash=kit.model_hash(CORNER, grid.KIT), ngspice=spice.version())
-    text = render(result)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_changed(out, render(result))
 
     after = spice.cpu_seconds()
     spice_s = after[1] - before[1]

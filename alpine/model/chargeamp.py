@@ -218,12 +218,38 @@ class Sizes:
     cm_plate_um: float = 0.0
     reset_stack: int = 1
     feedback_parasitic: dict = field(default_factory=dict)  # F from each output to the opposite input, by "process temp"
+    output_load: dict = field(default_factory=dict)  # load terms of the feedback network at each output, by "process temp"
+    wiring: dict = field(default_factory=dict)  # wiring allowance to ground by net, F
+    junctions: object = None  # junction capacitance of one finger, from runs of the emitted geometry
 
     def parasitic(self, point):
         key = f"{point.process} {point.temp}"
         if key not in self.feedback_parasitic:
             raise ModelError(f"no feedback parasitic capacitance at {key} C")
         return self.feedback_parasitic[key]
+
+    def load(self, point, mode):
+        """Capacitance from one output to AC ground that R_F, the reset stack and its replica add."""
+        key = f"{point.process} {point.temp}"
+        if key not in self.output_load:
+            raise ModelError(f"no output load of the feedback network at {key} C")
+        terms = self.output_load[key][mode]
+        return terms["fixed"] + self.reset_stack * terms["stack"] + self.fingers("MRRP") * terms["replica"]
+
+    def wire(self, *nets):
+        """Wiring allowance of the largest of these nets; every net the model carries must have one."""
+        missing = [net for net in nets if net not in self.wiring]
+        if missing:
+            raise ModelError(f"no wiring allowance for net {missing[0]}")
+        return max(self.wiring[net] for net in nets)
+
+    def junction(self, name, point, reverse_v):
+        """Drain or source junction of every finger of a device at a reverse bias, in F."""
+        if self.junctions is None:
+            raise ModelError("no junction capacitance data")
+        size = self.devices[name]
+        per_finger = self.junctions.capacitance(size["model"], point.process, point.temp, reverse_v)
+        return per_finger * size["fingers"]
 
     def fingers(self, name):
         return self.devices[name]["fingers"]
@@ -475,44 +501,112 @@ def area_of(size):
     return size["finger_width_um"] * size["length_um"] * size["fingers"]
 
 
+def node_capacitances(op, sizes):
+    """Junction capacitance and wiring allowance of each internal node of the half circuit, with the
+    overlaps that the tables' cgg and cgd leave out there, in F."""
+    ops, nodes, point = op.ops, op.nodes, op.point
+    vdd = nodes["vdd"]
+    pair = "M1S" if op.reset else "M1"
+    idle = "M1" if op.reset else "M1S"
+    junction = sizes.junction
+    fp, o1, sp, out, t1, t2 = (nodes[name] for name in ("fp", "o1", "sp", "out", "t1", "t2"))
+    cm1g, cm2g = nodes["cm1g"], nodes["cm2g"]
+    # the idle pair's fingers hang on the folding node with their gates held still
+    idle_finger = op.circuit.finger(idle).at(0.0, max(fp - nodes["tail"], 0.05), max(nodes["tail"], 0.0), clamp=True)
+    return {
+        "fp": (junction(pair, point, fp) + junction(idle, point, fp) + junction("M3", point, vdd - fp)
+               + junction("M5", point, vdd - fp) + idle_finger["cgd"] * sizes.fingers(idle) + sizes.wire("fp", "fn")),
+        "sp": junction("M7", point, sp) + junction("M9", point, sp) + sizes.wire("sp", "sn"),
+        "o1": junction("M5", point, vdd - o1) + junction("M7", point, o1) + sizes.wire("o1p", "o1n"),
+        "out": junction("M11", point, out) + junction("M13", point, vdd - out) + sizes.wire("outp", "outn"),
+        # both CMFB1 pairs' reference drains sit on the diode node, as do both CMFB2 pairs'
+        "cm1g": (junction("MC7", point, cm1g) + 2 * junction("MC2", point, t1 - cm1g) + 2 * ops["MC2"].cgd
+                 + sizes.wire("cm1o") + sizes.wire("cm1g")),
+        "cm2g": (junction("MD7", point, vdd - cm2g) + 2 * junction("MD2", point, cm2g) + 2 * ops["MD2"].cgd
+                 + sizes.wire("cm2o") + sizes.wire("cm2g")),
+        # each sense pair's n-well sits on its tail, so the sources carry no junction bias
+        "t1": (junction("MC5", point, vdd - t1) + junction("MC1", point, 0.0) + junction("MC2", point, 0.0)
+               + ops["MC2"].cgg - ops["MC2"].cgd + sizes.wire("t1a", "t1b")),
+        "t2": (junction("MD5", point, t2) + junction("MD1", point, t2) + junction("MD2", point, t2)
+               + ops["MD2"].cgg - ops["MD2"].cgd + sizes.wire("t2a", "t2b")),
+    }
+
+
 def stage_values(op, sizes, process):
     """The half-circuit values that every figure below uses. C_F is the plate at the process's
     capacitor corner and the junctions and overlaps of R_F and the reset stack across it."""
     ops = op.ops
     pair = "M1S" if op.reset else "M1"
     m1, m3, m5, m7, m9, m11, m13 = (ops[name] for name in (pair, "M3", "M5", "M7", "M9", "M11", "M13"))
-    r_up = (m5.gm + m5.gmbs + m5.gds) / (m5.gds * (m3.gds + m1.gds))
-    r_down = (m7.gm + m7.gmbs + m7.gds) / (m7.gds * m9.gds)
-    r1 = 1 / (1 / r_up + 1 / r_down)
+    nodes = node_capacitances(op, sizes)
     g2 = m11.gds + m13.gds
     a2 = m11.gm / g2
     c_f = passives.mim_of(process).capacitance(sizes.cf_plate_um, sizes.cf_plate_um) + sizes.parasitic(op.point)
     c_m = passives.mim_of(process).capacitance(sizes.cm_plate_um, sizes.cm_plate_um)
     c_in = m1.cgg
     c_total = C_PZT + c_in
-    c1 = m5.cgd + m7.cgd + m11.cgg + m11.cgd * a2 + ops["MC1"].cgg
-    c_fold = m3.cgd + m1.cgd + (m5.cgg - m5.cgd)
-    c2 = C_LOAD + c_f * c_total / (c_f + c_total) + m11.cgd + m13.cgd + ops["MD1"].cgg
-    return dict(gm1=m1.gm, r1=r1, r_up=r_up, r_down=r_down, g2=g2, a2=a2, gm11=m11.gm, cgd11=m11.cgd,
-                c_f=c_f, c_m=c_m, c_in=c_in, c_total=c_total, c1=c1, c2=c2, c_fold=c_fold,
-                p_fold=(m5.gm + m5.gmbs) / c_fold, beta=c_f / (c_f + c_total))
+    c1 = m5.cgd + m7.cgd + m11.cgg + m11.cgd * a2 + ops["MC1"].cgg + nodes["o1"]
+    c_fold = m3.cgd + m1.cgd + (m5.cgg - m5.cgd) + nodes["fp"]
+    # the cascode's gate-source capacitance stands in for cgs, which the tables do not hold apart
+    c_sp = m7.cgg - m7.cgd + m9.cgd + nodes["sp"]
+    c_out = C_LOAD + c_f * c_total / (c_f + c_total) + m11.cgd + m13.cgd + ops["MD1"].cgg + nodes["out"]
+    c2 = c_out + sizes.load(op.point, "dm")
+    c2_cm = c_out + sizes.load(op.point, "cm")
+    values = dict(gm1=m1.gm, g2=g2, a2=a2, gm11=m11.gm, cgd11=m11.cgd, c_f=c_f, c_m=c_m, c_in=c_in,
+                  c_total=c_total, c1=c1, c2=c2, c2_cm=c2_cm, c_fold=c_fold, c_sp=c_sp,
+                  g_fold=m3.gds + m1.gds, gm5=m5.gm + m5.gmbs, gds5=m5.gds, gm7=m7.gm + m7.gmbs, gds7=m7.gds,
+                  gds9=m9.gds, beta=c_f / (c_f + c_total), nodes=nodes)
+    values["p_fold"] = (values["gm5"] + values["gds5"] + values["g_fold"]) / c_fold
+    values["p_sp"] = values["gds9"] / c_sp
+    up, down = first_stage_impedances(values, np.zeros(1))
+    values["r_up"], values["r_down"] = float(up[0].real), float(down[0].real)
+    values["r1"] = 1 / (1 / values["r_up"] + 1 / values["r_down"])
+    return values
+
+
+def first_stage_impedances(values, frequencies):
+    """Impedance into the PMOS cascode's drain, over the folding node, and into the NMOS cascode's
+    drain, over the sink's drain node, each with its node's capacitance."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    fold = 1 / (values["g_fold"] + s * values["c_fold"])
+    sink = 1 / (values["gds9"] + s * values["c_sp"])
+    up = (1 + values["gm5"] * fold) / values["gds5"] + fold
+    down = (1 + values["gm7"] * sink) / values["gds7"] + sink
+    return up, down
 
 
 def open_loop(values, frequencies, gm1=None):
-    s = 2j * math.pi * frequencies
+    """The differential open-loop gain: the pair's current through the folding node into the first-stage
+    output, which C_M and C1 load, then the second stage."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
     gm1 = values["gm1"] if gm1 is None else gm1
-    first = gm1 / (1 / values["r1"] + s * (values["c_m"] + values["c1"])) / (1 + s / values["p_fold"])
+    up, down = first_stage_impedances(values, frequencies)
+    into_cascode = (values["gm5"] + values["gds5"]) / (values["gm5"] + values["gds5"] + values["g_fold"] + s * values["c_fold"])
+    first = gm1 * into_cascode / (1 / up + 1 / down + s * (values["c_m"] + values["c1"]))
     second = (values["gm11"] - s * values["cgd11"]) / (values["g2"] + s * values["c2"])
     return first * second
 
 
+def tail_pole(op, values, amplifier):
+    """Pole of a CMFB pair's tail: the sense device drives it against both devices' sources and the
+    tail's capacitance, in rad/s."""
+    ops = op.ops
+    if amplifier == 1:
+        conductance = ops["MC1"].gm + ops["MC2"].gm + ops["MC1"].gds + ops["MC2"].gds + ops["MC5"].gds
+        return conductance / values["nodes"]["t1"]
+    conductance = (ops["MD1"].gm + ops["MD1"].gmbs + ops["MD2"].gm + ops["MD2"].gmbs + ops["MD1"].gds
+                   + ops["MD2"].gds + ops["MD5"].gds)
+    return conductance / values["nodes"]["t2"]
+
+
 def cmfb1_loop(op, values, frequencies):
     """CMFB1 as a two-pole loop: the sense pairs into the diode at cm1g, which C_MIN loads, and the
-    first-stage outputs as the second pole after pole splitting by C_M."""
+    first-stage outputs as the second pole after pole splitting by C_M; the sense pairs' tails add
+    a pole far above."""
     ops = op.ops
     gm9 = ops["M9"].gm
     g_a = ops["MC7"].gm + ops["MC7"].gds
-    c_a = 2 * ops["M9"].cgg + ops["MC7"].cgg
+    c_a = 2 * ops["M9"].cgg + ops["MC7"].cgg + values["nodes"]["cm1g"]
     gm_m, r_o = 2 * gm9, values["r1"] / 2
     c_b, c_c = 2 * values["c1"], 2 * values["c_m"]
     c_min = c_c * (1 + gm_m * r_o)
@@ -520,20 +614,25 @@ def cmfb1_loop(op, values, frequencies):
     pole_a = g_a / (c_a + c_min)
     pole_b = gm_m * c_c / (c_a * c_b + c_c * (c_a + c_b))
     zero = gm_m / c_c
+    tail = tail_pole(op, values, 1)
     loop = two_pole(frequencies, gain, pole_a / (2 * math.pi), pole_b / (2 * math.pi), zero / (2 * math.pi))
+    loop = loop / (1 + 1j * frequencies / (tail / (2 * math.pi)))
     return loop, dict(c_min=c_min, gain=gain, pole_a_hz=pole_a / (2 * math.pi), pole_b_hz=pole_b / (2 * math.pi),
-                      zero_hz=zero / (2 * math.pi))
+                      zero_hz=zero / (2 * math.pi), tail_hz=tail / (2 * math.pi))
 
 
 def cmfb2_loop(op, values, frequencies):
     ops = op.ops
     g_a = ops["MD7"].gm + ops["MD7"].gds
-    c_a = 2 * ops["M13"].cgg + ops["MD7"].cgg
-    gm_m, g_b, c_b = 2 * ops["M13"].gm, 2 * values["g2"], 2 * values["c2"]
+    c_a = 2 * ops["M13"].cgg + ops["MD7"].cgg + values["nodes"]["cm2g"]
+    gm_m, g_b, c_b = 2 * ops["M13"].gm, 2 * values["g2"], 2 * values["c2_cm"]
     gain = ops["MD1"].gm / g_a * gm_m / g_b
     pole_a, pole_b = g_a / c_a, g_b / c_b
+    tail = tail_pole(op, values, 2)
     loop = two_pole(frequencies, gain, pole_a / (2 * math.pi), pole_b / (2 * math.pi))
-    return loop, dict(gain=gain, pole_a_hz=pole_a / (2 * math.pi), pole_b_hz=pole_b / (2 * math.pi))
+    loop = loop / (1 + 1j * frequencies / (tail / (2 * math.pi)))
+    return loop, dict(gain=gain, pole_a_hz=pole_a / (2 * math.pi), pole_b_hz=pole_b / (2 * math.pi),
+                      tail_hz=tail / (2 * math.pi))
 
 
 def closed_loop_gain_db(ideal_db, open_loop_db, c_f, c_total):
@@ -580,7 +679,7 @@ def figures(sizes, corner, coefficients, folder=None):
     closed = ideal * loop / (1 + loop)
     gain_db = 20 * math.log10(abs(np.interp(math.log10(GAIN_FREQUENCY), np.log10(frequencies), np.abs(closed))))
     f_high = three_db(frequencies, closed, GAIN_FREQUENCY)
-    open_loop_db = 20 * math.log10(values["gm1"] * values["r1"] * values["a2"])
+    open_loop_db = 20 * math.log10(abs(open_loop(values, np.zeros(1))[0]))
 
     # common-mode loops
     loop1, cm1 = cmfb1_loop(op, values, frequencies)
@@ -605,16 +704,39 @@ def figures(sizes, corner, coefficients, folder=None):
     offset = SIGMAS * sigma_vt(sense["model"], area_of(sense), coefficients)
     idd = op.currents["idd"] + 2 * op.ops["M11"].gm * offset
 
+    pm_dm_sigma = pm_dm - second_stage_margin(op, values, sizes, coefficients, frequencies)
+    idd_sigma = 2 * op.currents["second"] * second_stage_spread(op, sizes, coefficients)
+
     return dict(
-        corner=corner, gain_db=gain_db, f_high_hz=f_high, pm_dm_deg=pm_dm, crossover_hz=f_c,
+        corner=corner, gain_db=gain_db, f_high_hz=f_high, pm_dm_deg=pm_dm, pm_dm_sigma_deg=pm_dm_sigma, crossover_hz=f_c,
         pm_cm1_deg=pm_cm1, pm_cm2_deg=pm_cm2, pm_cm_deg=min(pm_cm1, pm_cm2), cm1_crossover_hz=f_cm1,
         cm2_crossover_hz=f_cm2, c_min_f=cm1["c_min"], open_loop_db=open_loop_db, idd_ua=idd * 1e6,
-        idd_nominal_ua=op.currents["idd"] * 1e6, psrr_db=psrr_db(op, values, sizes, coefficients),
+        idd_nominal_ua=op.currents["idd"] * 1e6, idd_sigma_ua=idd_sigma * 1e6, psrr_db=psrr_db(op, values, sizes, coefficients),
         c_f_ff=values["c_f"] * 1e15, c_m_pf=values["c_m"] * 1e12, beta=values["beta"],
         r_rst_ohm=r_rst, reset_zero_hz=zero_hz, reset_pole_hz=1 / (2 * math.pi * r_rst * (values["c_f"] + values["c_total"])),
         reset_phase_cost_deg=reset_cost, pm_reset_deg=pm_reset, gm1_us=values["gm1"] * 1e6,
         second_stage_gain=values["a2"], r1_ohm=values["r1"], faults=op.faults,
     )
+
+
+def second_stage_spread(op, sizes, coefficients):
+    """One sigma of the second stage's current, relative. Its level follows vref1, so the replica MR1
+    against M11 and the offset of CMFB1's sense pairs both move it."""
+    m11, replica, sense = (sizes.devices[name] for name in ("M11", "MR1", "MC1"))
+    coefficient = coefficients[m11["model"]]["a_vt_mv_um"] * 1e-3
+    unequal = coefficient * math.sqrt((1 / area_of(m11) + 1 / area_of(replica)) / 2)
+    level = math.hypot(unequal, sigma_vt(sense["model"], area_of(sense), coefficients))
+    return op.ops["M11"].gm_id * level
+
+
+def second_stage_margin(op, values, sizes, coefficients, frequencies):
+    """The differential margin with the second stage one sigma under its current, where gm and gds of
+    both its devices fall with the current and the second pole with them."""
+    lower = 1 - second_stage_spread(op, sizes, coefficients)
+    if not lower > 0:
+        raise ModelError("the second stage's current spread exceeds its current")
+    scaled = dict(values, gm11=values["gm11"] * lower, g2=values["g2"] * lower)
+    return crossover(frequencies, scaled["beta"] * open_loop(scaled, frequencies))[1]
 
 
 def psrr_db(op, values, sizes, coefficients):

@@ -62,9 +62,15 @@ def characterise(rf_length, stack_length, width, jobs=1, folder=FOLDER):
 
     The structures have fixed sizes, so this is device data like the gm/ID tables: a run of a few
     devices, never of the design."""
-    key = {"rf_length_um": rf_length, "stack_length_um": stack_length, "finger_width_um": width,
-           "model_hash": {process: kit.model_hash(process) for process in grid.PROCESSES}}
-    cache = Path(folder) / "feedback.json"
+    key = {"rf_length_um": rf_length, "stack_length_um": stack_length, "finger_width_um": width}
+    return cached_runs(Path(folder) / "feedback.json", key, "",
+                       lambda process, temp: deck(process, temp, rf_length, stack_length, width), read, jobs)
+
+
+def cached_runs(cache, key, prefix, deck_of, reader, jobs):
+    """One run a process and temperature of the tables, read by reader and cached under a key that holds
+    the kit's model hashes, so that a changed model or geometry runs again."""
+    key = json.loads(json.dumps(dict(key, model_hash={process: kit.model_hash(process) for process in grid.PROCESSES})))
     if cache.is_file():
         try:
             stored = json.loads(cache.read_text())
@@ -72,13 +78,113 @@ def characterise(rf_length, stack_length, width, jobs=1, folder=FOLDER):
             stored = {}
         if stored.get("key") == key:
             return {tuple(point.split("|")): value for point, value in stored["values"].items()}
-    runs = [(f"{process}_{temp}", Path(folder) / f"{process}_{temp}",
-             deck(process, temp, rf_length, stack_length, width)) for process, temp in grid.points()]
+    runs = [(f"{prefix}{process}_{temp}", cache.parent / f"{prefix}{process}_{temp}", deck_of(process, temp))
+            for process, temp in grid.points()]
     logs = spice.batch(runs, jobs)
     values = {}
     for (name, run_folder, _), (process, temp) in zip(runs, grid.points()):
-        values[(process, str(temp))] = read(logs[name], run_folder)
+        values[(process, str(temp))] = reader(logs[name], run_folder)
     cache.parent.mkdir(parents=True, exist_ok=True)
     cache.write_text(json.dumps({"key": key, "values": {"|".join(point): value for point, value in values.items()}},
                                 indent=2) + "\n")
     return values
+
+# OUTPUT LOAD OF THE FEEDBACK NETWORK
+# Three structures give the load of R_F, of one reset-stack finger and of one replica finger by
+# differences; the stack is never shorter than two fingers in the sizer's range.
+LOAD_STRUCTURES = {"base": (2, 1), "stack": (3, 1), "replica": (2, 2)}
+LOAD_FREQUENCY = 1e5
+LOAD_LINE = re.compile(r"^load_(\w+)_(dm|cm)_(out|across)\s*=\s*(\S+)", re.MULTILINE)
+LOAD_GMIN = 1e-15  # as the amplifier's benches, so that the replica's floating gate sits where they put it
+
+
+def load_deck(process, temp, vdd, rf_length, stack_length, replica_length, width, kit_name="sky130"):
+    """Both sides of the feedback network with the inputs at AC ground and rst low: the reset gate at
+    vdd, the replica's gate floating between its two halves and the off switches."""
+    area, perimeter = kit.diffusion(width)
+    geometry = f"W={width} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} sa=0 sb=0 sd=0"
+    level = round(vdd / 2, 4)
+    lines = [f"* output load of the feedback network at {process} {temp} C",
+             f'.lib "{kit.model_lib(kit_name)}" {process}', f".temp {temp}",
+             f"vrg rg 0 dc {vdd}"]
+    prints = []
+    for mode, phase in (("dm", 180), ("cm", 0)):
+        for name, (stack, replica) in LOAD_STRUCTURES.items():
+            tag = f"{name}_{mode}"
+            node = {side: f"o_{tag}_{side}" for side in "pn"}
+            inputs = {"p": f"i_{tag}_n", "n": f"i_{tag}_p"}  # each output feeds the opposite input
+            lines += [f"* {tag}",
+                      f"vo_{tag}_p {node['p']} 0 dc {level} ac 1",
+                      f"vo_{tag}_n {node['n']} 0 dc {level} ac 1 {phase}",
+                      f"vi_{tag}_p i_{tag}_p 0 dc {level}",
+                      f"vi_{tag}_n i_{tag}_n 0 dc {level}"]
+            gate = f"r_{tag}"
+            for side in "pn":
+                output, middle = node[side], f"m_{tag}_{side}"
+                lines += [f"xf_{tag}_{side}1 {output} {middle} {middle} {middle} sky130_fd_pr__pfet_01v8 L={rf_length} {geometry}",
+                          f"xf_{tag}_{side}2 {inputs[side]} {middle} {middle} {middle} sky130_fd_pr__pfet_01v8 L={rf_length} {geometry}"]
+                lines += [f"xr_{tag}_{side}{index} {gate} {gate} {output} {output} sky130_fd_pr__pfet_01v8 "
+                          f"L={replica_length} {geometry}" for index in range(replica)]
+                chain = [output] + [f"s_{tag}_{side}{index}" for index in range(1, stack)] + [inputs[side]]
+                lines += [f"xs_{tag}_{side}{index} {chain[index + 1]} rg {chain[index]} {output} sky130_fd_pr__pfet_01v8 "
+                          f"L={stack_length} {geometry}" for index in range(stack)]
+            # the replica's sink and the gate switch, both off with rst low
+            lines += [f"xt_{tag} {gate} 0 0 0 sky130_fd_pr__nfet_01v8 L={stack_length} {geometry}",
+                      f"xg_{tag} {gate} 0 rg 0 sky130_fd_pr__nfet_01v8 L=0.15 {geometry}"]
+            prints += [f"let load_{tag}_out = -imag(i(vo_{tag}_p)) / (2 * pi * {LOAD_FREQUENCY:g})",
+                       f"let load_{tag}_across = imag(i(vi_{tag}_n)) / (2 * pi * {LOAD_FREQUENCY:g})",
+                       f"print load_{tag}_out load_{tag}_across"]
+    lines += [".control", "set num_threads=1", f"option gmin={LOAD_GMIN:g}",
+              f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}", *prints, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_load(log, where):
+    """Per side of each structure and mode: the load at the output and the part of it that reaches
+    the opposite input, in F."""
+    found = {}
+    for name, mode, kind, text in LOAD_LINE.findall(log):
+        try:
+            value = float(text)
+        except ValueError:
+            raise ParasiticError(f"{where}: load_{name}_{mode}_{kind} {text!r} is not a number") from None
+        if not 0 < value < 1e-11:
+            raise ParasiticError(f"{where}: load_{name}_{mode}_{kind} = {value:g} F is outside 0 to 10 pF")
+        found[(name, mode, kind)] = value
+    missing = [f"{name}_{mode}_{kind}" for name in LOAD_STRUCTURES for mode in ("dm", "cm")
+               for kind in ("out", "across") if (name, mode, kind) not in found]
+    if missing:
+        raise ParasiticError(f"{where}: the run printed no load_{missing[0]}")
+    return found
+
+
+def load_terms(found):
+    """The load to AC ground of each side, as a base (R_F and the least stack and replica) and the
+    steps per stack finger and per replica finger, for each mode. The part that reaches the input
+    is C_F's business and stays out."""
+    terms = {}
+    for mode in ("dm", "cm"):
+        ground = {name: found[(name, mode, "out")] - found[(name, mode, "across")] for name in LOAD_STRUCTURES}
+        stack_step = ground["stack"] - ground["base"]
+        replica_step = ground["replica"] - ground["base"]
+        base_stack, base_replica = LOAD_STRUCTURES["base"]
+        terms[mode] = {"fixed": ground["base"] - base_stack * stack_step - base_replica * replica_step,
+                       "stack": stack_step, "replica": replica_step}
+    return terms
+
+
+def output_load(terms, mode, stack, replica):
+    """Capacitance of one side of the feedback network from its output to AC ground, in F."""
+    step = terms[mode]
+    return step["fixed"] + stack * step["stack"] + replica * step["replica"]
+
+
+def characterise_load(rf_length, stack_length, replica_length, width, jobs=1, folder=FOLDER):
+    """load_terms at every process and temperature of the tables, each at its corner's vdd."""
+    from . import chargeamp
+    key = {"rf_length_um": rf_length, "stack_length_um": stack_length, "replica_length_um": replica_length,
+           "finger_width_um": width, "structures": LOAD_STRUCTURES, "frequency": LOAD_FREQUENCY}
+    return cached_runs(Path(folder) / "load.json", key, "load_",
+                       lambda process, temp: load_deck(process, temp, chargeamp.CORNERS[process].vdd, rf_length,
+                                                       stack_length, replica_length, width),
+                       lambda log, where: load_terms(read_load(log, where)), jobs)

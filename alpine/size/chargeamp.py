@@ -1,6 +1,9 @@
+import math
+from pathlib import Path
+
 from ..model import chargeamp as model
 from ..model import device as devices
-from ..model import parasitics, passives
+from ..model import parasitics, passives, wiring
 from . import topology
 
 TABLE_FOLDER = devices.tables.FOLDER
@@ -69,6 +72,47 @@ def feedback_parasitic(jobs=1):
     return {f"{process} {temp}": value for (process, temp), value in values.items()}
 
 
+def output_load(jobs=1):
+    """Load terms of R_F, the reset stack and its replica at each output, at each process and temperature."""
+    values = parasitics.characterise_load(FIXED["MFP1"][1], REPLICA_LENGTH_UM, REPLICA_LENGTH_UM,
+                                          topology.FINGER_WIDTH_UM, jobs)
+    return {f"{process} {temp}": value for (process, temp), value in values.items()}
+
+
+def junction_data(jobs=1):
+    from ..model import junctions
+    return junctions.characterise(topology.FINGER_WIDTH_UM, jobs)
+
+
+def design_nets():
+    """Every net of the amplifier core as the sizer draws it."""
+    nets = set(topology.CORE_PORTS)
+    for model_name, drain, gate, source, body, *_ in topology.CORE.values():
+        nets.update((drain, gate, source, body))
+    for top, bottom, _ in topology.CORE_CAPACITORS.values():
+        nets.update((top, bottom))
+    return nets
+
+
+def load_wiring(path=wiring.PATH):
+    return wiring.load(path, design_nets())
+
+
+class Context:
+    """Device data and allowances that every trial shares: the capacitance across C_F, the output
+    load of the feedback network, the junctions and the wiring allowance."""
+
+    def __init__(self, parasitic, load, junctions, nets):
+        self.parasitic = parasitic
+        self.load = load
+        self.junctions = junctions
+        self.wiring = nets
+
+    @classmethod
+    def measure(cls, jobs=1, wiring_path=wiring.PATH):
+        return cls(feedback_parasitic(jobs), output_load(jobs), junction_data(jobs), load_wiring(wiring_path))
+
+
 def feedback_plate(parasitic):
     """Side of the square C_F plate that puts the whole feedback capacitance at tt, plate and parasitics,
     in the middle of the window that the plate's trim aims at."""
@@ -77,7 +121,7 @@ def feedback_plate(parasitic):
     return round(plate / PLATE_GRID_UM) * PLATE_GRID_UM
 
 
-def sizes_from(params, folder=TABLE_FOLDER, parasitic=None):
+def sizes_from(params, folder=TABLE_FOLDER, context=None):
     """Fingers and lengths of every device from the sizer's variables."""
     models = _models()
     chosen = {}
@@ -144,10 +188,11 @@ def sizes_from(params, folder=TABLE_FOLDER, parasitic=None):
                             "fingers": 1, "length_um": REPLICA_LENGTH_UM}
     cm = params["c_m"]
     plate = passives.mim("nom").side_for(cm)
-    parasitic = parasitic if parasitic is not None else feedback_parasitic()
-    sizes = model.Sizes(devices=result, cm_f=cm, cf_plate_um=round(feedback_plate(parasitic), 3),
+    context = context if context is not None else Context.measure()
+    sizes = model.Sizes(devices=result, cm_f=cm, cf_plate_um=round(feedback_plate(context.parasitic), 3),
                         cm_plate_um=round(plate, 2), reset_stack=params["reset_stack"],
-                        feedback_parasitic=dict(parasitic))
+                        feedback_parasitic=dict(context.parasitic), output_load=dict(context.load),
+                        wiring=dict(context.wiring), junctions=context.junctions)
     return balanced(sizes, folder)
 
 
@@ -186,13 +231,13 @@ GM_ID = {
 }
 C_M_RANGE = (1e-12, 8e-12)
 
-# the first trial: a design that met every constraint in an earlier search, so the sampler starts
-# inside the feasible region (the plan's starting budget misses the differential margin)
-START = dict(i_tail=20, i_branch=4, i_second=5, i_cmfb1=4, i_cmfb2=1, i_replica=1, i_bias=2,
-             replica_fingers=2, reset_stack=13, c_m=4.3e-12,
+# the first trial: a design that meets every constraint with the drawn guard bands, so the sampler
+# starts inside the feasible region (the plan's starting budget misses the differential margin)
+START = dict(i_tail=20, i_branch=4, i_second=4, i_cmfb1=4, i_cmfb2=1, i_replica=1, i_bias=2,
+             replica_fingers=4, reset_stack=4, c_m=6.0e-12,
              l_bias_n=2.4, gmid_bias_n=16.5, l_bias_p=2.9, gmid_bias_p=12.5, l_pair=1.4, gmid_pair=17.0,
-             l_cascode_p=1.95, gmid_cascode_p=13.5, l_cascode_n=1.7, gmid_cascode_n=16.0, l_sink=3.75,
-             gmid_sink=10.5, l_second=0.25, gmid_second=10.0, l_load=0.35, gmid_load=15.5, l_sense1=0.9,
+             l_cascode_p=1.95, gmid_cascode_p=13.5, l_cascode_n=1.7, gmid_cascode_n=18.0, l_sink=3.75,
+             gmid_sink=10.5, l_second=0.25, gmid_second=10.0, l_load=0.35, gmid_load=15.5, l_sense1=1.5,
              gmid_sense1=15.0, l_sense2=1.15, gmid_sense2=9.0)
 
 
@@ -219,10 +264,62 @@ RESET_BRANCH_MIN = 0.5  # output branch current in reset over that in normal ope
 # operating point is held to (Design review of the channel plan, second round, finding 14)
 OUTPUT_OFFSET_MAX_V = 0.025
 # guard bands of the sizer, the amounts by which a prediction must beat each limit
+# (headroom V, gain dB, f_high Hz, margins degrees, idd uA, psrr dB, area um2, open-loop gain dB,
+# r_rst relative); a band drawn from mismatch samples in the guard file takes the place of one where it is greater
 GUARD = {
-    "headroom": 0.02, "gain": 0.05, "f_high": 0.10, "pm_dm": 5.0, "pm_cmfb": 5.0, "idd": 5.0,
-    "psrr": 5.0, "area": 10000.0, "open_loop": 1.0, "r_rst": 0.2, "pm_reset": 5.0,
+    "headroom": 0.02, "gain_low": 0.05, "gain_high": 0.05, "f_high": 5000.0, "pm_dm": 5.0, "pm_cmfb": 5.0,
+    "idd": 5.0, "psrr": 5.0, "area": 10000.0, "open_loop": 1.0, "r_rst": 0.2, "pm_reset": 5.0,
 }
+GUARD_PATH = Path("designs/guards.toml")
+SPREAD_SIGMAS = 3.5
+# rows whose band scales with the trial's model spread: figure, spread, and +1 for a lower limit
+SCALED = {"pm_dm": ("pm_dm_deg", "pm_dm_sigma_deg", 1), "idd": ("idd_ua", "idd_sigma_ua", -1)}
+# rows of the guard file and the bands they set
+DRAWN = {"gain": {"band_low": "gain_low", "band_high": "gain_high"}, "f_high": {"band": "f_high"},
+         "pm_dm": {"band": "pm_dm"}, "pm_cmfb": {"band": "pm_cmfb"}, "idd": {"band": "idd"}, "psrr": {"band": "psrr"}}
+
+
+def load_guard(path=GUARD_PATH):
+    """The sizer's guard bands: the fixed ones, or the guard file's where those are greater."""
+    import tomllib
+    guard = dict(GUARD)
+    path = Path(path)
+    if not path.is_file():
+        return guard, None
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} cannot be read: {error}") from None
+    rows = data.get("rows")
+    if not isinstance(rows, dict):
+        raise SizingError(f"{path} has no [rows] table")
+    for row, bands in DRAWN.items():
+        if row not in rows:
+            raise SizingError(f"{path} has no band for row {row}")
+        for key, name in bands.items():
+            value = rows[row].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise SizingError(f"{path}: {row}.{key} is {value!r}, not a band")
+            # a drawn band only tightens, until the chosen design's own draw has confirmed it
+            guard[name] = max(guard[name], float(value))
+    # the bands of the margin and the current follow each trial's own spread, scaled as the draw found it
+    for row in SCALED:
+        scaled = {}
+        for corner in model.CORNERS:
+            entry = rows[row].get(corner)
+            if not isinstance(entry, dict):
+                raise SizingError(f"{path} has no {row} entry at {corner}")
+            numbers = {}
+            for key in ("bias", "shift", "scale"):
+                value = entry.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SizingError(f"{path}: {row}.{corner}.{key} is {value!r}, not a number")
+                numbers[key] = float(value)
+            if numbers["scale"] <= 0:
+                raise SizingError(f"{path}: {row}.{corner}.scale is {numbers['scale']}, not a positive scale")
+            scaled[corner] = {"offset": numbers["bias"] + numbers["shift"], "scale": numbers["scale"]}
+        guard[f"{row}_corners"] = scaled
+    return guard, str(path)
 FINGER_OVERHEAD_UM = 1.3
 ROUTING_FACTOR = 2.5
 CAPACITOR_RING_UM = 2.0
@@ -287,6 +384,21 @@ def margin_excess(margin, limit, guard):
     return (limit + guard - margin) / 0.05
 
 
+def scaled_excess(corners, row, limit, guard):
+    """Scaled shortfall of the differential margin or the current. With a drawn scale, each corner's band
+    is the draw's bias and shift plus 3.5 times the trial's own model spread times the drawn scale."""
+    figure, spread, sense = SCALED[row]
+    pick = min if sense > 0 else max
+    scaled = guard.get(f"{row}_corners")
+    if not scaled:
+        return sense * (limit + sense * guard[row] - extreme(corners, figure, pick)) / 10
+    excess = []
+    for corner, figures in corners.items():
+        band = scaled[corner]["offset"] + SPREAD_SIGMAS * scaled[corner]["scale"] * figures[spread]
+        excess.append(sense * (limit + sense * max(0.0, band) - figures[figure]) / 10)
+    return max(excess)
+
+
 def _headroom_task(args):
     sizes, point, vcm, folder = args
     try:
@@ -298,12 +410,13 @@ def _headroom_task(args):
 
 
 class Evaluator:
-    def __init__(self, limits, coefficients, parasitic, folder=TABLE_FOLDER, pool=None):
+    def __init__(self, limits, coefficients, context, folder=TABLE_FOLDER, pool=None, guard=None):
         self.limits = limits
         self.coefficients = coefficients
-        self.parasitic = parasitic
+        self.context = context
         self.folder = folder
         self.pool = pool
+        self.guard = dict(GUARD if guard is None else guard)
 
     def headroom(self, sizes, levels=(0.80, 1.00)):
         tasks = [(sizes, point, vcm, str(self.folder)) for point in model.headroom_points() for vcm in levels]
@@ -320,24 +433,25 @@ class Evaluator:
         def worst(key, pick):
             return extreme(corners, key, pick)
 
-        values["gain_low"] = (limits["gain_min"] + GUARD["gain"] - worst("gain_db", min)) / 0.5
-        values["gain_high"] = (worst("gain_db", max) - limits["gain_max"] + GUARD["gain"]) / 0.5
-        values["f_high"] = (limits["f_high_min"] * (1 + GUARD["f_high"]) - worst("f_high_hz", min)) / limits["f_high_min"]
-        values["pm_dm"] = (limits["pm_dm_min"] + GUARD["pm_dm"] - worst("pm_dm_deg", min)) / 10
-        values["pm_cmfb"] = (limits["pm_cmfb_min"] + GUARD["pm_cmfb"] - worst("pm_cm_deg", min)) / 10
-        values["idd"] = (worst("idd_ua", max) - limits["idd_max"] + GUARD["idd"]) / 10
-        values["psrr"] = (limits["psrr_min"] + GUARD["psrr"] - worst("psrr_db", min)) / 10
-        values["area"] = (area_um2(sizes) - limits["area_max"] + GUARD["area"]) / limits["area_max"]
-        values["open_loop"] = (OPEN_LOOP_MIN_DB + GUARD["open_loop"] - corners["ss"]["open_loop_db"]) / 10
-        values["pm_reset"] = (limits["pm_reset_min"] + GUARD["pm_reset"] - worst("pm_reset_deg", min)) / 10
+        guard = self.guard
+        values["gain_low"] = (limits["gain_min"] + guard["gain_low"] - worst("gain_db", min)) / 0.5
+        values["gain_high"] = (worst("gain_db", max) - limits["gain_max"] + guard["gain_high"]) / 0.5
+        values["f_high"] = (limits["f_high_min"] + guard["f_high"] - worst("f_high_hz", min)) / limits["f_high_min"]
+        values["pm_dm"] = scaled_excess(corners, "pm_dm", limits["pm_dm_min"], guard)
+        values["pm_cmfb"] = (limits["pm_cmfb_min"] + guard["pm_cmfb"] - worst("pm_cm_deg", min)) / 10
+        values["idd"] = scaled_excess(corners, "idd", limits["idd_max"], guard)
+        values["psrr"] = (limits["psrr_min"] + guard["psrr"] - worst("psrr_db", min)) / 10
+        values["area"] = (area_um2(sizes) - limits["area_max"] + guard["area"]) / limits["area_max"]
+        values["open_loop"] = (OPEN_LOOP_MIN_DB + guard["open_loop"] - corners["ss"]["open_loop_db"]) / 10
+        values["pm_reset"] = (limits["pm_reset_min"] + guard["pm_reset"] - worst("pm_reset_deg", min)) / 10
 
         # reset: every process and temperature for the resistance, the corners for the branch current
         resistances = []
         for process, temp in model.devices.tables.grid.points():
             point = model.Point(process, temp, model.CORNERS[process].vdd, model.CORNERS[process].ibias_scale)
             resistances.append(model.reset_path(sizes, point, round(point.vdd / 2, 4), folder)["r_rst"])
-        values["r_rst_low"] = (R_RST_MIN_OHM * (1 + GUARD["r_rst"]) - min(resistances)) / R_RST_MIN_OHM
-        values["r_rst_high"] = (max(resistances) - R_RST_MAX_OHM / (1 + GUARD["r_rst"])) / R_RST_MAX_OHM
+        values["r_rst_low"] = (R_RST_MIN_OHM * (1 + guard["r_rst"]) - min(resistances)) / R_RST_MIN_OHM
+        values["r_rst_high"] = (max(resistances) - R_RST_MAX_OHM / (1 + guard["r_rst"])) / R_RST_MAX_OHM
         shortfall, offset = -1.0, 0.0
         for corner, point in model.CORNERS.items():
             vcm = round(point.vdd / 2, 4)
@@ -358,7 +472,7 @@ class Evaluator:
         else:
             margin = min(model.operating_point(sizes, point, round(point.vdd / 2, 4), folder=folder).least_margin()[1]
                          for point in model.CORNERS.values())
-        values["headroom"] = margin_excess(margin, limits["headroom_min"], GUARD["headroom"])
+        values["headroom"] = margin_excess(margin, limits["headroom_min"], guard["headroom"])
         return values, corners
 
     def objective(self, sizes, corners):
@@ -382,7 +496,7 @@ def search(evaluator, trials=TRIALS, seed=SEED, log=print):
     def objective(trial):
         params = suggest(trial)
         try:
-            sizes = sizes_from(params, evaluator.folder, evaluator.parasitic)
+            sizes = sizes_from(params, evaluator.folder, evaluator.context)
             values, corners = evaluator.constraints(sizes)
             score = evaluator.objective(sizes, corners)
         except (model.ModelError, devices.tables.TableError, ValueError) as error:
@@ -421,7 +535,7 @@ TOLERANCES = {
     # stated before any ngspice run of the design; the prediction check holds ngspice to them at tt
     "gain_db": {"abs": 0.2},
     "f_high_hz": {"rel": 0.25},
-    "pm_dm_deg": {"abs": 10.0},
+    "pm_dm_deg": {"abs": 2.0},
     "pm_cm_deg": {"abs": 10.0},
     "idd_ua": {"rel": 0.10},
     "psrr_db": {"abs": 15.0},
@@ -489,8 +603,9 @@ def cells_of(sizes):
     }
 
 
-def sizes_of_design(design):
-    """The hand model's sizes from a design file: a series stack counts as one device of its whole length."""
+def sizes_of_design(design, junctions=None, jobs=1):
+    """The hand model's sizes from a design file: a series stack counts as one device of its whole length.
+    The junction data come from the cached device runs unless given."""
     devices_by_name = {}
     for cell in ("chargeamp_bias", "chargeamp_core"):
         for name, entry in design["cells"][cell]["devices"].items():
@@ -511,22 +626,41 @@ def sizes_of_design(design):
     plate = core["CMP"]["width_um"]
     c_m = passives.mim("nom").capacitance(plate, plate)
     stack = sum(1 for entry in core.values() if entry.get("stack") == "MRDP")
+    sizing = design["sizing"]
+    for key in ("feedback_parasitic_f", "output_load_f", "wiring_f"):
+        if key not in sizing:
+            raise SizingError(f"the design file's sizing holds no {key}; size it again")
     return model.Sizes(devices=devices_by_name, cm_f=c_m, cf_plate_um=core["CFP"]["width_um"],
                        cm_plate_um=plate, reset_stack=stack,
-                       feedback_parasitic=dict(design["sizing"]["feedback_parasitic_f"]))
+                       feedback_parasitic=dict(sizing["feedback_parasitic_f"]),
+                       output_load=dict(sizing["output_load_f"]), wiring=dict(sizing["wiring_f"]),
+                       junctions=junctions if junctions is not None else junction_data(jobs))
 
 
 LEVEL_NODES = ("vcm", "tail", "fp", "o1", "sp", "cm1g", "out", "cm2g", "vbp", "vbpc", "vbnc", "vref1")
 
 
-def predictions(sizes, evaluator):
-    """Every predicted figure of a sized design: rows at the corners, headroom at every point and
-    vcm, the reset operating point and the reset resistance."""
+def without_wiring(sizes):
+    """The same sizes with every wiring allowance at zero, as the schematic has them."""
+    import dataclasses
+    return dataclasses.replace(sizes, wiring={net: 0.0 for net in sizes.wiring})
+
+
+def corner_figures(sizes, evaluator):
     folder = str(evaluator.folder)
     corners = {corner: model.figures(sizes, corner, evaluator.coefficients, folder) for corner in model.CORNERS}
     for figures in corners.values():
         figures.pop("corner")
         figures.pop("faults")
+    return corners
+
+
+def predictions(sizes, evaluator):
+    """Every predicted figure of a sized design: rows at the corners with the wiring allowance and as the
+    schematic has them, headroom at every point and vcm, the reset operating point and the reset resistance."""
+    folder = str(evaluator.folder)
+    corners = corner_figures(sizes, evaluator)
+    schematic = corner_figures(without_wiring(sizes), evaluator)
     headroom = []
     for point in model.headroom_points():
         for vcm in model.vcm_levels(point):
@@ -548,7 +682,8 @@ def predictions(sizes, evaluator):
     for process, temp in devices.tables.grid.points():
         point = model.Point(process, temp, model.CORNERS[process].vdd, model.CORNERS[process].ibias_scale)
         resistance[f"{process} {temp} C"] = model.reset_path(sizes, point, round(point.vdd / 2, 4), folder)["r_rst"]
-    return {"corners": _rounded(corners), "levels": _rounded(levels), "headroom": headroom, "reset": _rounded(reset),
+    return {"corners": _rounded(corners), "schematic": _rounded(schematic), "levels": _rounded(levels),
+            "headroom": headroom, "reset": _rounded(reset),
             "r_rst_ohm": _rounded(resistance), "area_um2": round(area_um2(sizes), 0)}
 
 
@@ -571,7 +706,9 @@ def write_design(params, sizes, evaluator, out_path, search_record, found=None):
         "top": "chargeamp",
         "cells": cells_of(sizes),
         "sizing": {"search": search_record, "variables": _rounded(params),
-                   "feedback_parasitic_f": dict(sizes.feedback_parasitic)},
+                   "feedback_parasitic_f": dict(sizes.feedback_parasitic),
+                   "output_load_f": dict(sizes.output_load),
+                   "wiring_f": {net: float(f"{value:.5g}") for net, value in sorted(sizes.wiring.items())}},
         "tolerances": TOLERANCES,
         "predictions": found or predictions(sizes, evaluator),
     }
@@ -579,7 +716,8 @@ def write_design(params, sizes, evaluator, out_path, search_record, found=None):
     return result
 
 
-def build(out_path, limits_path, config_path, mismatch_path, trials=None, seed=None, jobs=1, log=print):
+def build(out_path, limits_path, config_path, mismatch_path, trials=None, seed=None, jobs=1, log=print,
+          guard_path=GUARD_PATH, wiring_path=wiring.PATH):
     import multiprocessing
     import tomllib
     trials = TRIALS if trials is None else trials
@@ -593,15 +731,17 @@ def build(out_path, limits_path, config_path, mismatch_path, trials=None, seed=N
     for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
         if name not in coefficients or "a_vt_mv_um" not in coefficients[name]:
             raise SizingError(f"{mismatch_path} has no A_VT for {name}")
-    parasitic = feedback_parasitic(jobs)
-    context = multiprocessing.get_context("fork")
-    pool = context.Pool(jobs) if jobs > 1 else None
+    context = Context.measure(jobs, wiring_path)
+    guard, guard_source = load_guard(guard_path)
+    processes = multiprocessing.get_context("fork")
+    pool = processes.Pool(jobs) if jobs > 1 else None
     try:
-        evaluator = Evaluator(limits, coefficients, parasitic, pool=pool)
+        evaluator = Evaluator(limits, coefficients, context, pool=pool, guard=guard)
         params, number, feasible = search(evaluator, trials, seed, log)
-        sizes = sizes_from(params, parasitic=parasitic)
+        sizes = sizes_from(params, context=context)
         record = {"sampler": "optuna TPE, multivariate, with constraints", "seed": seed, "trials": trials,
-                  "feasible_trials": feasible, "chosen_trial": number, "guard": GUARD}
+                  "feasible_trials": feasible, "chosen_trial": number, "guard": _rounded(guard),
+                  "guard_file": guard_source, "wiring_file": str(wiring_path)}
         # the search judges headroom at the ends of the vcm range; the design must hold at every level
         found = predictions(sizes, evaluator)
         least = min(found["headroom"], key=lambda row: row["margin_min_mv"])

@@ -1,10 +1,10 @@
 import csv
-import math
 import subprocess
 import tomllib
 from pathlib import Path
 
 from .. import design as designs
+from ..numbers import finite
 
 BENCHES = ("ac", "loop")
 CORNERS = ("tt", "ss", "ff")
@@ -45,12 +45,7 @@ def read_values(path):
             words = line["where"].split()
             if not words or words[0] not in CORNERS:
                 raise CheckError(f"{path}: unreadable place {line['where']!r} of row {line['row']}")
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise CheckError(f"{path}: value {line['value']!r} of row {line['row']} is not a number") from None
-            if not math.isfinite(value):
-                raise CheckError(f"{path}: row {line['row']} at {line['where']} is {line['value']}")
+            value = finite(line["value"], CheckError, f"{path}: row {line['row']} at {line['where']}")
             found.append((line["row"], words[0], line["where"], value))
     if not found:
         raise CheckError(f"{path} holds no values")
@@ -100,22 +95,38 @@ def table(found, rows, predictions):
     return lines
 
 
-def run(config_path, design_path, signoff="signoff", samples=None):
-    """signoff sim of the ac and loop benches on the schematic, every corner, and the table of worst samples."""
+def command(config_path, bench, signoff="signoff", samples=None, seed=None, out=None):
+    """The signoff sim command of one bench on the schematic, and the values.csv that it leaves."""
+    config_path = Path(config_path)
+    line = [signoff, "sim", str(config_path), bench, "--schematic"]
+    if samples is not None:
+        line += ["--samples", str(samples)]
+    if seed is not None:
+        line += ["--seed", str(seed)]
+    if out is None:
+        folder = Path("build/signoff") / f"{config_path.stem}.sim.{bench}"
+    else:
+        # signoff empties its --out folder first, so each bench gets a folder of its own below it
+        folder = Path(out) / bench
+        line += ["--out", str(folder)]
+    return line, folder / "spec" / "values.csv"
+
+
+def run(config_path, design_path, signoff="signoff", samples=None, seed=None, out=None):
+    """signoff sim of the ac and loop benches on the schematic, every corner: the commands, the table of
+    worst samples and the values.csv files, which stay where signoff wrote them."""
     config_path = Path(config_path)
     rows = rows_of(config_path)
     predictions = designs.read_json(design_path, CheckError)["predictions"]["corners"]
-    found, commands = [], []
+    found, commands, kept = [], [], []
     for bench in BENCHES:
-        command = [signoff, "sim", str(config_path), bench, "--schematic"]
-        if samples is not None:
-            command += ["--samples", str(samples)]
-        values = Path("build/signoff") / f"{config_path.stem}.sim.{bench}" / "spec" / "values.csv"
+        line, values = command(config_path, bench, signoff, samples, seed, out)
         values.unlink(missing_ok=True)
-        result = subprocess.run(command, capture_output=True, text=True)
+        result = subprocess.run(line, capture_output=True, text=True)
         # signoff sim exits 1 when a row misses on the schematic; its values still stand
-        commands.append(f"{' '.join(command)} (exit {result.returncode})")
+        commands.append(f"{' '.join(line)} (exit {result.returncode})")
         if result.returncode not in (0, 1):
-            raise CheckError(f"{' '.join(command)} exited {result.returncode}: {result.stderr.strip()[-400:]}")
+            raise CheckError(f"{' '.join(line)} exited {result.returncode}: {result.stderr.strip()[-400:]}")
         found += read_values(values)
-    return commands, table(found, rows, predictions)
+        kept.append(values)
+    return commands, table(found, rows, predictions), kept

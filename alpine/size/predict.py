@@ -33,7 +33,7 @@ def predict(design_path, mismatch_path):
     except FileNotFoundError:
         raise PredictionError(f"mismatch coefficients missing: {mismatch_path}") from None
     sizes = sizer.sizes_of_design(design)
-    evaluator = sizer.Evaluator(None, coefficients, sizes.feedback_parasitic)
+    evaluator = sizer.Evaluator(None, coefficients, None)
     design["predictions"] = sizer.predictions(sizes, evaluator)
     design.pop("generated", None)
     designs.save(design, design_path, sizer.GENERATOR)
@@ -57,11 +57,12 @@ def within(predicted, measured, tolerance):
 
 def compare(design, measured):
     """Rows (figure, predicted, measured, tolerance, held) for every checked figure."""
+    # the schematic carries no wiring, so ngspice on it is held to the predictions without the allowance
     try:
-        predicted = design["predictions"]["corners"][CORNER]
+        predicted = design["predictions"]["schematic"][CORNER]
         tolerances = design["tolerances"]
     except (KeyError, TypeError):
-        raise PredictionError("the design file holds no tt predictions or tolerances") from None
+        raise PredictionError("the design file holds no tt predictions of the schematic or no tolerances") from None
     rows = []
     for bench, figure, prediction, tolerance in CHECKED:
         if prediction not in predicted:
