@@ -224,3 +224,58 @@ The second round of "Design review of the channel plan" took the five cases abov
      - minor
      - R_rst of at least 250 Mohm, and a row of our own, ``pm_reset``, of at least 45 degrees.
      - The sizer holds R_rst between 250 Mohm and 2 Gohm, with 20 % guard bands, at all nine process and temperature points (0.96 Gohm to 1.2 Gohm predicted in ``designs/chargeamp.json``; an op at tt in ``tests/test_chargeamp.py`` reads 0.87 Gohm against the 0.96 Gohm predicted there), and predicts the margin in reset. The ``loop`` bench in reset and the ``pm_reset`` row come with the next issue and are on the pending list.
+
+Fourth round: guard bands of the sizer
+--------------------------------------
+
+The sizing flow's rule for guard bands (the plan's Sizing flow, step 6) was refined before it went into the sizer: the PSRR spread taken on the linear supply gain, and the bands of pm_dm and idd scaled by each trial's own model spread. One fresh reviewer, who saw only the requirements, the plan and the proposed rule, worked it against the first draw of 100 samples (seed 1224, on commit 8b725db) with short scripts and by hand. It ran no ngspice and read none of the project's code. Its findings and what answered them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - With the drawn PSRR band in place of the sizer's fixed 5 dB, the band falls to 0 (the hand model is 5.4 dB pessimistic at the draw's edge). A design where one offset dominates makes the model 1.3 dB optimistic, and a trial predicted at 60 dB then fails one of sign-off's 30 samples in about 8 % of draws.
+     - serious
+     - A drawn band replaces a fixed one only where it is greater, so PSRR keeps its 5 dB until a draw on the chosen design confirms more.
+     - ``load_guard`` in the sizer; ``tests/test_guards.py`` (a smaller and a greater drawn band). The committed design predicts 67.3 dB to 69.5 dB, and its own draw's edge reads 73.0 dB at ff.
+   * - 23
+     - The pm_dm scale taken from one design's draw (1.05 to 1.13) under-covers another whose unmodelled spread is larger (1.25 on attempt 3a): the band then covers 2.95 sigma at ff, and a 30-sample estimate of the ratio can leave it at 2.3 sigma.
+     - serious
+     - Sigma at its upper 95 % confidence bound (1.134 times at 100 samples) in every band and scale; every chosen design gets a draw of 100 samples with new seeds, and its own scale must not exceed the one used. A 30-sample draw never sets a band.
+     - ``alpine guards`` (``upper_bound``); the draw of seed 2412 on the committed design gave scales 1.26, 1.31 and 1.20 against 1.23, 1.28 and 1.20 used, and its own bands are met by the design's predictions (design note, Schematic check). The part of the spread that the model misses (about 1 degree on attempt 0) is not yet found.
+   * - 24
+     - pm_cmfb pools both CMFB loops, so its sigma is mostly the 7 degree gap between them: today it rejects good designs, and a design that closes the gap under-covers the higher-spread loop.
+     - serious
+     - Each loop gets its own band from its own line of each run and its own prediction, and the greater stands.
+     - ``alpine guards``; ``tests/test_guards.py`` (either loop the worse).
+   * - 25
+     - Three attempts can go round in a circle when a later draw loosens the scale, and a design could be signed off on a band never checked on it.
+     - serious
+     - Bands only tighten in the sizer (the greater of fixed and drawn), and every attempt ends with a 100-sample draw on the design it chose, recorded in the design note.
+     - Design note, Schematic check (attempts 3a and 3b, each with its draw).
+   * - 26
+     - Half the wiring allowance's net move can net helpful against harmful nets, and leaves out n-wells on signal nets and an uneven supply coupling that layout adds to PSRR.
+     - minor
+     - The allowance carries the n-wells on the outputs and the CMFB1 tails. The per-net split and the supply coupling wait for the first extraction, which replaces the allowance.
+     - Open: the extraction's wiring file and an ``ac`` run on the extracted netlist.
+   * - 27
+     - The drawn gain band (0.02 dB to 0.04 dB) is harmless because the band does not hold the row; the C_F window after extraction and the open-loop gain at 100 dB at ss together can still take ss under 64.5 dB.
+     - minor
+     - The fixed 0.05 dB band stands; the window and the open-loop rule are for the trim after extraction.
+     - Open: the window test and ``ac`` at ss on the extracted netlist.
+   * - 28
+     - A drawn band smaller than the fixed one ignores the estimate's own spread: 3.5 estimated sigma covers 3.1 true sigma.
+     - minor
+     - Sigma's upper confidence bound, as in 23.
+     - ``tests/test_guards.py`` (hand calculation with the bound).
+   * - 29
+     - idd's scale of about 1.9 (2.1 with the bound) says the model misjudges the size of a contributor rather than missing one.
+     - minor
+     - The scale covers it for now; the per-branch currents of a draw are to find it.
+     - Open.

@@ -14,6 +14,12 @@ It makes 15 runs of three decks with ngspice 45, one after another on one core (
 | `cmfb1_tail.sp` | tt 27 C 1.80 V, ss 85 C 1.71 V, ff -40 C 1.89 V, ss -40 C 1.71 V, ff 85 C 1.71 V | replica VSG, `vref1`, sense VGS, tail |
 | `dac_resistor.sp` | res typical, high and low with tt devices, and the locked ss and ff corners, each swept over -40 C, 27 C and 85 C | resistor value |
 
+The amplifier's corner-crossing study has its own command, `.venv/bin/python doc/studies/crossings.py`, and its own note, "Corner crossings of the amplifier". It runs the amplifier's `ac` and `loop` benches through `signoff sim` on the schematic, without mismatch, on two cores (about 70 seconds).
+
+| Script | Corners | Prints |
+|---|---|---|
+| `crossings.py` | tt, ss, ff, ss -40 C, ff 85 C 1.71 V, ss and ff each with the other passive corner, tt with high and low passives, tt at 1.71 V and 1.89 V | gain, f_high, f_low, PSRR, idd, the four phase margins and the open-loop gain beside their rows' limits, misses marked |
+
 ## Input pair tail
 
 Both halves of `netlist/inpair.spice` have their gates at `vcm`, their drains at 1.4 V and their body at 0 V, and an ideal 24 uA sink on the tail. Each side carries 12.0 uA in every run. The tail sink is a stand-in of 6 fingers of 2 um at L = 1 um carrying 24 uA with its drain held at 0.30 V. At tt it runs at gm/ID 13.3. The headroom left is the tail voltage minus the sink's VDSAT (the model's `vdsat`) minus 50 mV. Voltages in the tables are in volts.
