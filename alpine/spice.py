@@ -6,7 +6,9 @@ from pathlib import Path
 from . import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
-FATAL = re.compile(r"(?i)\berror\b|could not find a valid modelname|no such vector|simulation\(s\) aborted|doAnalyses:")
+# ngspice only warns when a printed or saved vector does not exist, and prints nothing for it
+FATAL = re.compile(r"(?i)\berror\b|could not find a valid modelname|no such vector|simulation\(s\) aborted|doAnalyses:"
+                   r"|vector \S+ is not available")
 
 
 class SpiceError(RuntimeError):

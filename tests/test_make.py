@@ -44,7 +44,10 @@ def tree(tmp_path):
 
 
 def dry_run(folder, *arguments):
-    done = subprocess.run(["make", "-n", *arguments], cwd=folder, capture_output=True, text=True, timeout=60)
+    # a make that runs this test passes its level and flags down, which would change what make prints
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")}
+    done = subprocess.run(["make", "-n", *arguments], cwd=folder, capture_output=True, text=True, timeout=60,
+                          env=environment)
     assert done.returncode == 0, done.stderr
     return done.stdout
 

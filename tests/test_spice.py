@@ -82,3 +82,9 @@ def test_raw_kind_of_ascii_and_of_nothing(tmp_path):
     assert spice._raw_kind(empty) == b""
     with pytest.raises(spice.SpiceError, match="not a binary raw file"):
         spice.raw_plots(ascii_raw)
+
+
+def test_a_missing_vector_fails_the_run(tmp_path):
+    deck = GOOD.replace("print v(b)", "print v(b) v(nowhere)")
+    with pytest.raises(spice.SpiceError, match="vector nowhere is not available"):
+        spice.run(deck, tmp_path, "missing")
