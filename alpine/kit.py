@@ -99,6 +99,12 @@ def diffusion(width_um):
             round(2 * (width_um + DIFFUSION_EXTENSION_UM), 4))
 
 
+def finger(width_um):
+    """Instance parameters of one finger after its L, as the xschem netlist gives them."""
+    area, perimeter = diffusion(width_um)
+    return f"W={width_um:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} sa=0 sb=0 sd=0"
+
+
 def _included(lines, folder, where, seen):
     """Files that these lines include, each followed by its own includes, in order."""
     files = []

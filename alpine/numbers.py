@@ -10,3 +10,8 @@ def finite(text, error, what):
     if not math.isfinite(value):
         raise error(f"{what} is {text}")
     return value
+
+
+def is_number(value):
+    """Whether a value read from TOML or JSON is a finite number, a boolean not counted."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)

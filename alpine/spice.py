@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -171,3 +172,32 @@ def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent = children.ru_utime + children.ru_stime
     return own.ru_utime + own.ru_stime + spent, spent
+
+
+def cached_points(cache, key, points, deck_of, reader, jobs, valid=lambda value: True):
+    """One run at each (process, temperature) point, read by reader and cached under key with the
+    kit's model hashes and the ngspice version, so that a changed model, tool or geometry runs again.
+    A cache that cannot be read, lacks a point or holds a value that valid refuses is run again too."""
+    cache = Path(cache)
+    points = [(process, str(temp)) for process, temp in points]
+    processes = sorted({process for process, _ in points})
+    key = json.loads(json.dumps(dict(key, model_hash={process: kit.model_hash(process) for process in processes},
+                                     ngspice=version())))
+    try:
+        stored = json.loads(cache.read_text())
+        if stored["key"] == key:
+            values = {point: stored["values"]["|".join(point)] for point in points}
+            if all(valid(value) for value in values.values()):
+                return values
+    except (OSError, ValueError, KeyError, TypeError, AttributeError):
+        pass
+    runs = [(f"{process}_{temp}", cache.parent / f"{process}_{temp}", deck_of(process, temp))
+            for process, temp in points]
+    logs = batch(runs, jobs)
+    values = {point: reader(logs[name], folder) for (name, folder, _), point in zip(runs, points)}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    written = cache.with_suffix(".tmp")
+    written.write_text(json.dumps({"key": key, "values": {"|".join(point): value for point, value in values.items()}},
+                                  indent=1) + "\n")
+    written.replace(cache)
+    return values

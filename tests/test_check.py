@@ -62,7 +62,7 @@ def test_garbled_values_fail(tmp_path, lines, message):
 
 
 def test_missing_values_fail(tmp_path):
-    with pytest.raises(check.CheckError, match="left no"):
+    with pytest.raises(check.CheckError, match="values file missing"):
         check.read_values(tmp_path / "values.csv")
 
 

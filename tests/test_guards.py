@@ -434,3 +434,12 @@ def test_the_worst_corner_sets_the_currents_shortfall(high, low):
     assert sizer.scaled_excess(corners, "idd", 80.0, IDD_SCALED) == pytest.approx((68.0 - 65.25) / 10, abs=1e-9)
     corners[low]["idd_ua"] = 60.0
     assert sizer.scaled_excess(corners, "idd", 80.0, IDD_SCALED) == pytest.approx((70.0 - 70.5) / 10, abs=1e-9)
+
+
+@pytest.mark.parametrize("spread", [0.1, 0.4])
+def test_a_scaled_band_never_falls_under_the_fixed_one(spread):
+    # a band of 0.5 + 3.5 * 1.2 * 0.1 or 0.4 deg is under the fixed 5 deg, which then stands
+    corners = {corner: {"pm_dm_deg": 55.01, "pm_dm_sigma_deg": spread} for corner in ("tt", "ss", "ff")}
+    assert sizer.scaled_excess(corners, "pm_dm", 50.0, SCALED) < 0
+    corners["ss"]["pm_dm_deg"] = 54.99
+    assert sizer.scaled_excess(corners, "pm_dm", 50.0, SCALED) > 0

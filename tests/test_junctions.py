@@ -161,7 +161,7 @@ def test_the_drain_current_of_an_off_finger_is_junction_and_overlap(tmp_path):
     for index, device in enumerate(junctions.DEVICES):
         model = grid.DEVICES[device].model
         lines += [f"v{index} d{index} 0 dc {0.5 * grid.DEVICES[device].sign} ac 1",
-                  f"x{index} d{index} 0 0 0 {model} L={junctions.LENGTH_UM:g} {junctions.geometry(WIDTH_UM)}"]
+                  f"x{index} d{index} 0 0 0 {model} L={junctions.LENGTH_UM:g} {kit.finger(WIDTH_UM)}"]
         operating.append(f"let model{index} = @m.x{index}.m{model}[capbd] + @m.x{index}.m{model}[cgdo]")
         alternating.append(f"let ac{index} = -imag(i(v{index})) / (2 * pi * 1e3)")
     indices = range(len(junctions.DEVICES))
@@ -327,8 +327,8 @@ def test_characterise_runs_every_point_once_then_reads_its_cache(fake_runs, tmp_
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],
     lambda text: text.replace("hash of ss", "hash of another ss"),
-    lambda text: re.sub(r'("nfet_01v8\|tt\|27": \[\s*)[^,\s]+', r"\1NaN", text),
-    lambda text: text.replace('"nfet_01v8|tt|27"', '"nfet_01v8|tt|28"'),
+    lambda text: re.sub(r'("nfet_01v8": \[\s*)[^,\s]+', r"\1NaN", text, count=1),
+    lambda text: text.replace('"tt|27"', '"tt|28"'),
 ], ids=["truncated", "another model hash", "a value not a number", "a point missing"])
 def test_a_garbled_or_stale_cache_is_run_again(fake_runs, tmp_path, garble):
     junctions.characterise(WIDTH_UM, folder=tmp_path)

@@ -39,7 +39,7 @@ def test_deck_seeds_the_op_with_rst_low_from_one_with_rst_high(name):
     params, nodesets = seeded(text)
     assert len(nodesets) >= 17
     assert sorted(nodesets.values()) == sorted(params)
-    assert any(node.endswith(".rfp") for node in nodesets) == (name != "startup")
+    assert any(node.endswith(".rfp") for node in nodesets)
     assert ".csparam rst_high = {vdd}" in text.splitlines()
 
     control = text[text.index("\n.control\n") + 1:].splitlines()
@@ -138,7 +138,7 @@ def sample_deck():
     design["predictions"]["levels"] = levels
     body = ac.deck(design, str(SAMPLE / "run.sp"), str(SAMPLE / "cells.spice"), "cells.spice").splitlines()[1:]
     body = [line for line in body if not line.startswith(".include ") and line != ".end"]
-    header = [line.replace("/opt/pdk/sky130A", str(kit.kit_dir())) for line in lines[:include + 1]]
+    header = [line.replace("$PDK_ROOT/sky130A", str(kit.kit_dir())) for line in lines[:include + 1]]
     return "\n".join(header + body + lines[end + 1:]) + "\n"
 
 

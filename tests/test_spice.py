@@ -88,3 +88,32 @@ def test_a_missing_vector_fails_the_run(tmp_path):
     deck = GOOD.replace("print v(b)", "print v(b) v(nowhere)")
     with pytest.raises(spice.SpiceError, match="vector nowhere is not available"):
         spice.run(deck, tmp_path, "missing")
+
+
+# CACHED RUNS AT EACH POINT
+def test_cached_points_run_once_and_refuse_a_stale_or_invalid_cache(tmp_path, monkeypatch):
+    runs = []
+
+    def batch(decks, jobs):
+        runs.extend(name for name, _, _ in decks)
+        return {name: "figure = 2.5\n" for name, _, _ in decks}
+
+    monkeypatch.setattr(spice, "batch", batch)
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-45")
+    monkeypatch.setattr(kit, "model_hash", lambda process: f"hash of {process}")
+    points = [("tt", 27), ("ss", 85)]
+    cache = tmp_path / "cache.json"
+
+    def run(key=None, valid=lambda value: True):
+        return spice.cached_points(cache, key or {"width": 2}, points, lambda process, temp: "deck",
+                                   lambda log, where: float(log.split("=")[1]), 1, valid)
+
+    assert run() == {("tt", "27"): 2.5, ("ss", "85"): 2.5}
+    assert run() == {("tt", "27"): 2.5, ("ss", "85"): 2.5} and len(runs) == 2
+    run({"width": 3})
+    assert len(runs) == 4
+    run({"width": 3}, valid=lambda value: value < 2)
+    assert len(runs) == 6
+    cache.write_text(cache.read_text()[:20])
+    run({"width": 3})
+    assert len(runs) == 8

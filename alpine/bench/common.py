@@ -82,9 +82,9 @@ def write(deck, design_path, out, netlist):
     return out
 
 
-def feedback_capacitance(design, cell="chargeamp_core"):
-    """C_F of each corner as a deck chooses it: the plate at the corner's capacitor corner plus the
-    parasitic capacitance across it at the corner's temperature."""
+def feedback_capacitance_at(design, cap_corner, process, temp, cell="chargeamp_core"):
+    """C_F at one point: the plate at a capacitor corner (nom, high or low) plus the parasitic capacitance
+    across it at a process and temperature."""
     try:
         plates = [design["cells"][cell]["devices"][name] for name in ("CFP", "CFN")]
         parasitic = design["sizing"]["feedback_parasitic_f"]
@@ -94,14 +94,18 @@ def feedback_capacitance(design, cell="chargeamp_core"):
     if len(sides) != 1:
         raise BenchError(f"CFP and CFN differ ({sorted(sides)}), so one C_F does not describe the feedback")
     width, length = sides.pop()
-    values = {}
-    for corner in CORNER_SCALE:
-        point = hand.CORNERS[corner]
-        key = f"{point.process} {point.temp}"
-        if key not in parasitic:
-            raise BenchError(f"the design has no feedback parasitic capacitance at {key} C")
-        values[corner] = passives.mim_of(point.process).capacitance(width, length) + float(parasitic[key])
-    return values
+    key = f"{process} {temp}"
+    if key not in parasitic:
+        raise BenchError(f"the design has no feedback parasitic capacitance at {key} C")
+    return passives.mim(cap_corner).capacitance(width, length) + float(parasitic[key])
+
+
+def feedback_capacitance(design, cell="chargeamp_core"):
+    """C_F of each corner as a deck chooses it: the plate at the corner's capacitor corner plus the
+    parasitic capacitance across it at the corner's temperature."""
+    return {corner: feedback_capacitance_at(design, passives.CAP_CORNERS[hand.CORNERS[corner].process],
+                                            hand.CORNERS[corner].process, hand.CORNERS[corner].temp, cell)
+            for corner in CORNER_SCALE}
 
 
 # OP NODESETS

@@ -24,17 +24,12 @@ def _time(seconds):
 
 
 # DECK
-# The reference op is seeded without R_F's middle nodes, as before. With them it lands 4 uV away at tt,
-# inside the op's tolerance, and the start-up figures would move by as much.
-NETS = common.core_nets("xdut.xcore", "xdut.cm1", "xdut.cm2")
-
-
 def deck(design, source, netlist, include=None):
     return TEMPLATES.get_template("startup.sp.j2").render(
         top=design["top"], source=source, netlist=include or netlist, pins=common.pins(design, netlist),
         ramp=RAMP, hold=_time(HOLD_S), fall_end=_time(HOLD_S + FALL_S), read=_time(HOLD_S + READ_AFTER_S),
         read_after=f"{READ_AFTER_S * 1e3:g} ms", step=STEP, max_step=MAX_STEP,
-        seeds=common.seeds(design, NETS), near_v=f"{NEAR_V:g}", near=f"{NEAR_V * 1e3:g} mV",
+        seeds=common.seeds(design, common.TOP_NETS), near_v=f"{NEAR_V:g}", near=f"{NEAR_V * 1e3:g} mV",
         gmin=f"{GMIN_S:g}")
 
 

@@ -556,8 +556,6 @@ def stage_values(op, sizes, process):
                   c_total=c_total, c1=c1, c2=c2, c2_cm=c2_cm, c_fold=c_fold, c_sp=c_sp,
                   g_fold=m3.gds + m1.gds, gm5=m5.gm + m5.gmbs, gds5=m5.gds, gm7=m7.gm + m7.gmbs, gds7=m7.gds,
                   gds9=m9.gds, beta=c_f / (c_f + c_total), nodes=nodes)
-    values["p_fold"] = (values["gm5"] + values["gds5"] + values["g_fold"]) / c_fold
-    values["p_sp"] = values["gds9"] / c_sp
     up, down = first_stage_impedances(values, np.zeros(1))
     values["r_up"], values["r_down"] = float(up[0].real), float(down[0].real)
     values["r1"] = 1 / (1 / values["r_up"] + 1 / values["r_down"])
@@ -723,8 +721,9 @@ def second_stage_spread(op, sizes, coefficients):
     """One sigma of the second stage's current, relative. Its level follows vref1, so the replica MR1
     against M11 and the offset of CMFB1's sense pairs both move it."""
     m11, replica, sense = (sizes.devices[name] for name in ("M11", "MR1", "MC1"))
-    coefficient = coefficients[m11["model"]]["a_vt_mv_um"] * 1e-3
-    unequal = coefficient * math.sqrt((1 / area_of(m11) + 1 / area_of(replica)) / 2)
+    # a pair of unequal areas: each device's half of the pair sigma of its own area
+    unequal = math.hypot(sigma_vt(m11["model"], area_of(m11), coefficients),
+                         sigma_vt(replica["model"], area_of(replica), coefficients)) / math.sqrt(2)
     level = math.hypot(unequal, sigma_vt(sense["model"], area_of(sense), coefficients))
     return op.ops["M11"].gm_id * level
 

@@ -1,4 +1,3 @@
-import json
 import re
 from bisect import bisect_right
 from pathlib import Path
@@ -34,13 +33,6 @@ class JunctionError(RuntimeError):
     pass
 
 
-def geometry(width_um):
-    """Instance parameters of one finger after L, as the xschem netlist gives them."""
-    area, perimeter = kit.diffusion(width_um)
-    return (f"W={width_um:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} "
-            f"sa=0 sb=0 sd=0")
-
-
 def columns():
     return ["reverse"] + [f"{terminal}{index}" for index in range(len(DEVICES)) for terminal in "ds"]
 
@@ -55,7 +47,7 @@ def deck(process, temp, width_um=topology.FINGER_WIDTH_UM, length_um=LENGTH_UM, 
     for index, device in enumerate(DEVICES):
         model = grid.DEVICES[device].model
         drain = "rn" if grid.DEVICES[device].polarity == "n" else "rp"
-        lines.append(f"x{index} {drain} 0 0 0 {model} L={length_um:g} {geometry(width_um)}")
+        lines.append(f"x{index} {drain} 0 0 0 {model} L={length_um:g} {kit.finger(width_um)}")
         for terminal in "ds":
             vector = f"@m.x{index}.m{model}[capb{terminal}]"
             saves.append(vector)
@@ -148,56 +140,25 @@ class Junctions:
         return values[index - 1] + share * (values[index] - values[index - 1])
 
 
-def _key(width_um, length_um):
-    area, perimeter = kit.diffusion(width_um)
-    return {"finger_width_um": width_um, "length_um": length_um, "area_um2": area, "perimeter_um": perimeter,
-            "geometry": geometry(width_um), "devices": list(DEVICES), "reverse_v": list(REVERSE_V),
-            "model_hash": {process: kit.model_hash(process) for process in grid.PROCESSES},
-            "ngspice": spice.version()}
-
-
-def _stored(cache, key, width_um):
-    """The cached data when they match the key and hold a plausible curve at every point, else None."""
-    try:
-        stored = json.loads(cache.read_text())
-        if stored["key"] != key:
-            return None
-        drain = {}
-        for process, temp in grid.points():
-            for device in DEVICES:
-                values = [float(value) for value in stored["drain"][f"{device}|{process}|{temp}"]]
-                if len(values) != len(REVERSE_V) or not all(
-                        LEAST_F_PER_UM * width_um <= value <= GREATEST_F_PER_UM * width_um for value in values):
-                    return None
-                drain[(device, process, str(temp))] = values
-    except (OSError, ValueError, KeyError, TypeError, AttributeError):
-        return None
-    return Junctions(REVERSE_V, drain)
-
-
 def characterise(width_um=topology.FINGER_WIDTH_UM, jobs=1, folder=FOLDER):
     """Drain junction of one finger of each device at every process and temperature of the tables.
 
     One run per point holds one finger of each device at the emitted geometry and sweeps the drain's
     reverse bias, with gate and source on the body."""
-    key = _key(width_um, LENGTH_UM)
-    cache = Path(folder) / "junctions.json"
-    if cache.is_file():
-        found = _stored(cache, key, width_um)
-        if found is not None:
-            return found
+    area, perimeter = kit.diffusion(width_um)
+    key = {"finger_width_um": width_um, "length_um": LENGTH_UM, "area_um2": area, "perimeter_um": perimeter,
+           "geometry": kit.finger(width_um), "devices": list(DEVICES), "reverse_v": list(REVERSE_V)}
+    least, greatest = LEAST_F_PER_UM * width_um, GREATEST_F_PER_UM * width_um
 
-    runs = [(f"{process}_{temp}", Path(folder) / f"{process}_{temp}", deck(process, temp, width_um))
-            for process, temp in grid.points()]
-    logs = spice.batch(runs, jobs)
-    drain = {}
-    for (name, run_folder, _), (process, temp) in zip(runs, grid.points()):
-        for device, (values, _) in read(logs[name], run_folder, width_um).items():
-            drain[(device, process, str(temp))] = values
+    def valid(point):
+        return (isinstance(point, dict) and set(point) == set(DEVICES)
+                and all(len(values) == len(REVERSE_V) and all(least <= value <= greatest for value in values)
+                        for values in point.values()))
 
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    written = cache.with_suffix(".tmp")
-    written.write_text(json.dumps({"key": key, "drain": {"|".join(point): list(values)
-                                                         for point, values in drain.items()}}, indent=1) + "\n")
-    written.replace(cache)
-    return Junctions(REVERSE_V, drain)
+    def reader(log, where):
+        return {device: list(drain) for device, (drain, _) in read(log, where, width_um).items()}
+
+    found = spice.cached_points(Path(folder) / "junctions.json", key, grid.points(),
+                                lambda process, temp: deck(process, temp, width_um), reader, jobs, valid)
+    return Junctions(REVERSE_V, {(device, process, temp): values
+                                 for (process, temp), point in found.items() for device, values in point.items()})

@@ -1,4 +1,3 @@
-import json
 import re
 from pathlib import Path
 
@@ -63,31 +62,9 @@ def characterise(rf_length, stack_length, width, jobs=1, folder=FOLDER):
     The structures have fixed sizes, so this is device data like the gm/ID tables: a run of a few
     devices, never of the design."""
     key = {"rf_length_um": rf_length, "stack_length_um": stack_length, "finger_width_um": width}
-    return cached_runs(Path(folder) / "feedback.json", key, "",
-                       lambda process, temp: deck(process, temp, rf_length, stack_length, width), read, jobs)
+    return spice.cached_points(Path(folder) / "feedback.json", key, grid.points(),
+                               lambda process, temp: deck(process, temp, rf_length, stack_length, width), read, jobs)
 
-
-def cached_runs(cache, key, prefix, deck_of, reader, jobs):
-    """One run a process and temperature of the tables, read by reader and cached under a key that holds
-    the kit's model hashes, so that a changed model or geometry runs again."""
-    key = json.loads(json.dumps(dict(key, model_hash={process: kit.model_hash(process) for process in grid.PROCESSES})))
-    if cache.is_file():
-        try:
-            stored = json.loads(cache.read_text())
-        except json.JSONDecodeError:
-            stored = {}
-        if stored.get("key") == key:
-            return {tuple(point.split("|")): value for point, value in stored["values"].items()}
-    runs = [(f"{prefix}{process}_{temp}", cache.parent / f"{prefix}{process}_{temp}", deck_of(process, temp))
-            for process, temp in grid.points()]
-    logs = spice.batch(runs, jobs)
-    values = {}
-    for (name, run_folder, _), (process, temp) in zip(runs, grid.points()):
-        values[(process, str(temp))] = reader(logs[name], run_folder)
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"key": key, "values": {"|".join(point): value for point, value in values.items()}},
-                                indent=2) + "\n")
-    return values
 
 # OUTPUT LOAD OF THE FEEDBACK NETWORK
 # Three structures give the load of R_F, of one reset-stack finger and of one replica finger by
@@ -101,8 +78,7 @@ LOAD_GMIN = 1e-15  # as the amplifier's benches, so that the replica's floating 
 def load_deck(process, temp, vdd, rf_length, stack_length, replica_length, width, kit_name="sky130"):
     """Both sides of the feedback network with the inputs at AC ground and rst low: the reset gate at
     vdd, the replica's gate floating between its two halves and the off switches."""
-    area, perimeter = kit.diffusion(width)
-    geometry = f"W={width} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter} sa=0 sb=0 sd=0"
+    geometry = kit.finger(width)
     level = round(vdd / 2, 4)
     lines = [f"* output load of the feedback network at {process} {temp} C",
              f'.lib "{kit.model_lib(kit_name)}" {process}', f".temp {temp}",
@@ -184,7 +160,7 @@ def characterise_load(rf_length, stack_length, replica_length, width, jobs=1, fo
     from . import chargeamp
     key = {"rf_length_um": rf_length, "stack_length_um": stack_length, "replica_length_um": replica_length,
            "finger_width_um": width, "structures": LOAD_STRUCTURES, "frequency": LOAD_FREQUENCY}
-    return cached_runs(Path(folder) / "load.json", key, "load_",
-                       lambda process, temp: load_deck(process, temp, chargeamp.CORNERS[process].vdd, rf_length,
-                                                       stack_length, replica_length, width),
-                       lambda log, where: load_terms(read_load(log, where)), jobs)
+    return spice.cached_points(Path(folder) / "load" / "load.json", key, grid.points(),
+                               lambda process, temp: load_deck(process, temp, chargeamp.CORNERS[process].vdd, rf_length,
+                                                               stack_length, replica_length, width),
+                               lambda log, where: load_terms(read_load(log, where)), jobs)

@@ -1,6 +1,7 @@
-import math
 import tomllib
 from pathlib import Path
+
+from ..numbers import is_number
 
 PATH = Path("designs/wiring.toml")
 # every net whose allowance the hand model reads
@@ -33,7 +34,7 @@ def load(path=PATH, design_nets=None):
     for net, value in nets.items():
         if design_nets is not None and net not in design_nets:
             raise WiringError(f"{path}: the design has no net {net}")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise WiringError(f"{path}: the allowance of {net} is {value!r}, not a number")
         if not 0 <= value <= LARGEST_FF:
             raise WiringError(f"{path}: the allowance of {net}, {value} fF, lies outside 0 to {LARGEST_FF:g} fF")
@@ -43,14 +44,3 @@ def load(path=PATH, design_nets=None):
         raise WiringError(f"{path} gives no allowance for {', '.join(missing)}")
     return result
 
-
-def nets_of(design, cell="chargeamp_core"):
-    """Every net of a cell's devices and ports."""
-    try:
-        entry = design["cells"][cell]
-    except (KeyError, TypeError):
-        raise WiringError(f"the design has no cell {cell}") from None
-    nets = set(entry.get("ports", {}))
-    for device in entry.get("devices", {}).values():
-        nets.update(device.get(terminal) for terminal in ("d", "g", "s", "b", "top", "bottom") if terminal in device)
-    return nets

@@ -1,9 +1,9 @@
-import math
 from pathlib import Path
 
 from ..model import chargeamp as model
 from ..model import device as devices
 from ..model import parasitics, passives, wiring
+from ..numbers import is_number
 from . import topology
 
 TABLE_FOLDER = devices.tables.FOLDER
@@ -298,7 +298,7 @@ def load_guard(path=GUARD_PATH):
             raise SizingError(f"{path} has no band for row {row}")
         for key, name in bands.items():
             value = rows[row].get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            if not is_number(value) or value < 0:
                 raise SizingError(f"{path}: {row}.{key} is {value!r}, not a band")
             # a drawn band only tightens, until the chosen design's own draw has confirmed it
             guard[name] = max(guard[name], float(value))
@@ -312,7 +312,7 @@ def load_guard(path=GUARD_PATH):
             numbers = {}
             for key in ("bias", "shift", "scale"):
                 value = entry.get(key)
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                if not is_number(value):
                     raise SizingError(f"{path}: {row}.{corner}.{key} is {value!r}, not a number")
                 numbers[key] = float(value)
             if numbers["scale"] <= 0:
@@ -386,7 +386,8 @@ def margin_excess(margin, limit, guard):
 
 def scaled_excess(corners, row, limit, guard):
     """Scaled shortfall of the differential margin or the current. With a drawn scale, each corner's band
-    is the draw's bias and shift plus 3.5 times the trial's own model spread times the drawn scale."""
+    is the draw's bias and shift plus 3.5 times the trial's own model spread times the drawn scale, and
+    never less than the fixed band."""
     figure, spread, sense = SCALED[row]
     pick = min if sense > 0 else max
     scaled = guard.get(f"{row}_corners")
@@ -395,7 +396,8 @@ def scaled_excess(corners, row, limit, guard):
     excess = []
     for corner, figures in corners.items():
         band = scaled[corner]["offset"] + SPREAD_SIGMAS * scaled[corner]["scale"] * figures[spread]
-        excess.append(sense * (limit + sense * max(0.0, band) - figures[figure]) / 10)
+        # the fixed band stays the floor, as for every other drawn band
+        excess.append(sense * (limit + sense * max(GUARD[row], band) - figures[figure]) / 10)
     return max(excess)
 
 

@@ -31,24 +31,36 @@ def rows_of(config_path):
     return {row["name"]: row for row in rows}
 
 
-def read_values(path):
-    """Rows of signoff's values.csv as (row, corner, sample, value)."""
+def value_lines(path, error=CheckError, columns=("row", "where", "value")):
+    """Each line of signoff's values.csv as (its place in the file, its fields, its value). A missing file,
+    missing columns, a line of another field count, a value that is no finite number and a file without
+    lines all fail."""
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"signoff left no {path}")
+        raise error(f"values file missing: {path}")
     found = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CheckError(f"{path} has no row, where and value columns")
-        for line in reader:
-            words = line["where"].split()
-            if not words or words[0] not in CORNERS:
-                raise CheckError(f"{path}: unreadable place {line['where']!r} of row {line['row']}")
-            value = finite(line["value"], CheckError, f"{path}: row {line['row']} at {line['where']}")
-            found.append((line["row"], words[0], line["where"], value))
+        if not reader.fieldnames or not set(columns) <= set(reader.fieldnames):
+            raise error(f"{path} lacks the columns {', '.join(columns)}")
+        for number, line in enumerate(reader, 2):
+            where = f"{path}:{number}"
+            if None in line or None in line.values():
+                raise error(f"{where}: not {len(reader.fieldnames)} fields")
+            found.append((where, line, finite(line["value"], error, f"{where}: row {line['row']} at {line['where']}")))
     if not found:
-        raise CheckError(f"{path} holds no values")
+        raise error(f"{path} holds no values")
+    return found
+
+
+def read_values(path):
+    """Rows of signoff's values.csv as (row, corner, place, value)."""
+    found = []
+    for where, line, value in value_lines(path):
+        words = line["where"].split()
+        if not words or words[0] not in CORNERS:
+            raise CheckError(f"{where}: unreadable place {line['where']!r} of row {line['row']}")
+        found.append((line["row"], words[0], line["where"], value))
     return found
 
 

@@ -1,4 +1,3 @@
-import csv
 import json
 import math
 import re
@@ -6,8 +5,7 @@ import statistics
 from pathlib import Path
 
 from .. import design as designs
-from ..numbers import finite
-from .check import CORNERS, CheckError, rows_of
+from .check import CORNERS, CheckError, rows_of, value_lines
 
 SIGMAS = 3.5
 # rows whose dB figure is a ratio of a zero-mean supply gain
@@ -54,44 +52,30 @@ def read_values(paths, seed):
     if not paths:
         raise GuardError("no values file given")
     for path in map(Path, paths):
-        if not path.is_file():
-            raise GuardError(f"values file missing: {path}")
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            if not reader.fieldnames or not set(COLUMNS) <= set(reader.fieldnames):
-                raise GuardError(f"{path} lacks the columns {', '.join(COLUMNS)}")
-            count = 0
-            for number, line in enumerate(reader, 2):
-                count += 1
-                where = f"{path}:{number}"
-                if None in line or None in line.values():
-                    raise GuardError(f"{where}: not {len(reader.fieldnames)} fields")
-                name, place = line["row"], PLACE.fullmatch(line["where"])
-                if not place:
-                    raise GuardError(f"{where}: unparsed place {line['where']!r}")
-                value = finite(line["value"], GuardError, f"{where}: row {name} at {line['where']}")
-                if name not in FIGURES:
-                    continue
+        for where, line, value in value_lines(path, GuardError, COLUMNS):
+            name, place = line["row"], PLACE.fullmatch(line["where"])
+            if not place:
+                raise GuardError(f"{where}: unparsed place {line['where']!r}")
+            if name not in FIGURES:
+                continue
 
-                # the guarded rows: schematic samples of this draw only
-                if place["changes"] or not place["sample"]:
-                    raise GuardError(f"{where}: row {name} at {line['where']!r} is not a mismatch sample of a corner")
-                sample = int(place["sample"])
-                if (sample - 1) // SAMPLES_A_DRAW != draw:
-                    raise GuardError(f"{where}: {line['where']} is not a sample of the draw of seed {seed}")
-                if line["netlist"] != "schematic":
-                    raise GuardError(f"{where}: row {name} was run on the {line['netlist']} netlist, not the schematic")
-                if line["unit"] != UNITS[name]:
-                    raise GuardError(f"{where}: row {name} is in {line['unit']!r}, not {UNITS[name]}")
-                owner = owners.setdefault((name, line["where"]), path)
-                if owner != path:
-                    raise GuardError(f"row {name} at {line['where']} is in both {owner} and {path}")
-                lines = found.setdefault((name, place["corner"]), {}).setdefault(sample, [])
-                lines.append(value)
-                if len(lines) > LINES_A_RUN.get(name, 1):
-                    raise GuardError(f"{where}: row {name} has {len(lines)} values at {line['where']}")
-            if not count:
-                raise GuardError(f"{path} holds no values")
+            # the guarded rows: schematic samples of this draw only
+            if place["changes"] or not place["sample"]:
+                raise GuardError(f"{where}: row {name} at {line['where']!r} is not a mismatch sample of a corner")
+            sample = int(place["sample"])
+            if (sample - 1) // SAMPLES_A_DRAW != draw:
+                raise GuardError(f"{where}: {line['where']} is not a sample of the draw of seed {seed}")
+            if line["netlist"] != "schematic":
+                raise GuardError(f"{where}: row {name} was run on the {line['netlist']} netlist, not the schematic")
+            if line["unit"] != UNITS[name]:
+                raise GuardError(f"{where}: row {name} is in {line['unit']!r}, not {UNITS[name]}")
+            owner = owners.setdefault((name, line["where"]), path)
+            if owner != path:
+                raise GuardError(f"row {name} at {line['where']} is in both {owner} and {path}")
+            lines = found.setdefault((name, place["corner"]), {}).setdefault(sample, [])
+            lines.append(value)
+            if len(lines) > LINES_A_RUN.get(name, 1):
+                raise GuardError(f"{where}: row {name} has {len(lines)} values at {line['where']}")
     return found
 
 

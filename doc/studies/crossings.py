@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from alpine import design as designs  # noqa: E402
+from alpine.bench import common  # noqa: E402
 from alpine.model import passives  # noqa: E402
 
 CONFIG = Path("signoff/chargeamp.toml")
@@ -85,15 +86,9 @@ def feedback_capacitance(design, crossing):
     """The plate at the crossing's capacitor corner plus the parasitics across it at its process and
     temperature, as the benches take C_F at the specification's corners."""
     try:
-        plates = [design["cells"]["chargeamp_core"]["devices"][name] for name in ("CFP", "CFN")]
-        parasitic = design["sizing"]["feedback_parasitic_f"][f"{crossing.process} {crossing.temp}"]
-    except (KeyError, TypeError) as error:
-        raise StudyError(f"{DESIGN} lacks {error}, which sets C_F") from None
-    sides = {(float(plate["width_um"]), float(plate["length_um"])) for plate in plates}
-    if len(sides) != 1:
-        raise StudyError(f"CFP and CFN differ ({sorted(sides)})")
-    width, length = sides.pop()
-    return passives.mim(crossing.cap_corner).capacitance(width, length) + float(parasitic)
+        return common.feedback_capacitance_at(design, crossing.cap_corner, crossing.process, crossing.temp)
+    except common.BenchError as error:
+        raise StudyError(f"{DESIGN}: {error}") from None
 
 
 def bench_capacitance(design, crossing):
