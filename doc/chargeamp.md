@@ -173,7 +173,7 @@ The tables' cgg and cgd hold the overlaps. The rest comes from runs of the emitt
 | CMFB tails | junctions of the tail device and the pair, the reference device's gate-source capacitance |
 
 - Junctions: one finger of each device with the netlist's AD, AS, PD and PS, its drain swept from 0.2 V forward to 1.9 V reverse, read as the model's capbd and capbs (`alpine/model/junctions.py`). Each node takes them at its own reverse bias from the hand model's levels. A run of one finger of `nfet_01v8` at tt agrees with a hand calculation from the kit's junction parameters within 1e-4 (`tests/test_junctions.py`), and the AC current into an off finger's drain equals capbd + cgdo within 0.02 % for every device.
-- Load of the feedback network at each output: R_F, the reset stack and its replica load each output to ground through their junctions, overlaps and, mainly, the stack's gate, which `rg` holds at `vdd` while `rst` is low. Three structures of both sides (two stack fingers and one replica finger, then one more of each) give a fixed part and a step per stack finger and per replica finger, for differential and common-mode drive, with the part that reaches the opposite input left to C_F (`alpine/model/parasitics.py`). A stack finger of 2 um by 4 um adds 63 fF, a replica finger 17 fF in differential drive and nothing in common mode. The attempt-0 design (5 stack fingers, 4 replica fingers) so carried 383 fF on each output, and the whole amplifier's loading side of the differential break reads 432 fF at 100 kHz at tt, which is that load and C_F in series with C_PZT (`tests/test_parasitics.py`, on the attempt-0 design). This load was the main cause of the model's 5 degrees of optimism in pm_dm.
+- Load of the feedback network at each output: R_F, the reset stack and its replica load each output to ground through their junctions, overlaps and, mainly, the stack's gate, which `rg` holds at `vdd` while `rst` is low. Three structures of both sides (two stack fingers and one replica finger, then one more of each) give a fixed part and a step per stack finger and per replica finger, for differential and common-mode drive, with the part that reaches the opposite input left to C_F (`alpine/model/parasitics.py`). In those runs at tt, 27 C (`alpine size` of commit 39dbd8a) a stack finger of 2 um by 4 um adds 63 fF, a replica finger 17 fF in differential drive and nothing in common mode. The attempt-0 design (5 stack fingers, 4 replica fingers) so carried 383 fF on each output. An AC run of the loop bench's circuit on that design (commit 8b725db) at tt read 432 fF on the loading side of the differential break at 100 kHz, which is that load and C_F in series with C_PZT. `tests/test_parasitics.py` makes the same comparison on the committed design and holds it within 5 %. This load was the main cause of the model's 5 degrees of optimism in pm_dm.
 - Wiring allowance: one figure a net, read from `designs/wiring.toml`.
 
 #### Wiring allowance
@@ -192,11 +192,11 @@ Until the first extraction the allowance is an estimate. Magic's sky130A extract
 | `t1a`, `t1b` | 50 | the sense pair's n-well, about 300 um2 | 40 |
 | `t2a`, `t2b` | 50 | | 5 |
 
-The design file's predictions carry the allowance (`corners`) and leave it out (`schematic`), so that the schematic's figures are held to the second and the sizer meets the first. On the committed design the allowance costs 0.8 to 0.9 degrees of pm_dm and 2.1 to 2.6 degrees of the CMFB2 margin.
+The design file's predictions carry the allowance (`corners`) and leave it out (`schematic`), so that the schematic's figures are held to the second and the sizer meets the first. On the committed design the allowance costs 0.8 to 0.9 degrees of pm_dm and 2.1 to 2.6 degrees of the CMFB2 margin (the two sets of predictions in the design file of commit 39dbd8a).
 
 #### Spread of the second stage
 
-The second stage's current follows `vref1`, so the replica MR1 against M11 and the offset of CMFB1's sense pairs move it together on both sides, and the second pole moves with it. The model takes one sigma of that current from the fitted Pelgrom coefficients (M11 and MR1 of unequal areas, and one sense pair) times M11's gm/ID, and gives the margin lost with the second stage one sigma under its current (`pm_dm_sigma_deg`) and the supply current's spread (`idd_sigma_ua`). On the attempt-0 design it gives 2.5, 2.2 and 2.9 degrees at tt, ss and ff, against 2.8, 2.5 and 3.1 degrees in the draw of 100 samples (Guard bands below).
+The second stage's current follows `vref1`, so the replica MR1 against M11 and the offset of CMFB1's sense pairs move it together on both sides, and the second pole moves with it. The model takes one sigma of that current from the fitted Pelgrom coefficients (M11 and MR1 of unequal areas, and one sense pair) times M11's gm/ID, and gives the margin lost with the second stage one sigma under its current (`pm_dm_sigma_deg`) and the supply current's spread (`idd_sigma_ua`). On the attempt-0 design it gives 2.5, 2.2 and 2.9 degrees at tt, ss and ff (`alpine predict` of commit 39dbd8a on the design file of commit 8b725db, kept as `doc/studies/draws/chargeamp_8b725db.json`), against 2.8, 2.5 and 3.1 degrees in the draw of seed 1224, 100 samples a corner, on that design (Guard bands below).
 
 ## Predictions
 
@@ -294,7 +294,7 @@ Each guard band of a row that mismatch spreads comes from a draw of mismatch sam
 
 - Sigma is the sample deviation taken at its upper 95 % confidence bound (a factor of 1.134 at 100 samples), because a band that rests on 3.5 estimated sigma would cover only about 3.1 true sigma.
 - The shift is half the move that the wiring allowance makes in the prediction, where it hurts. The sizer's own prediction carries the allowance already, so the half covers the allowance's error until an extraction replaces it.
-- PSRR in dB is a ratio to a supply gain that mismatch alone causes, so that gain has zero mean and the dB figure is far from normal (71 dB to 144 dB in the first draw, with mean less 3.5 sigma at 52 dB). Its spread is taken on the linear supply gain as the root mean square, and its edge is the figure at 3.5 times that gain.
+- PSRR in dB is a ratio to a supply gain that mismatch alone causes, so that gain has zero mean and the dB figure is far from normal (71 dB to 144 dB in the draw of seed 1224 on commit 8b725db, with mean less 3.5 sigma at 52 dB). Its spread is taken on the linear supply gain as the root mean square, and its edge is the figure at 3.5 times that gain.
 - Each CMFB loop gets its own band, and the greater stands.
 - pm_dm and idd follow the second stage's current, whose spread the design sets. Their bands are not fixed numbers: the draw gives each corner a scale, the drawn sigma over the hand model's own (Spread of the second stage), and every trial's band is the draw's bias and shift plus 3.5 times the trial's own model sigma times that scale.
 - A drawn band replaces a fixed one of the sizer only where it is greater.
@@ -310,7 +310,7 @@ The design review of this rule (Design review of the channel plan, fourth round)
 | 0 | 5 degrees | trial 104 of 200 (54 feasible), on commit 8b725db; 49.2 degrees at ss in sign-off's sample 21 |
 | 1 | 14 degrees | no feasible trial in 200 (`alpine size`, exit 3) |
 | 2 | 10 degrees | trial 152 of 200 (56 feasible), pm_dm predicted lower at ss than attempt 0; not adopted |
-| 3a | 10.7 degrees from the draw of seed 1224 on attempt 0, with the mended hand model | trial 142 of 200 (2 feasible). Sign-off's 30 samples held every row, but sample 23 lost the working state at every corner, and a draw of seed 2412 (100 samples) put pm_dm's mean less 3.5 sigma at 48.8 degrees (tt) and 48.7 degrees (ss), because its sigma grew to 4.2 to 5.2 degrees. Not adopted. |
+| 3a | 10.7 degrees from the draw of seed 1224 on attempt 0, with the mended hand model | trial 142 of 200 (2 feasible), on a working tree that was not committed. Sign-off's 30 samples held every row but sample 23, which lost the working state at every corner, and a draw of seed 2412 (100 samples, `signoff sim ... ac loop --schematic --samples 100 --seed 2412` on that tree) put pm_dm's mean less 3.5 sigma at 48.8 degrees (tt) and 48.7 degrees (ss), because its sigma grew to 4.2 to 4.8 degrees. Not adopted. |
 | 3b | the rule above, scaled by each trial's spread, from the same draw | trial 161 of 200 (53 feasible), the committed design |
 
 Attempt 3a showed that the design sets its own spread: its CMFB1 sense pairs were smaller and its second stage ran at a higher gm/ID, so the second stage's current spread more. A fixed band from another design's draw does not follow that, and the scaled band does.
