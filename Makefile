@@ -12,7 +12,9 @@ GMID_SOURCES := $(wildcard alpine/gmid/grid.py alpine/gmid/sweep.py alpine/gmid/
 TEST_CELLS := tests/cases/bin_fingers.json tests/cases/bin_mirror.json
 DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json $(TEST_CELLS)
 CELLS := $(basename $(notdir $(DESIGNS)))
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+# cells of the amplifier drawn as blocks of strips
+BLOCKS := chargeamp_bias chargeamp_stage2 chargeamp_cmfb2
+LAYOUTS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 GENERATED := designs xschem netlist magic benches
 design_of = $(filter %/$(1).json,$(DESIGNS))
 
@@ -102,9 +104,16 @@ build/gds/bin_%.gds: FORCE | designs
 	$(ALPINE) devices $(call design_of,bin_$*) --script magic/bin_$*_devices.tcl --out build/gds/devices/bin_$*
 	$(ALPINE) layout $(call design_of,bin_$*) --devices build/gds/devices/bin_$* --out $@ --placer row
 
-# the cell's picture in doc/, remade on request
-picture: build/gds/inpair.gds
-	$(VENV)/bin/python -m alpine.views.picture $< doc/inpair.png
+# the amplifier's blocks, each from its cell of the design file
+build/gds/chargeamp_%.gds: FORCE | designs
+	$(ALPINE) devices designs/chargeamp.json --cell chargeamp_$* --script magic/chargeamp_$*_devices.tcl --out build/gds/devices/chargeamp_$*
+	$(ALPINE) layout designs/chargeamp.json --cell chargeamp_$* --devices build/gds/devices/chargeamp_$* --out $@
+
+# each drawn cell's picture in doc/, remade on request
+PICTURES := inpair $(BLOCKS)
+
+picture: $(PICTURES:%=build/gds/%.gds)
+	for cell in $(PICTURES); do $(VENV)/bin/python -m alpine.views.picture build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 # CHECKS
 pytest: build

@@ -45,12 +45,16 @@ def schematic(args):
 
 def devices(args):
     from .layout import magic
-    out = magic.generate(Path(args.design), Path(args.script), Path(args.out))
-    print(f"devices of {args.design} -> {out}")
+    out = magic.generate(Path(args.design), Path(args.script), Path(args.out), args.cell)
+    print(f"devices of {args.design}{' cell ' + args.cell if args.cell else ''} -> {out}")
 
 
 def layout(args):
-    from .layout import inpair, testcells
+    from .layout import blocks, inpair, testcells
+    if args.cell:
+        out = blocks.build(Path(args.design), args.cell, Path(args.devices), Path(args.out))
+        print(f"layout of {args.cell} from {args.design} -> {out}")
+        return
     placer = {"pair": inpair, "row": testcells}[args.placer]
     out = placer.build(Path(args.design), Path(args.devices), Path(args.out))
     print(f"layout of {args.design} -> {out}")
@@ -166,6 +170,7 @@ def main(argv=None):
     command.add_argument("design")
     command.add_argument("--script", required=True, help="Magic Tcl script to write")
     command.add_argument("--out", required=True, help="folder for the device GDS")
+    command.add_argument("--cell", help="one cell of a multi-cell design, drawn as a block of strips")
     command.set_defaults(run=devices)
 
     command = commands.add_parser("layout", help="place and wire a design's devices")
@@ -174,6 +179,7 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.add_argument("--placer", choices=("pair", "row"), default="pair",
                          help="common-centroid input pair, or one row of devices in a tap ring")
+    command.add_argument("--cell", help="one cell of a multi-cell design, drawn as a block of strips")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("tables", help="sweep the devices into gm/ID tables")

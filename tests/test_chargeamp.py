@@ -6,9 +6,10 @@ from pathlib import Path
 import pytest
 
 from alpine import design, kit, spice
-from alpine.bench import headroom
+from alpine.bench import common, headroom
 from alpine.model import chargeamp as model
 from alpine.size import chargeamp as sizer
+from alpine.size import topology
 
 DESIGN = "designs/chargeamp.json"
 NETLIST = "netlist/chargeamp.spice"
@@ -55,12 +56,14 @@ def test_reset_with_inputs_at_ground(tmp_path, predictions, corner):
     for output in ("outp", "outn"):
         assert abs(result[output] - vcm) < 0.05, f"{output} at {result[output]:.3f} V"
         assert result[output] == pytest.approx(predictions["reset"][corner]["output_reset_v"], abs=OUTPUT_TOLERANCE_V)
-    fingers = design.load(DESIGN)["cells"]["chargeamp_core"]["devices"]["M9"]["fingers"]
-    branch = abs(result["currents"]["XCORE.M9"]) * fingers * 1e6
+    loaded = design.load(DESIGN)
+    fingers = topology.core_devices(loaded)["M9"]["fingers"]
+    labels = {name: finger["label"] for name, finger in common.hand_fingers(loaded).items()}
+    branch = abs(result["currents"][labels["M9"]]) * fingers * 1e6
     assert branch > 0.5 * predictions["reset"][corner]["branch_ua"]
     assert branch == pytest.approx(predictions["reset"][corner]["branch_reset_ua"], rel=BRANCH_TOLERANCE)
     # the input pair is off, and the start-up pair carries the tail
-    assert abs(result["currents"]["XCORE.M1"]) < 1e-9
+    assert abs(result["currents"][labels["M1"]]) < 1e-9
 
 
 def test_sizes_survive_the_design_file():
@@ -131,9 +134,9 @@ def test_reset_resistance_against_ngspice(tmp_path, predictions):
 def test_feedback_capacitance_against_the_closed_loop_gain(tmp_path, predictions):
     """The gain at 1 kHz of the ac bench at tt against C_PZT over the plate and the parasitic capacitance
     of R_F and the reset stack; a missing parasitic would read 0.3 dB high."""
-    from alpine.bench import ac, common
+    from alpine.bench import ac
     loaded = design.load(DESIGN)
-    plate = loaded["cells"]["chargeamp_core"]["devices"]["CFP"]["width_um"]
+    plate = topology.core_devices(loaded)["CFP"]["width_um"]
     c_f = model.passives.mim("nom").capacitance(plate, plate) + loaded["sizing"]["feedback_parasitic_f"]["tt 27"]
     text = ac.deck(common.load(DESIGN), DESIGN, NETLIST, str(Path(NETLIST).resolve()))
     lines = ac.report(common.simulate(text, "tt", 27, 1.8, tmp_path, name="ac"))

@@ -77,6 +77,10 @@ def bias(d):
     return d["cells"]["chargeamp_bias"]
 
 
+def feedback(d):
+    return d["cells"]["chargeamp_feedback"]
+
+
 def own_instance(d):
     pins = {port: port for port in bias(d)["ports"]}
     bias(d)["instances"] = {"XSELF": {"cell": "chargeamp_bias", "pins": pins}}
@@ -103,13 +107,14 @@ def loop(d):
     (lambda d: core(d)["devices"]["M5"].update(length_um=0.149), "length 0.149 um"),
     (lambda d: core(d)["devices"]["M1"].update(length_um=0.149), "minimum of 0.15 um for nfet_01v8_lvt"),
     (lambda d: core(d)["devices"]["M3"].update(length_um=0.349), "minimum of 0.35 um for pfet_01v8_lvt"),
-    (lambda d: core(d)["devices"]["CFP"].pop("width_um"), "no 'width_um'"),
-    (lambda d: core(d)["devices"]["CFP"].pop("length_um"), "no 'length_um'"),
-    (lambda d: core(d)["devices"]["CFP"].pop("top"), "no 'top'"),
-    (lambda d: core(d)["devices"]["CFP"].pop("bottom"), "no 'bottom'"),
-    (lambda d: core(d)["devices"]["CFP"].update(fingers=2), "has fingers"),
-    (lambda d: core(d)["devices"]["CFP"].update(width_um=0), "not a positive number"),
-    (lambda d: core(d)["devices"]["CFP"].update(bottom="inn"), "both plates"),
+    (lambda d: feedback(d)["devices"]["CF"].pop("width_um"), "no 'width_um'"),
+    (lambda d: feedback(d)["devices"]["CF"].pop("length_um"), "no 'length_um'"),
+    (lambda d: feedback(d)["devices"]["CF"].pop("top"), "no 'top'"),
+    (lambda d: feedback(d)["devices"]["CF"].pop("bottom"), "no 'bottom'"),
+    (lambda d: feedback(d)["devices"]["CF"].update(fingers=2), "has fingers"),
+    (lambda d: feedback(d)["devices"]["CF"].update(width_um=0), "not a positive number"),
+    (lambda d: feedback(d)["devices"]["CF"].update(bottom="in"), "both plates"),
+    (lambda d: core(d)["instances"]["XFBN"]["pins"].pop("in"), "XFBN does not map port in of cell chargeamp_feedback"),
     (lambda d: core(d)["instances"]["XBIAS"].update(cell="nocell"), "not in the file"),
     (lambda d: core(d)["instances"]["XBIAS"]["pins"].pop("vbn"), "does not map port vbn"),
     (lambda d: core(d)["instances"]["XBIAS"]["pins"].update(vref="vss"), "'vref', which cell chargeamp_bias does not"),
@@ -153,14 +158,16 @@ def test_cells_come_bottom_up_whatever_the_file_order():
     loaded = hierarchy()
     loaded["cells"] = dict(reversed(list(loaded["cells"].items())))
     design.check(loaded)
-    assert design.bottom_up(loaded) == ["chargeamp_bias", "chargeamp_core", "chargeamp"]
-    assert design.bottom_up(loaded, "chargeamp_core") == ["chargeamp_bias", "chargeamp_core"]
+    assert design.bottom_up(loaded) == ["chargeamp_bias", "chargeamp_feedback", "chargeamp_core", "chargeamp"]
+    assert design.bottom_up(loaded, "chargeamp_core") == ["chargeamp_bias", "chargeamp_feedback", "chargeamp_core"]
+    assert design.bottom_up(loaded, "chargeamp_feedback") == ["chargeamp_feedback"]
 
 
 def test_transistor_counts_include_sub_instances():
     loaded = design.load(HIERARCHY)
-    assert [design.transistor_count(loaded, cell) for cell in design.bottom_up(loaded)] == [10, 29, 29]
-    assert design.own_counts(loaded, "chargeamp_core") == {"transistors": 19, "capacitors": 2, "instances": 1}
+    assert [design.transistor_count(loaded, cell) for cell in design.bottom_up(loaded)] == [10, 1, 29, 29]
+    assert design.own_counts(loaded, "chargeamp_core") == {"transistors": 17, "capacitors": 0, "instances": 3}
+    assert design.own_counts(loaded, "chargeamp_feedback") == {"transistors": 1, "capacitors": 1, "instances": 0}
 
 
 def test_fingers_carry_ngspice_names_and_nets():
@@ -170,8 +177,10 @@ def test_fingers_carry_ngspice_names_and_nets():
     first = fingers["xdut.xcore.xm1_1"]
     assert first["spice_device"] == "m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8_lvt"
     assert first["nets"] == {"d": "outn", "g": "inp", "s": "xdut.xcore.tail", "b": "vss"}
-    # the strapped break ports resolve to the top's nets
-    assert fingers["xdut.xcore.xmswp_1"]["nets"]["s"] == "outp"
+    # the strapped break ports resolve to the top's nets, on each side of a cell placed twice
+    assert fingers["xdut.xcore.xfbp.xmsw_1"]["nets"] == {"d": "inn", "g": "reset", "s": "outp", "b": "vss"}
+    assert fingers["xdut.xcore.xfbn.xmsw_1"]["nets"] == {"d": "inp", "g": "reset", "s": "outn", "b": "vss"}
+    assert fingers["xdut.xcore.xfbn.xmsw_1"]["label"] == "XCORE.XFBN.MSW"
     assert fingers["xdut.xcore.xm5_1"]["nets"]["g"] == "xdut.cm1"
     assert fingers["xdut.xcore.xbias.xmb2_2"]["nets"] == {"d": "xdut.xcore.vbp", "g": "ibias", "s": "vss", "b": "vss"}
-    assert fingers["xdut.xcore.xmswp_1"]["saturated"] is False
+    assert fingers["xdut.xcore.xfbp.xmsw_1"]["saturated"] is False

@@ -7,7 +7,7 @@ from alpine import cli, design, kit, spice
 from alpine.emit import netlist, schematic
 
 EXAMPLE = "tests/cases/hier_example.json"
-CELLS = ["chargeamp_bias", "chargeamp_core", "chargeamp"]
+CELLS = ["chargeamp_bias", "chargeamp_feedback", "chargeamp_core", "chargeamp"]
 
 
 @pytest.fixture(scope="module")
@@ -28,13 +28,16 @@ def element_lines(text):
 def test_every_cell_is_netlisted_bottom_up(built):
     root, schematics, netlists = built
     assert list(schematics) == list(netlists) == CELLS
-    assert sorted(path.name for path in (root / "xschem").glob("*.sym")) == ["chargeamp_bias.sym", "chargeamp_core.sym"]
+    assert sorted(path.name for path in (root / "xschem").glob("*.sym")) == \
+        ["chargeamp_bias.sym", "chargeamp_core.sym", "chargeamp_feedback.sym"]
 
 
 @pytest.mark.parametrize("cell, holds", [
     ("chargeamp_bias", {"chargeamp_bias": (10, 0, 0)}),
-    ("chargeamp_core", {"chargeamp_core": (19, 2, 1), "chargeamp_bias": (10, 0, 0)}),
-    ("chargeamp", {"chargeamp": (0, 0, 1), "chargeamp_core": (19, 2, 1), "chargeamp_bias": (10, 0, 0)}),
+    ("chargeamp_feedback", {"chargeamp_feedback": (1, 1, 0)}),
+    ("chargeamp_core", {"chargeamp_core": (17, 0, 3), "chargeamp_bias": (10, 0, 0), "chargeamp_feedback": (1, 1, 0)}),
+    ("chargeamp", {"chargeamp": (0, 0, 1), "chargeamp_core": (17, 0, 3), "chargeamp_bias": (10, 0, 0),
+                   "chargeamp_feedback": (1, 1, 0)}),
 ])
 def test_each_subckt_holds_its_own_devices(built, cell, holds):
     text = built[2][cell].read_text()
@@ -60,8 +63,14 @@ def test_strap_lands_two_core_ports_on_one_net(built):
 
 def test_mim_line_has_top_plate_first_and_design_size(built):
     text = built[2]["chargeamp_core"].read_text()
-    assert "XCFP inn fbp sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85\n" in text
-    assert "XCFN inp fbn sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85\n" in text
+    assert "XCF in fb sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85\n" in text
+
+
+def test_cell_placed_twice_is_written_once_and_called_with_each_side(built):
+    text = built[2]["chargeamp_core"].read_text()
+    assert text.count(".subckt chargeamp_feedback fb in reset vss\n") == 1
+    assert "XFBP fbp inn reset vss chargeamp_feedback" in element_lines(text)
+    assert "XFBN fbn inp reset vss chargeamp_feedback" in element_lines(text)
 
 
 def test_no_multiplier_anywhere(built):
@@ -103,7 +112,9 @@ def test_example_parses_in_ngspice(built, tmp_path):
         "op",
         "let diode = @m.xdut.xcore.xbias.xmb1_1.msky130_fd_pr__nfet_01v8[id]",
         "let pair = @m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id]",
-        "print diode pair",
+        "let switchp = @m.xdut.xcore.xfbp.xmsw_1.msky130_fd_pr__nfet_01v8[gm]",
+        "let switchn = @m.xdut.xcore.xfbn.xmsw_1.msky130_fd_pr__nfet_01v8[gm]",
+        "print diode pair switchp switchn",
         ".endc",
         ".end",
     ])
@@ -111,6 +122,8 @@ def test_example_parses_in_ngspice(built, tmp_path):
     # the two fingers of the diode share the reference current
     assert figures["diode"] == pytest.approx(5e-6, rel=1e-3)
     assert figures["pair"] > 0
+    # reset is low, so both sides' switches are off
+    assert 0 <= figures["switchp"] < 1e-9 and 0 <= figures["switchn"] < 1e-9
 
 
 # FAILURES
@@ -154,8 +167,10 @@ def test_unmapped_port_fails(tmp_path, capsys):
 @pytest.mark.parametrize("cell, kind, count, found", [
     ("chargeamp_bias", "transistors", 9, 10),
     ("chargeamp_bias", "transistors", 11, 10),
-    ("chargeamp_core", "capacitors", 1, 2),
-    ("chargeamp_core", "capacitors", 3, 2),
+    ("chargeamp_feedback", "capacitors", 0, 1),
+    ("chargeamp_feedback", "capacitors", 2, 1),
+    ("chargeamp_core", "instances", 2, 3),
+    ("chargeamp_core", "instances", 4, 3),
 ])
 def test_sub_cell_count_one_off_fails(built, tmp_path, cell, kind, count, found):
     expect = netlist.expected(design.load(EXAMPLE), "chargeamp")
@@ -215,8 +230,8 @@ def test_stale_symbol_of_a_top_cell_is_removed(tmp_path):
         del d["cells"]["chargeamp"]
         core = d["cells"]["chargeamp_core"]
         del core["ports"]["reset"]
-        for name in ("MSWP", "MSWN"):
-            core["devices"][name]["g"] = "vss"
+        for name in ("XFBP", "XFBN"):
+            core["instances"][name]["pins"]["reset"] = "vss"
     path = changed(tmp_path, core_alone)
     sch = schematic.write_cells(path, folder)["chargeamp_core"]
     assert not (folder / "chargeamp_core.sym").exists()

@@ -42,7 +42,8 @@ def pair_source(tmp_path, change=None):
 
 
 def core(source):
-    return source["cells"]["chargeamp_core"]["devices"]
+    """The devices of the cell that holds the pair under the core."""
+    return source["cells"]["chargeamp_stage1"]["devices"]
 
 
 def test_pair_takes_the_size_of_the_core(tmp_path):
@@ -76,6 +77,7 @@ def test_four_fingers_are_enough(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (lambda s: s.pop("cells"), "no 'cells'"),
     (lambda s: s["cells"].pop("chargeamp_core"), "no cell chargeamp_core"),
+    (lambda s: s["cells"].pop("chargeamp_stage1"), "no cell chargeamp_stage1, which chargeamp_core places as XSTAGE1"),
     (lambda s: core(s).pop("M2"), "no device M2"),
     (lambda s: core(s)["M1"].pop("length_um"), "M1 has no 'length_um'"),
     (lambda s: core(s)["M1"].update(fingers=16), "differ in 'fingers' \\(16 and 12\\)"),
@@ -89,7 +91,7 @@ def test_four_fingers_are_enough(tmp_path):
     (lambda s: [device.update(length_um="0.5") for device in core(s).values()], "not a positive number"),
     (lambda s: [device.update(finger_width_um=0) for device in core(s).values()], "not a positive number"),
     (lambda s: [device.update(b="tail") for device in core(s).values()], "ties it to vss"),
-], ids=["no cells", "no core", "no M2", "no length", "M1 more fingers", "M2 more fingers", "models differ", "sources differ",
+], ids=["no cells", "no core", "no first stage", "no M2", "no length", "M1 more fingers", "M2 more fingers", "models differ", "sources differ",
         "fingers 14", "fingers 0", "fingers float", "pmos", "length text", "width zero", "body on tail"])
 def test_size_from_a_wrong_file_fails(tmp_path, change, message):
     out = tmp_path / "inpair.json"

@@ -1,4 +1,5 @@
 import cmath
+import copy
 import math
 import re
 
@@ -139,8 +140,11 @@ def test_feedback_capacitance_of_each_corner_matches_the_hand_model():
 
 
 def test_unequal_feedback_plates_or_a_missing_parasitic_fail():
+    # one cell holds both plates, so unequal ones need a cell of their own for one side
     design = common.load(DESIGN)
-    design["cells"]["chargeamp_core"]["devices"]["CFN"]["width_um"] = 4.8
+    design["cells"]["chargeamp_feedback_wide"] = copy.deepcopy(design["cells"]["chargeamp_feedback"])
+    design["cells"]["chargeamp_feedback_wide"]["devices"]["CF"]["width_um"] = 4.8
+    design["cells"]["chargeamp_core"]["instances"]["XFBN"]["cell"] = "chargeamp_feedback_wide"
     with pytest.raises(loop.BenchError, match="CFP and CFN differ"):
         common.feedback_capacitance(design)
     design = common.load(DESIGN)

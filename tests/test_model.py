@@ -121,7 +121,7 @@ def test_garbled_design_fails(tmp_path):
 
 def test_design_without_a_device_fails():
     loaded = json.loads(open(DESIGN).read())
-    del loaded["cells"]["chargeamp_core"]["devices"]["M9"]
+    del loaded["cells"]["chargeamp_stage1"]["devices"]["M9"]
     with pytest.raises(KeyError):
         model.operating_point(sizer.sizes_of_design(loaded), model.CORNERS["tt"], 0.9)
 

@@ -83,11 +83,13 @@ def test_load_of_the_design_against_the_whole_amplifier():
     from alpine.bench import common, loop
     from alpine.model import chargeamp as model
     from alpine.size import chargeamp as sizer
+    from alpine.size import topology
     loaded = designs.load("designs/chargeamp.json")
     point = model.CORNERS["tt"]
     terms = loaded["sizing"]["output_load_f"][f"{point.process} {point.temp}"]
-    stack = sum(1 for entry in loaded["cells"]["chargeamp_core"]["devices"].values() if entry.get("stack") == "MRDP")
-    replica = loaded["cells"]["chargeamp_core"]["devices"]["MRRP"]["fingers"]
+    core = topology.core_devices(loaded)
+    stack = sum(1 for entry in core.values() if entry.get("stack") == "MRDP")
+    replica = core["MRRP"]["fingers"]
     fitted = parasitics.output_load(terms, "dm", stack, replica)
 
     netlist = str(Path("netlist/chargeamp.spice").resolve())

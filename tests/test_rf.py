@@ -8,6 +8,7 @@ from alpine import cli
 from alpine.bench import common, rf
 from alpine.model import chargeamp as model
 from alpine.model import passives
+from alpine.size import topology
 
 DESIGN = "designs/chargeamp.json"
 NETLIST = "netlist/chargeamp.spice"
@@ -49,10 +50,9 @@ def test_deck_reads_both_sides_at_three_gmins():
     assert [line for line in lines if line.startswith("option gmin=")] == \
         ["option gmin=1e-13", "option gmin=1e-14", "option gmin=1e-21"]
     # the stack's last finger, whose drain is the input, carries the junction
-    count = sum(1 for entry in common.load(DESIGN)["cells"]["chargeamp_core"]["devices"].values()
-                if entry.get("stack") == "MRDP")
-    assert f"let stack_p = @m.xdut.xmrdp{count}_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
-    assert f"let stack_n = @m.xdut.xmrdn{count}_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
+    count = sum(1 for entry in topology.core_devices(common.load(DESIGN)).values() if entry.get("stack") == "MRDP")
+    assert f"let stack_p = @m.xdut.xfbp.xmrd{count}_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
+    assert f"let stack_n = @m.xdut.xfbn.xmrd{count}_1.msky130_fd_pr__pfet_01v8[gbd]" in lines
     assert "optran 1 1 1 0 0 0" in lines
     assert any(line.startswith(".nodeset v(xdut.o1p)=") for line in lines)
 
@@ -60,7 +60,7 @@ def test_deck_reads_both_sides_at_three_gmins():
 def test_design_capacitance_is_the_plate_and_its_parasitic():
     design = common.load(DESIGN)
     values = common.feedback_capacitance(design)
-    plate = design["cells"]["chargeamp_core"]["devices"]["CFP"]["width_um"]
+    plate = topology.core_devices(design)["CFP"]["width_um"]
     tt = passives.mim("nom").capacitance(plate, plate) + design["sizing"]["feedback_parasitic_f"]["tt 27"]
     assert values["tt"] == pytest.approx(tt, rel=1e-12)
     assert values["ss"] > values["tt"] > values["ff"]
@@ -68,19 +68,32 @@ def test_design_capacitance_is_the_plate_and_its_parasitic():
         passives.mim("low").capacitance(plate, plate) + design["sizing"]["feedback_parasitic_f"]["ff -40"])
 
 
-def test_network_without_r_f_or_stack_junction_fails():
+def own_feedback_cell(design, instance):
+    """The design with one side's feedback instance placing a copy of the cell, and that copy's devices."""
+    changed = copy.deepcopy(design)
+    name = f"chargeamp_feedback_{instance.lower()}"
+    changed["cells"][name] = copy.deepcopy(changed["cells"]["chargeamp_feedback"])
+    changed["cells"]["chargeamp_core"]["instances"][instance]["cell"] = name
+    return changed, changed["cells"][name]["devices"]
+
+
+def test_network_reads_each_side_from_its_own_instance():
+    found = rf.network(common.load(DESIGN))
+    assert found["p"]["middle"] == "xdut.xfbp.rf" and found["n"]["middle"] == "xdut.xfbn.rf"
+
+
+@pytest.mark.parametrize("instance, input_net", [("XFBP", "inn"), ("XFBN", "inp")])
+def test_network_without_r_f_or_stack_junction_fails(instance, input_net):
     design = common.load(DESIGN)
-    broken = copy.deepcopy(design)
-    broken["cells"]["chargeamp_core"]["devices"]["MFP2"]["role"] = "spare"
-    with pytest.raises(rf.BenchError, match="no single R_F device at inn"):
+    broken, devices = own_feedback_cell(design, instance)
+    devices["MF2"]["role"] = "spare"
+    with pytest.raises(rf.BenchError, match=f"no single R_F device at {input_net}"):
         rf.network(broken)
-    broken = copy.deepcopy(design)
-    last = [name for name, entry in broken["cells"]["chargeamp_core"]["devices"].items()
-            if name.startswith("MRDN") and entry["d"] == "inp"]
+    broken, devices = own_feedback_cell(design, instance)
+    last = [name for name, entry in devices.items() if name.startswith("MRD") and entry["d"] == "in"]
     assert len(last) == 1
-    entry = broken["cells"]["chargeamp_core"]["devices"][last[0]]
-    entry["b"] = entry["s"]
-    with pytest.raises(rf.BenchError, match="no junction from inp"):
+    devices[last[0]]["b"] = devices[last[0]]["s"]
+    with pytest.raises(rf.BenchError, match=f"no junction from {input_net}"):
         rf.network(broken)
 
 

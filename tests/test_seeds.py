@@ -1,3 +1,4 @@
+import copy
 import re
 import shutil
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 
 from alpine import kit, spice
 from alpine.bench import ac, common, loop, noise, startup
+from alpine.size import topology
 
 DESIGN = "designs/chargeamp.json"
 NETLIST = "netlist/chargeamp.spice"
@@ -39,7 +41,7 @@ def test_deck_seeds_the_op_with_rst_low_from_one_with_rst_high(name):
     params, nodesets = seeded(text)
     assert len(nodesets) >= 17
     assert sorted(nodesets.values()) == sorted(params)
-    assert any(node.endswith(".rfp") for node in nodesets)
+    assert any(node.endswith(".xfbp.rf") for node in nodesets) and any(node.endswith(".xfbn.rf") for node in nodesets)
     assert ".csparam rst_high = {vdd}" in text.splitlines()
 
     control = text[text.index("\n.control\n") + 1:].splitlines()
@@ -121,16 +123,33 @@ def test_seeded_op_is_the_working_state_at_ss_cold(cold_ss):
 
 
 # SAMPLE 23 OF SIGNOFF'S RUN
+def flat_core(design):
+    """The design with the core's devices in the core itself, as the fixture's netlist holds them."""
+    flat = copy.deepcopy(design)
+    bias = flat["cells"]["chargeamp_bias"]["devices"]
+    core = flat["cells"]["chargeamp_core"]
+    devices = {name: entry for name, entry in topology.core_devices(design).items() if name not in bias}
+    flat["cells"]["chargeamp_core"] = {"ports": core["ports"], "devices": devices,
+                                       "instances": {"XBIAS": core["instances"]["XBIAS"]}}
+    return flat
+
+
+def test_flat_core_names_the_fixture_nodes():
+    nets = common.top_nets(flat_core(common.load(DESIGN)))
+    assert nets["tail"] == ["xdut.xcore.tail"] and nets["out"][-2:] == ["xdut.xcore.rfp", "xdut.xcore.rfn"]
+
+
 def sample_deck():
     """signoff's run deck of tt sample 23 with the body that alpine bench ac writes today, for the design of
-    the fixture, whose predicted levels are read back from the nodesets of signoff's deck."""
+    the fixture, whose predicted levels are read back from the nodesets of signoff's deck. The fixture's
+    netlist has the core flat, as it was before the core was split into cells."""
     text = (SAMPLE / "run.sp").read_text()
     lines = text.splitlines()
     include, end = lines.index(".include cells.spice"), lines.index(".endc")
     found = {node: values for node, *values in EXPRESSION.findall(text)}
-    design = common.load(DESIGN)
+    design = flat_core(common.load(DESIGN))
     levels = {corner: {} for corner in ("ss", "ff", "tt")}
-    for key, nodes in common.TOP_NETS.items():
+    for key, nodes in common.top_nets(design).items():
         present = [node for node in nodes if node in found]
         assert present, f"the fixture has no nodeset at the {key} level"
         for corner, value in zip(("ss", "ff", "tt"), found[present[0]]):

@@ -184,13 +184,17 @@ def test_bare_op_latches_and_fails(tmp_path):
 
 
 # RELEASE WITH MISMATCH
-MISMATCH_SEEDS = (5, 17)
+# ngspice hands out a seed's mismatch draws in the netlist's element order, so a seed draws other samples
+# once the hierarchy moves devices. Seed 5 read 88 mV after release on the flat core of commit b7fe0ba and
+# reads 37 mV on the split core, with the same devices and nets.
+RELEASE_MISS = pytest.mark.xfail(
+    strict=True, reason="listed miss: with mismatch, releasing rst turns the start-up pair off, which changes the "
+    "input-referred offset by millivolts, and the charge amplifier's noise gain of about 2000 (C_PZT over C_F) "
+    "turns that into hundreds of mV of differential output; the startup row runs without mismatch samples and "
+    "does not see it")
+MISMATCH_SEEDS = (5, pytest.param(17, marks=RELEASE_MISS))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with mismatch, releasing rst turns the start-up pair off, which "
-                   "changes the input-referred offset by millivolts, and the charge amplifier's noise gain of about "
-                   "2000 (C_PZT over C_F) turns that into hundreds of mV of differential output; the startup row "
-                   "runs without mismatch samples and does not see it")
 @pytest.mark.parametrize("seed", MISMATCH_SEEDS)
 def test_release_keeps_the_outputs_with_mismatch(tmp_path, seed):
     """A mismatch draw of the kit's models at tt: the op with rst high, rst released over 1 us, and the

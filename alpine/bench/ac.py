@@ -20,7 +20,7 @@ def deck(design, source, netlist, include=None):
     pins = common.pins(design, netlist)
     return common.TEMPLATES.get_template("ac.sp.j2").render(
         top=design["top"], source=source, netlist=include or netlist, pins=pins,
-        seeds=common.seeds(design, common.TOP_NETS),
+        seeds=common.seeds(design, common.top_nets(design)),
         gmin=f"{common.GMIN_S:g}", points=SWEEP[0], start=SWEEP[1], stop=SWEEP[2],
         spot_hz=[f"{frequency:g}" for frequency in SPOT_HZ])
 
@@ -37,6 +37,7 @@ def _complex(text, what):
 
 def read(text):
     """The run's op, supply current, sensor curve and spot voltages, checked for completeness."""
+    common.nodes_found(text)
     common.no_fallback(text)
     op = common.working_op(text)
     lines = common.lines_of(text, "ac:")

@@ -9,6 +9,7 @@ from .. import kit, spice
 from ..numbers import finite
 from ..model import chargeamp as hand
 from ..model import passives
+from ..size import topology
 
 IBIAS_A = 2e-6
 # large enough for the op at -40 C; it only shunts R_F, whose own bench prints the share
@@ -17,6 +18,9 @@ GMIN_S = 1e-15
 TOP_PORTS = ("inp", "inn", "outp", "outn", "vcm", "rst", "ibias", "vdd", "vss")
 CORE_PORTS = TOP_PORTS + ("fbp", "fbn", "cm1o", "cm1g", "cm2o", "cm2g")
 FALLBACK = re.compile(r"Transient op (started|finished)", re.I)
+# ngspice only warns when a nodeset or a read names a node or vector that the circuit lacks
+MISSING = re.compile(r"Nodeset on non-existent node - (\S+?),|vector (\S+) is not available|no such (?:node|vector) (\S+)",
+                     re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OP_LINE = re.compile(rf"^op: vcm=(\S*) outp=(\S*) outn=(\S*) inp=(\S*) inn=(\S*)\s*$", re.M)
 # an op further than this from vcm has left the working state for the one with both outputs at vss
@@ -86,8 +90,11 @@ def feedback_capacitance_at(design, cap_corner, process, temp, cell="chargeamp_c
     """C_F at one point: the plate at a capacitor corner (nom, high or low) plus the parasitic capacitance
     across it at a process and temperature."""
     try:
-        plates = [design["cells"][cell]["devices"][name] for name in ("CFP", "CFN")]
+        devices = topology.core_devices(design, cell)
+        plates = [devices[name] for name in ("CFP", "CFN")]
         parasitic = design["sizing"]["feedback_parasitic_f"]
+    except topology.HierarchyError as error:
+        raise BenchError(f"the design's core cannot be read ({error}), so C_F is not known") from None
     except (KeyError, TypeError) as error:
         raise BenchError(f"the design lacks {error}, which sets C_F") from None
     sides = {(float(plate["width_um"]), float(plate["length_um"])) for plate in plates}
@@ -124,20 +131,66 @@ def corner_of(ibias_a):
     return near[0]
 
 
-def core_nets(core, cm1, cm2, inputs=("inp", "inn"), outputs=("outp", "outn"), feedback=False):
-    """The nodes of each hand-model level, for a core instance path and the nets of its CMFB gates.
+# the device terminals, by the hand model's names, whose nets sit at each of the hand model's levels
+LEVELS = {
+    "tail": (("M0", "d"),),
+    "fp": (("M1", "d"), ("M2", "d")),
+    "o1": (("M5", "d"), ("M6", "d")),
+    "sp": (("M9", "d"), ("M10", "d")),
+    "cm1g": (("M9", "g"),),
+    "cm2g": (("M13", "g"),),
+    "out": (("M11", "d"), ("M12", "d"), ("M1", "g"), ("M2", "g")),
+    "vbp": (("M3", "g"),),
+    "vbpc": (("M5", "g"),),
+    "vbnc": (("M7", "g"),),
+    "vref1": (("MC2", "g"),),
+}
+MIDDLES = (("MFP1", "b"), ("MFN1", "b"))  # R_F's middle nodes, at the outputs' level
 
-    feedback adds R_F's middle nodes at the outputs' level. Nothing but leakage sets them, so an op that
-    starts them elsewhere finds its level there only to within reltol, and at tt an op with rst low from
-    seeds without them landed at vss once reltol was 1e-4."""
-    middles = [f"{core}.rfp", f"{core}.rfn"] if feedback else []
-    return {"tail": [f"{core}.tail"], "fp": [f"{core}.fp", f"{core}.fn"], "o1": [f"{core}.o1p", f"{core}.o1n"],
-            "sp": [f"{core}.sp", f"{core}.sn"], "cm1g": [cm1], "cm2g": [cm2], "out": [*outputs, *inputs, *middles],
-            "vbp": [f"{core}.vbp"], "vbpc": [f"{core}.vbpc"], "vbnc": [f"{core}.vbnc"], "vref1": [f"{core}.vref1"]}
+
+def hand_fingers(design, cell=None, prefix="xdut"):
+    """Finger 1 of every transistor under a cell, by the hand model's name of its device."""
+    found = {}
+    for finger in designs.fingers(design, cell, prefix):
+        if finger["finger"] != 1:
+            continue
+        *path, device = finger["label"].split(".")
+        name = topology.hand_name(path[-1] if path else "", device)
+        if name in found:
+            raise BenchError(f"{found[name]['label']} and {finger['label']} both read as {name} of the hand model")
+        found[name] = finger
+    return found
 
 
-# the amplifier's nodes as the closed-loop benches instantiate it (xdut)
-TOP_NETS = core_nets("xdut.xcore", "xdut.cm1", "xdut.cm2", feedback=True)
+def level_nets(design, cell=None, prefix="xdut", straps=None, feedback=False):
+    """The nodes of each hand-model level under a cell instantiated as prefix, found from the design's devices.
+
+    straps maps a port of the cell to the bench net that it is joined to. feedback adds R_F's middle
+    nodes at the outputs' level. Nothing but leakage sets them, so an op that starts them elsewhere finds
+    its level there only to within reltol, and at tt an op with rst low from seeds without them landed at
+    vss once reltol was 1e-4."""
+    cell = cell or design["top"]
+    fingers = hand_fingers(design, cell, prefix)
+    terminals = {**LEVELS, "out": LEVELS["out"] + (MIDDLES if feedback else ())}
+    found, level_of = {}, {}
+    for level, pairs in terminals.items():
+        nodes = []
+        for device, terminal in pairs:
+            if device not in fingers:
+                raise BenchError(f"{cell} has no device {device}, whose terminal {terminal} is at the {level} level")
+            node = fingers[device]["nets"][terminal]
+            node = (straps or {}).get(node, node)
+            if level_of.setdefault(node, level) != level:
+                raise BenchError(f"node {node} is at both the {level_of[node]} and the {level} level")
+            if node not in nodes:
+                nodes.append(node)
+        found[level] = nodes
+    return found
+
+
+def top_nets(design):
+    """The level nodes of the amplifier as the closed-loop benches instantiate it (xdut)."""
+    return level_nets(design, feedback=True)
 
 
 def predicted(design, nets):
@@ -180,6 +233,13 @@ def number(text, what):
 def no_fallback(text):
     if FALLBACK.search(text):
         raise BenchError("an op converged only through ngspice's transient fallback, which is no DC solution")
+
+
+def nodes_found(text):
+    """Refuse a run in which ngspice could not find a seeded or read node, which it only warns about."""
+    if match := MISSING.search(text):
+        node = next(group for group in match.groups() if group)
+        raise BenchError(f"ngspice found no node or vector {node}, so a seed or a reading is not in the netlist")
 
 
 def working_op(text):

@@ -77,6 +77,7 @@ def write(design_path, out, netlist):
 # READING A RUN
 def read(text):
     """The ops that a run printed: [(vcm, {label: (vds, vdsat, role)})], checked for completeness."""
+    common.nodes_found(text)
     if FALLBACK.search(text):
         raise BenchError("an op converged only through ngspice's transient fallback, which is no DC solution")
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith("headroom:")]

@@ -113,7 +113,7 @@ def control(probe, run=None, sweep=SWEEP):
 # DECK
 def deck(design, source, netlist, include=None):
     ports = common.pins(design, netlist, CELL, known=CORE_PORTS)
-    nets = common.core_nets("xdut", "cm1g", "cm2g", feedback=True)
+    nets = common.level_nets(design, CELL, feedback=True)
     c_f = common.feedback_capacitance(design, CELL)
     return TEMPLATES.get_template("loop.sp.j2").render(
         cell=CELL, source=source, netlist=include or netlist, pins=ports, ibias=f"{IBIAS_A:g}",
@@ -264,6 +264,7 @@ def _run(run, found, line):
 
 def read(text):
     """The probe vectors of every run, checked for completeness, with C_F and C_PZT as the deck chose them."""
+    common.nodes_found(text)
     common.no_fallback(text)
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith("loop:")]
     headers = [SWEEP_LINE.match(line) for line in lines if line.startswith("loop: sweep")]

@@ -59,7 +59,7 @@ def deck(design, source, netlist, include=None):
     sides = network(design)
     return common.TEMPLATES.get_template("rf.sp.j2").render(
         cell=CELL, source=source, netlist=include or netlist, pins=[STRAPS.get(port, port) for port in ports],
-        nodesets=common.nodesets(design, common.core_nets("xdut", "cm1", "cm2")),
+        nodesets=common.nodesets(design, common.level_nets(design, CELL, straps=STRAPS)),
         gmin=f"{GMIN_S:g}", probes=[f"{value:g}" for value in PROBE_GMIN_S],
         middle={side: sides[side]["middle"] for side in SIDES},
         stack={side: " + ".join(sides[side]["junctions"]) for side in SIDES},
@@ -77,6 +77,7 @@ def _numbers(match, names, where):
 
 
 def read(text):
+    common.nodes_found(text)
     common.no_fallback(text)
     if failed := OP_FAILED.search(text):
         raise BenchError(f"an op did not converge ({failed.group(0)}), so the run gives no figure")

@@ -1,3 +1,4 @@
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -8,11 +9,14 @@ from .vias import via_stack
 
 DBU = 0.001
 NMOS = ("nfet_01v8", "nfet_01v8_lvt")  # the models that a p-tap ring can hold
+PMOS = ("pfet_01v8", "pfet_01v8_lvt")
 
 # DIMENSIONS IN NM
 TAP_WIDTH = 600
 IMPLANT_ENCLOSURE = 125
 CORNER_KEEPOUT = 200
+DUMMY_STRAP_WIDTH = 260
+DUMMY_OVERLAP = 200
 
 
 class LayoutError(RuntimeError):
@@ -59,7 +63,8 @@ def read_unit(layout, path, name, fingers):
         # Magic alternates the gate contacts above and below when they do not fit side by side
         raise LayoutError(f"{name}: gate contacts must all lie above the diffusion, which needs "
                           f"one finger a unit or a gate length of at least 0.3 um")
-    return {"cell": target.cell_index(), "diff": diff.bbox(), "implant": region("nsdm").bbox(),
+    implant = region("nsdm") + region("psdm")
+    return {"cell": target.cell_index(), "diff": diff.bbox(), "implant": implant.bbox(), "lvt": region("lvtn").bbox(),
             "strips": strips, "gates": gates}
 
 
@@ -83,6 +88,88 @@ def new_layout(design, devices_dir, out_path):
     layout.dbu = DBU
     top = layout.create_cell(design["cell"])
     return layout, top, read_units(layout, design, devices_dir)
+
+
+# PLACED UNITS
+
+@dataclass
+class Unit:
+    """A placed device unit with the shapes that the wiring lands on, in the top cell's frame."""
+    device: str
+    role: str
+    cell: int
+    trans: db.Trans
+    diff: db.Box
+    strips: list  # source and drain met1 strips
+    gates: list  # met1 gate pads
+
+    def transformed(self, trans, device):
+        return Unit(device, self.role, self.cell, trans * self.trans, self.diff.transformed(trans),
+                    [box.transformed(trans) for box in self.strips],
+                    [box.transformed(trans) for box in self.gates])
+
+
+@dataclass
+class Sketch:
+    shapes: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+
+    def add(self, layer, box):
+        self.shapes.append((layer, box))
+
+    def extend(self, shapes):
+        self.shapes += shapes
+
+    def moved(self, trans, devices=None):
+        """The sketch under trans, with its devices renamed by devices where given."""
+        devices = devices or {}
+        return Sketch([(layer, box.transformed(trans)) for layer, box in self.shapes],
+                      [unit.transformed(trans, devices.get(unit.device, unit.device)) for unit in self.units])
+
+    def rotated(self, devices):
+        """The sketch turned by 180 degrees about the origin, with its devices renamed by devices."""
+        return self.moved(db.Trans(db.Trans.R180), devices)
+
+    def bbox(self, layout):
+        box = db.Box()
+        for _, shape in self.shapes:
+            box += shape
+        for unit in self.units:
+            box += layout.cell(unit.cell).bbox().transformed(unit.trans)
+        return box
+
+    def draw(self, layout, top):
+        draw_shapes(layout, top, self.shapes)
+        for unit in self.units:
+            top.insert(db.CellInstArray(unit.cell, unit.trans))
+
+
+# DUMMIES
+
+def dummy_unit(sketch, unit):
+    """Every strip and gate of a dummy joined on met1."""
+    top = max(gate.top for gate in unit.gates)
+    bottom = min(gate.bottom for gate in unit.gates)
+    for strip in unit.strips:
+        sketch.add("met1", db.Box(strip.left, strip.top - DUMMY_OVERLAP, strip.right, top))
+    sketch.add("met1", db.Box(unit.strips[0].left, bottom, unit.strips[-1].right, top))
+
+
+def dummy_straps(units, ring):
+    """met1 from each dummy's outer strip into the ring beside it."""
+    shapes = []
+    for unit in units:
+        if unit.role != "D":
+            continue
+        y = unit.diff.center().y
+        if unit.diff.center().x < ring.center().x:
+            strip = min(unit.strips, key=lambda box: box.left)
+            box = db.Box(ring.left - TAP_WIDTH // 2, y - DUMMY_STRAP_WIDTH // 2, strip.right, y + DUMMY_STRAP_WIDTH // 2)
+        else:
+            strip = max(unit.strips, key=lambda box: box.right)
+            box = db.Box(strip.left, y - DUMMY_STRAP_WIDTH // 2, ring.right + TAP_WIDTH // 2, y + DUMMY_STRAP_WIDTH // 2)
+        shapes.append(("met1", box))
+    return shapes
 
 
 # TAP RINGS
@@ -113,6 +200,20 @@ def tap_ring(inner, implant):
 
 def ptap_ring(inner):
     return tap_ring(inner, "psdm")
+
+
+def nwell_ring(inner, enclosure):
+    """An n-tap ring round inner in an n-well ring that encloses it by enclosure."""
+    shapes = tap_ring(inner, "nsdm")
+    for side in ring_sides(inner, TAP_WIDTH).values():
+        shapes.append(("nwell", side.enlarged(enclosure, enclosure)))
+    return shapes
+
+
+def ntap_well(inner, enclosure):
+    """An n-tap ring round inner in one n-well over all of it, for PMOS devices."""
+    outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
+    return tap_ring(inner, "nsdm") + [("nwell", outer.enlarged(enclosure, enclosure))]
 
 
 # OUTPUT

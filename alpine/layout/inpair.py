@@ -1,10 +1,10 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from .. import design as designs
-from .common import (NMOS, TAP_WIDTH, LayoutError, draw_shapes, label, layer_index, new_layout, ptap_ring,
-                     ring_sides, span, tap_ring, write_gds)
+from .common import (NMOS, TAP_WIDTH, LayoutError, Sketch, Unit, dummy_straps, dummy_unit, label, layer_index, new_layout, nwell_ring,
+                     ptap_ring, span, write_gds)
 from .vias import point, via_stack
 
 PATTERN = "DABBAD"  # top row; the bottom row is the top row turned by 180 degrees
@@ -26,54 +26,6 @@ PIN_SIZE = 300
 RING_CLEARANCE = 800
 PTAP_TO_NWELL = 600
 NWELL_ENCLOSURE = 500
-
-
-@dataclass
-class Unit:
-    """A placed device unit with the shapes that the wiring lands on, in the top cell's frame."""
-    device: str
-    role: str
-    cell: int
-    trans: db.Trans
-    diff: db.Box
-    strips: list  # source and drain met1 strips
-    gates: list  # met1 gate pads
-
-    def transformed(self, trans, device):
-        return Unit(device, self.role, self.cell, trans * self.trans, self.diff.transformed(trans),
-                    [box.transformed(trans) for box in self.strips],
-                    [box.transformed(trans) for box in self.gates])
-
-
-@dataclass
-class Sketch:
-    shapes: list = field(default_factory=list)
-    units: list = field(default_factory=list)
-
-    def add(self, layer, box):
-        self.shapes.append((layer, box))
-
-    def extend(self, shapes):
-        self.shapes += shapes
-
-    def rotated(self, devices):
-        """The sketch turned by 180 degrees about the origin, with its devices renamed by devices."""
-        turn = db.Trans(db.Trans.R180)
-        return Sketch([(layer, box.transformed(turn)) for layer, box in self.shapes],
-                      [unit.transformed(turn, devices[unit.device]) for unit in self.units])
-
-    def bbox(self, layout):
-        box = db.Box()
-        for _, shape in self.shapes:
-            box += shape
-        for unit in self.units:
-            box += layout.cell(unit.cell).bbox().transformed(unit.trans)
-        return box
-
-    def draw(self, layout, top):
-        draw_shapes(layout, top, self.shapes)
-        for unit in self.units:
-            top.insert(db.CellInstArray(unit.cell, unit.trans))
 
 
 # DESIGN
@@ -170,14 +122,6 @@ def _paired_unit(sketch, unit, plan):
     sketch.extend(_via("met1", "met2", x, level))
 
 
-def _dummy_unit(sketch, unit):
-    top = max(gate.top for gate in unit.gates)
-    bottom = min(gate.bottom for gate in unit.gates)
-    for strip in unit.strips:
-        sketch.add("met1", db.Box(strip.left, strip.top - OVERLAP, strip.right, top))
-    sketch.add("met1", db.Box(unit.strips[0].left, bottom, unit.strips[-1].right, top))
-
-
 def row(plan, nets, units):
     sketch = Sketch()
     implant = db.Box()
@@ -190,7 +134,7 @@ def row(plan, nets, units):
         sketch.units.append(unit)
         implant += shapes["implant"].transformed(trans)
         if role == "D":
-            _dummy_unit(sketch, unit)
+            dummy_unit(sketch, unit)
         else:
             _paired_unit(sketch, unit, plan)
 
@@ -226,33 +170,6 @@ def links(plan):
     return sketch, {name: (x, 0) for name, (x, _, _) in lines.items()}
 
 
-def _dummy_straps(units, ring):
-    """met1 from each dummy's outer strip into the substrate ring beside it."""
-    shapes = []
-    for unit in units:
-        if unit.role != "D":
-            continue
-        y = unit.diff.center().y
-        if unit.diff.center().x < 0:
-            strip = min(unit.strips, key=lambda box: box.left)
-            box = db.Box(ring.left - TAP_WIDTH // 2, y - STRIP_WIDTH // 2, strip.right, y + STRIP_WIDTH // 2)
-        else:
-            strip = max(unit.strips, key=lambda box: box.right)
-            box = db.Box(strip.left, y - STRIP_WIDTH // 2, ring.right + TAP_WIDTH // 2, y + STRIP_WIDTH // 2)
-        shapes.append(("met1", box))
-    return shapes
-
-
-# RINGS
-
-def nwell_ring(inner):
-    """An n-tap ring in an n-well ring, tied to the supply."""
-    shapes = tap_ring(inner, "nsdm")
-    for side in ring_sides(inner, TAP_WIDTH).values():
-        shapes.append(("nwell", side.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)))
-    return shapes
-
-
 # BUILD
 
 def build(design_path, devices_dir, out_path):
@@ -271,9 +188,9 @@ def build(design_path, devices_dir, out_path):
     ptap_inner = array.bbox(layout).enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ptap_outer = ptap_inner.enlarged(TAP_WIDTH, TAP_WIDTH)
     nwell_inner = ptap_outer.enlarged(PTAP_TO_NWELL + NWELL_ENCLOSURE, PTAP_TO_NWELL + NWELL_ENCLOSURE)
-    array.extend(_dummy_straps(array.units, ptap_inner))
+    array.extend(dummy_straps(array.units, ptap_inner))
     array.extend(ptap_ring(ptap_inner))
-    array.extend(nwell_ring(nwell_inner))
+    array.extend(nwell_ring(nwell_inner, NWELL_ENCLOSURE))
     array.draw(layout, top)
 
     # ports

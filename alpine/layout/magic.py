@@ -45,14 +45,24 @@ def units(design):
     return result
 
 
-def render(design, source, generator=GENERATOR):
+def block_units(design, cell):
+    """The units that the strips of one cell of a multi-cell design need."""
+    from . import blocks, strips
+    _, plans = blocks.plan(design, cell)
+    return [{"device": name, "name": name, "model": spec["model"], "width": _number(spec["width"]),
+             "length": _number(spec["length"]), "fingers": spec["fingers"]}
+            for name, spec in strips.unit_specs(cell, plans).items()]
+
+
+def render(design, source, generator=GENERATOR, cell=None):
     environment = jinja2.Environment(
         loader=jinja2.PackageLoader("alpine.layout", "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
     )
     options = " ".join(f"{key} {value}" for key, value in OPTIONS.items())
     return environment.get_template("devices.tcl.j2").render(
-        generator=generator, source=source, units=units(design), options=options)
+        generator=generator, source=source, units=block_units(design, cell) if cell else units(design),
+        options=options)
 
 
 def run(script, out_dir, expected):
@@ -85,9 +95,12 @@ def run(script, out_dir, expected):
     return out_dir
 
 
-def generate(design_path, script_path, out_dir):
+def generate(design_path, script_path, out_dir, cell=None):
+    """The units of a one-cell design, or of one cell of a multi-cell design, drawn by Magic."""
     design = designs.load(design_path)
     script_path = Path(script_path)
     script_path.parent.mkdir(parents=True, exist_ok=True)
-    script_path.write_text(render(design, Path(design_path).as_posix()))
-    return run(script_path, out_dir, [unit["name"] for unit in units(design)])
+    source = Path(design_path).as_posix() + (f", cell {cell}" if cell else "")
+    script_path.write_text(render(design, source, cell=cell))
+    made = block_units(design, cell) if cell else units(design)
+    return run(script_path, out_dir, [unit["name"] for unit in made])

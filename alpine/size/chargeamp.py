@@ -594,37 +594,118 @@ def cells_of(sizes):
         side = plates[name[:2]]
         core[name] = {"model": "cap_mim_m3_1", "width_um": side, "length_um": side, "top": top,
                       "bottom": bottom, "role": role}
-    return {
-        "chargeamp_bias": {"ports": dict(topology.BIAS_PORTS), "devices": build(topology.BIAS)},
-        "chargeamp_core": {"ports": dict(topology.CORE_PORTS), "devices": core,
-                           "instances": {"XBIAS": {"cell": "chargeamp_bias", "pins": dict(BIAS_PINS)}}},
+    cells = {
+        topology.BIAS_CELL: {"ports": dict(topology.BIAS_PORTS), "devices": build(topology.BIAS)},
+        **split(core, sizes.reset_stack),
         "chargeamp": {"ports": dict(topology.TOP_PORTS), "devices": {},
-                      "instances": {"XCORE": {"cell": "chargeamp_core",
+                      "instances": {"XCORE": {"cell": topology.CORE_CELL,
                                               "pins": {port: topology.STRAPS.get(port, port)
                                                        for port in topology.CORE_PORTS}}}},
     }
+    for cell, sets in topology.STRIPS.items():
+        cells[cell]["strips"] = strips_of(cells[cell]["devices"], sets)
+    return cells
+
+
+def strips_of(devices, sets):
+    """The design file's strip lists: each set's devices, with a stack's name replaced by its fingers."""
+    found = []
+    for names in sets:
+        members = [key for name in names for key, entry in devices.items()
+                   if key == name or entry.get("stack") == name]
+        missing = [name for name in names if not any(key == name or devices[key].get("stack") == name
+                                                     for key in members)]
+        if missing:
+            raise SizingError(f"strip {' '.join(names)} names {missing[0]}, which is no device of its cell")
+        found.append(members)
+    return found
+
+
+# FUNCTIONAL CELLS
+def _nets(device):
+    return {device[key] for key in topology.NET_KEYS if key in device}
+
+
+def _feedback_side(core, instance, stack):
+    """One side's C_F, R_F, reset stack and replica, taken out of the flat core, with the cell's own names."""
+    pins = topology.FEEDBACK_SIDES[instance][1]
+    names = {topology.hand_name(instance, net): net for net in topology.feedback_nets(stack)}
+    names.update({net: port for port, net in pins.items()})
+    devices = {}
+    for name in topology.feedback_devices(stack):
+        entry = dict(core.pop(topology.hand_name(instance, name)))
+        for key in topology.NET_KEYS:
+            if key in entry:
+                if entry[key] not in names:
+                    raise SizingError(f"{name} of {instance} is on net {entry[key]}, which the feedback cell "
+                                      "does not hold")
+                entry[key] = names[entry[key]]
+        if "stack" in entry:
+            entry["stack"] = "MRD"
+        devices[name] = entry
+    return devices
+
+
+def split(core, stack):
+    """The flat core as functional cells, and the core that places them with CMP and CMN.
+
+    A net is a port of a cell exactly when it is a port of the core or devices of another cell use it
+    too; the core's own devices and the bias cell count as cells here."""
+    rest = dict(core)
+    cells, used, instances = {}, {}, {}
+    for cell, (instance, names, ports) in topology.CELLS.items():
+        # a device drawn as a series stack goes with its fingers
+        taken = [key for key, entry in rest.items() if key in names or entry.get("stack") in names]
+        cells[cell] = {"ports": dict(ports), "devices": {key: rest.pop(key) for key in taken}}
+        instances[instance] = {"cell": cell, "pins": {port: port for port in ports}}
+        used[instance] = set().union(*map(_nets, cells[cell]["devices"].values()))
+    sides = {}
+    for instance, (_, pins) in topology.FEEDBACK_SIDES.items():
+        sides[instance] = _feedback_side(rest, instance, stack)
+        instances[instance] = {"cell": topology.FEEDBACK_CELL, "pins": dict(pins)}
+        used[instance] = {pins.get(net, topology.hand_name(instance, net))
+                          for device in sides[instance].values() for net in _nets(device)}
+    first, *others = sides.values()
+    if any(other != first for other in others):
+        raise SizingError("the two sides of the feedback network differ, so one cell cannot hold both")
+    cells[topology.FEEDBACK_CELL] = {"ports": dict(topology.FEEDBACK_PORTS), "devices": first}
+
+    used[topology.CORE_CELL] = set().union(*map(_nets, rest.values()))
+    used[topology.BIAS_INSTANCE] = set(topology.BIAS_PORTS)
+    for instance, placed in instances.items():
+        others = set().union(*(nets for other, nets in used.items() if other != instance))
+        needed = {net for net in used[instance] if net in topology.CORE_PORTS or net in others}
+        declared = set(placed["pins"].values())
+        if needed != declared:
+            raise SizingError(f"{placed['cell']} has ports {sorted(declared)}, but its devices share "
+                              f"{sorted(needed)} with the rest of the core")
+    ordered = {topology.BIAS_INSTANCE: {"cell": topology.BIAS_CELL, "pins": dict(BIAS_PINS)}, **instances}
+    cells[topology.CORE_CELL] = {"ports": dict(topology.CORE_PORTS), "devices": rest, "instances": ordered}
+    return cells
 
 
 def sizes_of_design(design, junctions=None, jobs=1):
     """The hand model's sizes from a design file: a series stack counts as one device of its whole length.
     The junction data come from the cached device runs unless given."""
+    try:
+        core = topology.core_devices(design)
+    except topology.HierarchyError as error:
+        raise SizingError(f"the design's core cannot be read: {error}") from None
     devices_by_name = {}
-    for cell in ("chargeamp_bias", "chargeamp_core"):
-        for name, entry in design["cells"][cell]["devices"].items():
-            if entry["model"] == "cap_mim_m3_1":
-                continue
-            size = {"model": entry["model"], "finger_width_um": entry["finger_width_um"],
-                    "fingers": entry["fingers"], "length_um": entry["length_um"]}
-            stack = entry.get("stack")
-            # the reset stacks keep their devices apart, as the sizer names them
-            if stack and stack.startswith("MRD"):
-                stack = None
-            key = stack or name
-            if stack and key in devices_by_name:
-                devices_by_name[key]["length_um"] = round(devices_by_name[key]["length_um"] + entry["length_um"], 6)
-            else:
-                devices_by_name[key] = size
-    core = design["cells"]["chargeamp_core"]["devices"]
+    for name, entry in core.items():
+        if entry["model"] == "cap_mim_m3_1":
+            continue
+        size = {"model": entry["model"], "finger_width_um": entry["finger_width_um"],
+                "fingers": entry["fingers"], "length_um": entry["length_um"]}
+        stack = entry.get("stack")
+        # the reset stacks keep their devices apart, as the sizer names them
+        if stack and stack.startswith("MRD"):
+            stack = None
+        key = stack or name
+        if stack and key in devices_by_name:
+            devices_by_name[key]["length_um"] = round(devices_by_name[key]["length_um"] + entry["length_um"], 6)
+        else:
+            devices_by_name[key] = size
     plate = core["CMP"]["width_um"]
     c_m = passives.mim("nom").capacitance(plate, plate)
     stack = sum(1 for entry in core.values() if entry.get("stack") == "MRDP")

@@ -23,25 +23,24 @@ def devices_block(design, sizes, source):
              "vcm = vdd/2.", "",
              "| Device | Role | Type | Fingers | Finger width (um) | L (um) | gm/ID (1/V) | Current at tt (uA) |",
              "|---|---|---|---|---|---|---|---|"]
-    for cell in ("chargeamp_bias", "chargeamp_core"):
-        for name, entry in design["cells"][cell]["devices"].items():
-            if entry["model"] == "cap_mim_m3_1":
-                continue
-            stack = entry.get("stack")
-            if stack and not name.endswith("S1") and not name.endswith(f"{stack[-1]}1"):
-                continue
-            label = f"{stack} (stack of {sum(1 for other in design['cells'][cell]['devices'].values() if other.get('stack') == stack)})" if stack else name
-            key = stack if stack and stack in op.ops else name
-            # the hand model solves one side; the other side and the copies read as their partner
-            if key not in op.ops and entry["saturated"]:
-                key = topology.SAME_AS.get(key, key)
-            found = op.ops.get(key)
-            gm_id = _number(found.gm_id) if found and not stack else ""
-            current = _number(found.id * 1e6) if found else ""
-            lines.append(f"| {label} | {entry['role']} | `{entry['model']}` | {entry['fingers']} | "
-                         f"{entry['finger_width_um']:g} | {entry['length_um']:g} | {gm_id} | {current} |")
-    capacitors = [(name, entry) for name, entry in design["cells"]["chargeamp_core"]["devices"].items()
-                  if entry["model"] == "cap_mim_m3_1"]
+    devices = topology.core_devices(design)
+    for name, entry in devices.items():
+        if entry["model"] == "cap_mim_m3_1":
+            continue
+        stack = entry.get("stack")
+        if stack and not name.endswith("S1") and not name.endswith(f"{stack[-1]}1"):
+            continue
+        label = f"{stack} (stack of {sum(1 for other in devices.values() if other.get('stack') == stack)})" if stack else name
+        key = stack if stack and stack in op.ops else name
+        # the hand model solves one side; the other side and the copies read as their partner
+        if key not in op.ops and entry["saturated"]:
+            key = topology.SAME_AS.get(key, key)
+        found = op.ops.get(key)
+        gm_id = _number(found.gm_id) if found and not stack else ""
+        current = _number(found.id * 1e6) if found else ""
+        lines.append(f"| {label} | {entry['role']} | `{entry['model']}` | {entry['fingers']} | "
+                     f"{entry['finger_width_um']:g} | {entry['length_um']:g} | {gm_id} | {current} |")
+    capacitors = [(name, entry) for name, entry in devices.items() if entry["model"] == "cap_mim_m3_1"]
     lines += ["", "| Capacitor | Role | Plate (um) | Top plate | Bottom plate | At tt (fF) |", "|---|---|---|---|---|---|"]
     mim = model.passives.mim("nom")
     for name, entry in capacitors:

@@ -3,8 +3,9 @@ from pathlib import Path
 
 from .. import design
 from ..layout.common import NMOS
+from . import topology
 
-CORE = "chargeamp_core"
+CORE = topology.CORE_CELL
 PAIR = ("M1", "M2")
 UNITS = 4  # ABBA over BAAB
 DUMMY_FINGERS = 4
@@ -19,7 +20,7 @@ class SizeError(ValueError):
 
 
 def read_pair(path):
-    """The kit and the size of M1 in the amplifier core, once M2 is found to match it and the cell can hold both."""
+    """The kit and the size of M1 under the amplifier core, once M2 is found to match it and the cell can hold both."""
     path = Path(path)
     source = design.read_json(path, SizeError)
 
@@ -27,10 +28,10 @@ def read_pair(path):
         raise SizeError(f"{path}: no 'cells', so not a multi-cell design file")
     if "kit" not in source:
         raise SizeError(f"{path}: no 'kit'")
-    core = source["cells"].get(CORE)
-    if not isinstance(core, dict) or not isinstance(core.get("devices"), dict):
-        raise SizeError(f"{path}: no cell {CORE} with devices")
-    devices = core["devices"]
+    try:
+        devices = topology.core_devices(source, CORE)
+    except topology.HierarchyError as error:
+        raise SizeError(f"{path}: {error}") from None
 
     pair = {}
     for name in PAIR:

@@ -1,3 +1,5 @@
+import re
+
 FINGER_WIDTH_UM = 2.0
 
 # name: model, drain, gate, source, body, role, saturated in normal operation
@@ -106,3 +108,131 @@ def reset_stack(side, count):
     return {f"MRD{side.upper()}{index + 1}": ("pfet_01v8", nets[index + 1], "rg", nets[index], output,
                                             "reset device, series stack", False)
             for index in range(count)}
+
+
+# FUNCTIONAL CELLS OF THE CORE
+CORE_CELL = "chargeamp_core"
+BIAS_CELL = "chargeamp_bias"
+BIAS_INSTANCE = "XBIAS"
+# cell: its instance in the core, its devices and its ports in order
+CELLS = {
+    "chargeamp_stage1": ("XSTAGE1", ("M0", "M1", "M2", "M1S", "M2S", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10"),
+                         {"inp": "in", "inn": "in", "su": "in", "o1p": "out", "o1n": "out", "cm1g": "in",
+                          "vbp": "in", "vbpc": "in", "vbnc": "in", "ibias": "in", "vdd": "inout", "vss": "inout"}),
+    "chargeamp_stage2": ("XSTAGE2", ("M11", "M12", "M13", "M14"),
+                         {"o1p": "in", "o1n": "in", "cm2g": "in", "outp": "out", "outn": "out", "vdd": "inout",
+                          "vss": "inout"}),
+    "chargeamp_cmfb1": ("XCMFB1", ("MC1", "MC2", "MC3", "MC4", "MC5", "MC6", "MC7", "MC8"),
+                        {"o1p": "in", "o1n": "in", "vref1": "in", "vbp": "in", "cm1o": "out", "vdd": "inout",
+                         "vss": "inout"}),
+    "chargeamp_cmfb2": ("XCMFB2", ("MD1", "MD2", "MD3", "MD4", "MD5", "MD6", "MD7", "MD8"),
+                        {"outp": "in", "outn": "in", "vcm": "in", "ibias": "in", "cm2o": "out", "vdd": "inout",
+                         "vss": "inout"}),
+    "chargeamp_reset": ("XRESET", ("MS1", "MS2", "MS3", "MI1", "MI2", "MRS", "MRE", "MRQ", "MRQ2", "MRT", "MRT2",
+                                   "MRG", "MRU"),
+                        {"rst": "in", "vcm": "in", "ibias": "in", "su": "out", "rr": "out", "rg": "out",
+                         "vdd": "inout", "vss": "inout"}),
+}
+# matched sets of the drawn cells, each one strip of the layout; a series stack is named by its stack
+STRIPS = {
+    "chargeamp_bias": (("MB1", "MB2", "MB4"), ("MB3", "MB6", "MR2"), ("MB5",), ("MB7",), ("MR1",)),
+    "chargeamp_stage2": (("M11", "M12"), ("M13", "M14")),
+    # one finger each, so the two pairs of the cross-coupled sense take a strip each
+    "chargeamp_cmfb2": (("MD1", "MD2"), ("MD3", "MD4"), ("MD5", "MD6"), ("MD7", "MD8")),
+}
+# C_F, R_F, the reset stack and its replica of one side: one cell, placed once a side. Inside it, devices and
+# inner nets carry no side letter, and the hand model's names put the side's letter before the trailing digits
+# (MF1 of XFBP is MFP1).
+FEEDBACK_CELL = "chargeamp_feedback"
+FEEDBACK_PORTS = {"fb": "inout", "in": "inout", "rg": "in", "rr": "in"}
+FEEDBACK_SIDES = {"XFBP": ("p", {"fb": "fbp", "in": "inn", "rg": "rg", "rr": "rr"}),
+                  "XFBN": ("n", {"fb": "fbn", "in": "inp", "rg": "rg", "rr": "rr"})}
+SIDE_NAME = re.compile(r"(.*?)(\d*)")
+
+
+def feedback_devices(stack):
+    """The feedback cell's devices: R_F's pair, the replica, the reset stack and C_F."""
+    return ("MF1", "MF2", "MRR", *(f"MRD{index}" for index in range(1, stack + 1)), "CF")
+
+
+def feedback_nets(stack):
+    """The feedback cell's inner nets: R_F's middle node and the nodes between the stack's fingers."""
+    return ("rf", *(f"rd{index}" for index in range(1, stack)))
+
+
+def hand_name(instance, name):
+    """The hand model's name of a device, stack or net that a core instance names name."""
+    entry = FEEDBACK_SIDES.get(instance.upper())
+    if entry is None:
+        return name
+    stem, digits = SIDE_NAME.fullmatch(name).groups()
+    side = entry[0].upper() if name[:1].isupper() else entry[0]
+    return stem + side + digits
+
+
+class HierarchyError(ValueError):
+    pass
+
+
+def _mapping(value, what):
+    if not isinstance(value, dict):
+        raise HierarchyError(f"{what} is not a JSON object")
+    return value
+
+
+NET_KEYS = ("d", "g", "s", "b", "top", "bottom")
+
+
+def core_devices(design, cell=CORE_CELL):
+    """Every device under the core by its hand-model name, with its nets and stack as the hand model names them.
+
+    The core's own nets keep their names. A net inside an instance is reached through the instance's pins
+    where it is a port, and takes its hand-model name otherwise. A cell two levels down is refused, because
+    the hand model's names do not reach it."""
+    cells = _mapping(design.get("cells") if isinstance(design, dict) else None, "the design's 'cells'")
+    if cell not in cells:
+        raise HierarchyError(f"no cell {cell}")
+    body = _mapping(cells[cell], f"cell {cell}")
+    found, inner = {}, {}
+    instances = _mapping(body.get("instances", {}), f"the instances of {cell}")
+    own = set(_mapping(body.get("ports"), f"the ports of {cell}"))
+    for device in _mapping(body.get("devices"), f"the devices of {cell}").values():
+        own.update(_mapping(device, f"a device of {cell}").get(key) for key in NET_KEYS)
+    for instance, placed in instances.items():
+        own.update(_mapping(_mapping(placed, f"instance {instance} of {cell}").get("pins"),
+                            f"the pins of {instance}").values())
+
+    def add(name, entry, where):
+        if name in found:
+            raise HierarchyError(f"{where}: device {name} is found twice under {cell}")
+        found[name] = entry
+
+    for instance, placed in instances.items():
+        child = placed.get("cell")
+        if not isinstance(child, str) or child not in cells:
+            raise HierarchyError(f"no cell {child}, which {cell} places as {instance}")
+        child_body = _mapping(cells[child], f"cell {child}")
+        if child_body.get("instances"):
+            raise HierarchyError(f"cell {child} places cells of its own, which the hand model does not name")
+        pins = placed["pins"]
+        for name, device in _mapping(child_body.get("devices"), f"the devices of {child}").items():
+            entry = dict(_mapping(device, f"device {name} of {child}"))
+            for key in NET_KEYS:
+                if key not in entry:
+                    continue
+                net = entry[key]
+                if not isinstance(net, str):
+                    raise HierarchyError(f"device {name} of {child} has {key} {net!r}, not a net name")
+                if net in pins:
+                    entry[key] = pins[net]
+                    continue
+                entry[key] = hand_name(instance, net)
+                if entry[key] in own or inner.setdefault(entry[key], instance) != instance:
+                    raise HierarchyError(f"{instance}: inner net {net} reads as {entry[key]}, which is a net "
+                                         f"of {cell} or of another instance")
+            if "stack" in entry:
+                entry["stack"] = hand_name(instance, entry["stack"])
+            add(hand_name(instance, name), entry, instance)
+    for name, device in body["devices"].items():
+        add(name, dict(device), cell)
+    return found

@@ -22,7 +22,9 @@ WORK = Path("build/crossings")
 OUT = Path("build/signoff/crossings")
 # the files that the figures depend on, hashed before and after the runs
 INPUTS = ("designs/chargeamp.json", "benches/ac.sp", "benches/loop.sp", "netlist/chargeamp.spice",
-          "netlist/chargeamp_core.spice", "netlist/chargeamp_bias.spice", "alpine/bench/common.py",
+          "netlist/chargeamp_core.spice", "netlist/chargeamp_bias.spice", "netlist/chargeamp_stage1.spice",
+          "netlist/chargeamp_stage2.spice", "netlist/chargeamp_cmfb1.spice", "netlist/chargeamp_cmfb2.spice",
+          "netlist/chargeamp_reset.spice", "netlist/chargeamp_feedback.spice", "alpine/bench/common.py",
           "alpine/bench/ac.py", "alpine/bench/loop.py")
 TRACKED = ("alpine/", "designs/", "netlist/", "benches/")
 

@@ -20,7 +20,7 @@ The picture is generated from `build/gds/inpair.gds` by `make picture`.
 
 ## Sizes
 
-The gm/ID tables size the pair as devices M1 and M2 of the cell `chargeamp_core` in the amplifier's design file. `alpine size-inpair --from FILE` copies their model, finger width, finger count and length into `designs/inpair.json`, adds the four dummies in the same model, width and length, and keeps the cell's own net names. It stops with an error if the file is missing or not JSON, if the core, M1 or M2 is absent, if M1 and M2 differ in size, source or body, if the model is not an NMOS device, if the finger count is not a multiple of the four units, or if the body is not on `vss`.
+The gm/ID tables size the pair as devices M1 and M2 of the amplifier core in the amplifier's design file, where they sit in the core's cell `chargeamp_stage1` and are read through the core's hierarchy. `alpine size-inpair --from FILE` copies their model, finger width, finger count and length into `designs/inpair.json`, adds the four dummies in the same model, width and length, and keeps the cell's own net names. It stops with an error if the file is missing or not JSON, if the core, M1 or M2 is absent, if M1 and M2 differ in size, source or body, if the model is not an NMOS device, if the finger count is not a multiple of the four units, or if the body is not on `vss`.
 
 `make designs` runs it on `designs/chargeamp.json`, which `alpine size` has just written. `tests/cases/chargeamp_pair.json` holds a pair alone at another size (12 fingers at L = 0.5 um) for the layout tests.
 
