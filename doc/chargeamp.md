@@ -31,6 +31,8 @@ The split changes no device and no net of the flat netlist. `tests/test_split.py
 
 The operating point moves by about 0.1 mV, which we read as the solver taking the elements in another order. ngspice also deals out a seed's mismatch draws in element order, so every seeded draw on the split schematic (sign-off's samples, `alpine check` and the draws behind the guard bands) holds other samples of the same circuit than the same seed gave on the flat one. The figures below that name commit 39dbd8a were drawn on the flat netlist.
 
+On the split schematic, sign-off's samples (the signoff run of `.ci/run` on a clean clone of commit c35f5c1) hold every binding row, but the worst pm_dm falls from 63.41 to 57.44 degrees. The worst sample is sample 1 at every corner (57.44, 57.55 and 57.83 degrees at tt, ss and ff), 12.5 degrees below the draw's mean of 69.97 degrees at tt. Its outputs settle 58 mV above `vcm` in the loop bench's op, the largest common-mode error of the 30 samples at tt, and over those 30 samples pm_dm falls as the common-mode error rises, with a correlation coefficient of -0.87 (read from each sample's first `op:` line and its `pm_dm_deg`). The offset of CMFB2, whose sense devices MD1 to MD4 have one finger each, therefore moves pm_dm, and the hand model's spread of the second stage does not hold it. The guard bands were drawn before this was seen.
+
 C_F, R_F, C_M and the reset path sit inside the core, so that the loop benches see the same devices as the closed-loop benches. The schematics (`xschem/`), the netlists (`netlist/`) and the design file `designs/chargeamp.json` are generated; the design file holds every size, every prediction and the tolerance stated for it.
 
 ## Circuit
