@@ -8,8 +8,11 @@ from . import kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 # ngspice only warns when a printed or saved vector does not exist, and prints nothing for it
-FATAL = re.compile(r"(?i)\berror\b|could not find a valid modelname|no such vector|simulation\(s\) aborted|doAnalyses:"
-                   r"|vector \S+ is not available")
+# ngspice only warns when a nodeset, a print or a save names a node or vector that the circuit lacks
+MISSING = re.compile(r"Nodeset on non-existent node - (\S+?),|vector (\S+) is not available|no such (?:node|vector) (\S+)",
+                     re.I)
+FATAL = re.compile(r"(?i)\berror\b|could not find a valid modelname|simulation\(s\) aborted|doAnalyses:|"
+                   + MISSING.pattern)
 
 
 class SpiceError(RuntimeError):

@@ -282,6 +282,6 @@ def test_a_rebuilt_block_is_byte_identical(drawn, tmp_path):
 
 
 def test_the_device_script_names_every_unit_once():
-    text = magic.render(design.load(AMPLIFIER), "designs/chargeamp.json", cell="chargeamp_bias")
+    text = magic.render(magic.block_units(design.load(AMPLIFIER), "chargeamp_bias"), "designs/chargeamp.json")
     names = [line.split()[1] for line in text.splitlines() if line.strip().startswith("unit chargeamp_bias_")]
     assert len(names) == len(set(names)) > 0

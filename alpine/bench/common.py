@@ -18,9 +18,6 @@ GMIN_S = 1e-15
 TOP_PORTS = ("inp", "inn", "outp", "outn", "vcm", "rst", "ibias", "vdd", "vss")
 CORE_PORTS = TOP_PORTS + ("fbp", "fbn", "cm1o", "cm1g", "cm2o", "cm2g")
 FALLBACK = re.compile(r"Transient op (started|finished)", re.I)
-# ngspice only warns when a nodeset or a read names a node or vector that the circuit lacks
-MISSING = re.compile(r"Nodeset on non-existent node - (\S+?),|vector (\S+) is not available|no such (?:node|vector) (\S+)",
-                     re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 OP_LINE = re.compile(rf"^op: vcm=(\S*) outp=(\S*) outn=(\S*) inp=(\S*) inn=(\S*)\s*$", re.M)
 # an op further than this from vcm has left the working state for the one with both outputs at vss
@@ -237,7 +234,7 @@ def no_fallback(text):
 
 def nodes_found(text):
     """Refuse a run in which ngspice could not find a seeded or read node, which it only warns about."""
-    if match := MISSING.search(text):
+    if match := spice.MISSING.search(text):
         node = next(group for group in match.groups() if group)
         raise BenchError(f"ngspice found no node or vector {node}, so a seed or a reading is not in the netlist")
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import design as designs
 from . import strips as strip_maker
 from .common import LayoutError, Sketch, label, layer_index, read_unit, write_gds
-from .vias import point, via_stack
+from .vias import via_at
 
 SUPPLIES = ("vdd", "vss")
 
@@ -66,10 +66,6 @@ def assign_tracks(connections, ports):
 
 
 # BUILD
-
-def _via(bottom, top, x, y, direction="x"):
-    return via_stack(bottom, top, point(x, y), direction)
-
 
 def _units(layout, cell, plans, devices_dir):
     loaded = {name: read_unit(layout, Path(devices_dir) / f"{name}.gds", name, spec["fingers"])
@@ -135,16 +131,16 @@ def build(design_path, cell, devices_dir, out_path):
             if line.net in tracks:
                 x = track_x[line.net]
                 box = db.Box(box.left, box.bottom, x + TRACK_WIDTH // 2, box.top)
-                sketch.extend(_via("met2", "met3", x, box.center().y, {"met2": "x", "met3": "y"}))
+                sketch.extend(via_at("met2", "met3", x, box.center().y, {"met2": "x", "met3": "y"}))
                 reach[line.net].append(box.center().y)
             sketch.add("met2", box)
         if strip.plan.body not in tracks:
             continue
         x = track_x[strip.plan.body]
-        stub_x, stub_y = strip.stub
+        stub_x, stub_y = strip.stub.x, strip.stub.y
         sketch.add("met2", db.Box(stub_x - TRACK_WIDTH // 2, stub_y - TRACK_WIDTH // 2,
                                   x + TRACK_WIDTH // 2, stub_y + TRACK_WIDTH // 2))
-        sketch.extend(_via("met2", "met3", x, stub_y, {"met2": "x", "met3": "y"}))
+        sketch.extend(via_at("met2", "met3", x, stub_y, {"met2": "x", "met3": "y"}))
         reach[strip.plan.body].append(stub_y)
 
     # tracks, each port's run up to its pin near the top edge

@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import design as designs
 from .common import (NMOS, TAP_WIDTH, LayoutError, Sketch, Unit, dummy_straps, dummy_unit, label, layer_index, new_layout, nwell_ring,
                      ptap_ring, span, write_gds)
-from .vias import point, via_stack
+from .vias import via_at
 
 PATTERN = "DABBAD"  # top row; the bottom row is the top row turned by 180 degrees
 NWELL_NET = "vdd"
@@ -101,10 +101,6 @@ def arrange(units):
 
 # ONE ROW AND ITS TRUNKS
 
-def _via(bottom, top, x, y, direction="x"):
-    return via_stack(bottom, top, point(x, y), direction)
-
-
 def _paired_unit(sketch, unit, plan):
     drain_level = plan.levels[unit.role]
     for index, strip in enumerate(unit.strips):
@@ -112,14 +108,14 @@ def _paired_unit(sketch, unit, plan):
         x = strip.center().x
         sketch.add("met1", db.Box(x - STRIP_WIDTH // 2, level - TRUNK_WIDTH // 2,
                                   x + STRIP_WIDTH // 2, strip.bottom + OVERLAP))
-        sketch.extend(_via("met1", "met2", x, level, {"met1": "y", "met2": "x"}))
+        sketch.extend(via_at("met1", "met2", x, level, {"met1": "y", "met2": "x"}))
 
     bar = span(unit.gates)
     sketch.add("met1", bar)
     level = plan.levels[f"gate {unit.role}"]
     x = bar.center().x
     sketch.add("met1", db.Box(x - RISER_WIDTH // 2, bar.top - OVERLAP, x + RISER_WIDTH // 2, level + TRUNK_WIDTH // 2))
-    sketch.extend(_via("met1", "met2", x, level))
+    sketch.extend(via_at("met1", "met2", x, level))
 
 
 def row(plan, nets, units):
@@ -166,7 +162,7 @@ def links(plan):
     for x, top, bottom in lines.values():
         sketch.add("met3", db.Box(x - LINE_WIDTH // 2, bottom - LINE_OVERHANG, x + LINE_WIDTH // 2, top + LINE_OVERHANG))
         for y in (top, bottom):
-            sketch.extend(_via("met2", "met3", x, y, {"met2": "x", "met3": "y"}))
+            sketch.extend(via_at("met2", "met3", x, y, {"met2": "x", "met3": "y"}))
     return sketch, {name: (x, 0) for name, (x, _, _) in lines.items()}
 
 

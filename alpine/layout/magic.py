@@ -54,15 +54,14 @@ def block_units(design, cell):
             for name, spec in strips.unit_specs(cell, plans).items()]
 
 
-def render(design, source, generator=GENERATOR, cell=None):
+def render(made, source, generator=GENERATOR):
     environment = jinja2.Environment(
         loader=jinja2.PackageLoader("alpine.layout", "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
     )
     options = " ".join(f"{key} {value}" for key, value in OPTIONS.items())
     return environment.get_template("devices.tcl.j2").render(
-        generator=generator, source=source, units=block_units(design, cell) if cell else units(design),
-        options=options)
+        generator=generator, source=source, units=made, options=options)
 
 
 def run(script, out_dir, expected):
@@ -101,6 +100,6 @@ def generate(design_path, script_path, out_dir, cell=None):
     script_path = Path(script_path)
     script_path.parent.mkdir(parents=True, exist_ok=True)
     source = Path(design_path).as_posix() + (f", cell {cell}" if cell else "")
-    script_path.write_text(render(design, source, cell=cell))
     made = block_units(design, cell) if cell else units(design)
+    script_path.write_text(render(made, source))
     return run(script_path, out_dir, [unit["name"] for unit in made])

@@ -1,11 +1,11 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from .common import (NMOS, PMOS, TAP_WIDTH, LayoutError, Sketch, Unit, dummy_straps, dummy_unit, ntap_well,
                      ptap_ring, ring_sides, span)
-from .vias import point, via_stack
+from .vias import via_at
 
 DUMMY = "D"
 LETTERS = "ABCEFGHJKLMNPQRSTUVWXYZ"  # D is the dummy
@@ -13,11 +13,6 @@ ROW_CHOICES = (1, 2, 4)
 DUMMY_FINGERS = 1
 # Magic alternates gate contacts above and below a multi-finger unit that is shorter than this
 SHORTEST_MULTI_FINGER_UM = 0.3
-
-# ROW WIDTH ESTIMATE, BEFORE MAGIC HAS DRAWN A UNIT
-FINGER_PITCH_UM = 0.9  # beyond L, for a contacted source or drain
-UNIT_GAP_UM = 0.6
-ROW_TARGET_UM = 32.0
 
 # DIMENSIONS IN NM
 UNIT_GAP = 600
@@ -32,7 +27,11 @@ RISER_WIDTH = 320
 OVERLAP = 200
 RING_CLEARANCE = 800
 NWELL_ENCLOSURE = 500
-LINE_END = 200  # met2 beyond the last via1 pad of a line
+LINE_END = 350  # met2 beyond the centre of a line's last via1
+
+# ROW WIDTH ESTIMATE, BEFORE MAGIC HAS DRAWN A UNIT
+FINGER_PITCH_UM = 0.9  # beyond L, for a contacted source or drain
+ROW_TARGET_UM = 32.0
 
 
 # PLANNING
@@ -174,7 +173,7 @@ def plan_strip(cell, name, devices):
             worst, _ = spread(pattern, groups)
             if worst > 1 + 1e-9:
                 continue
-            width = (len(pattern[0]) - 2) * (fingers * (first["length_um"] + FINGER_PITCH_UM) + UNIT_GAP_UM)
+            width = (len(pattern[0]) - 2) * (fingers * (first["length_um"] + FINGER_PITCH_UM) + UNIT_GAP / 1000)
             over = max(0.0, width - ROW_TARGET_UM)
             candidates.append(((round(worst * fingers, 6), round(over, 6), -fingers, rows), fingers, pattern))
     if not candidates:
@@ -253,19 +252,13 @@ class Strip:
     plan: StripPlan
     sketch: Sketch
     lines: list
-    ring: db.Box  # inner edge of the tap ring
     outline: db.Box  # everything of the strip, wells included
-    stub: tuple = field(default=None)  # (x, y) of the ring's way out on met2
+    stub: db.Point  # the ring's way out on met2
 
     def moved(self, trans):
-        return Strip(self.plan, self.sketch.moved(trans), [Line(line.net, line.box.transformed(trans))
-                                                           for line in self.lines],
-                     self.ring.transformed(trans), self.outline.transformed(trans),
-                     None if self.stub is None else (self.stub[0] + trans.disp.x, self.stub[1] + trans.disp.y))
-
-
-def _via(bottom, top, x, y, direction="x"):
-    return via_stack(bottom, top, point(x, y), direction)
+        return Strip(self.plan, self.sketch.moved(trans),
+                     [Line(line.net, line.box.transformed(trans)) for line in self.lines],
+                     self.outline.transformed(trans), trans * self.stub)
 
 
 def _levels(nets, inner):
@@ -274,10 +267,8 @@ def _levels(nets, inner):
 
 
 def _row(plan, pattern, units):
-    """One row with its gates up and its source and drain lines below, centred on x = 0.
-
-    Returns the sketch and the levels of its lines, source and drain lines from y = CENTRE_SPACE / 2 up,
-    then the row, then the gate lines."""
+    """One row centred on x = 0, with its source and drain lines from y = CENTRE_SPACE / 2 up, then the
+    units, then its gate lines; returns the sketch and the lines."""
     cells = [units["dummy"] if letter == DUMMY else units["unit"] for letter in pattern]
     widths = [unit["diff"].width() for unit in cells]
     total = sum(widths) + UNIT_GAP * (len(cells) - 1)
@@ -319,7 +310,7 @@ def _row(plan, pattern, units):
             centre = strip.center().x
             sketch.add("met1", db.Box(centre - STRIP_WIDTH // 2, level - LINE_WIDTH // 2,
                                       centre + STRIP_WIDTH // 2, strip.bottom + OVERLAP))
-            sketch.extend(_via("met1", "met2", centre, level, {"met1": "y", "met2": "x"}))
+            sketch.extend(via_at("met1", "met2", centre, level, {"met1": "y", "met2": "x"}))
             reach.setdefault(("sd", net), []).append(centre)
 
         bar = span(unit.gates)
@@ -328,7 +319,7 @@ def _row(plan, pattern, units):
         centre = bar.center().x
         sketch.add("met1", db.Box(centre - RISER_WIDTH // 2, bar.top - OVERLAP,
                                   centre + RISER_WIDTH // 2, level + LINE_WIDTH // 2))
-        sketch.extend(_via("met1", "met2", centre, level))
+        sketch.extend(via_at("met1", "met2", centre, level))
         reach.setdefault(("gate", member.nets["g"]), []).append(centre)
 
     # one implant and one threshold marker over the row, because the units' own leave gaps under their spacing rules
@@ -339,8 +330,8 @@ def _row(plan, pattern, units):
     lines = []
     for (kind, net), xs in reach.items():
         level = (levels if kind == "sd" else gate_levels)[net]
-        lines.append(Line(net, db.Box(min(xs) - LINE_END - 150, level - LINE_WIDTH // 2,
-                                      max(xs) + LINE_END + 150, level + LINE_WIDTH // 2)))
+        lines.append(Line(net, db.Box(min(xs) - LINE_END, level - LINE_WIDTH // 2,
+                                      max(xs) + LINE_END, level + LINE_WIDTH // 2)))
     return sketch, lines
 
 
@@ -357,7 +348,7 @@ def _pair(plan, patterns_pair, units):
 
 
 def draw(plan, units, layout):
-    """A strip's rows, lines and tap ring, with the ring's inner edge centred on the origin in x."""
+    """A strip's rows, lines and tap ring, its first row's units centred on x = 0."""
     rows = plan.rows
     pairs = [rows[index:index + 2] for index in range(0, len(rows), 2)]
     sketches = [_pair(plan, pair, units) for pair in pairs]
@@ -390,6 +381,6 @@ def draw(plan, units, layout):
 
     # the ring leaves on met2 from its bottom right corner
     corner = ring_sides(inner, TAP_WIDTH)["bottom"]
-    stub = (corner.right - TAP_WIDTH // 2, corner.center().y)
-    sketch.extend(_via("met1", "met2", *stub))
-    return Strip(plan, sketch, lines, inner, outline, stub)
+    stub = db.Point(corner.right - TAP_WIDTH // 2, corner.center().y)
+    sketch.extend(via_at("met1", "met2", stub.x, stub.y))
+    return Strip(plan, sketch, lines, outline, stub)

@@ -150,3 +150,8 @@ def via_stack(bottom, top, area, direction="x"):
 def point(x, y):
     """A zero-size area, which gives one cut of each level centred on (x, y)."""
     return db.Box(x, y, x, y)
+
+
+def via_at(bottom, top, x, y, direction="x"):
+    """One cut of each level from bottom to top centred on (x, y), with its pads."""
+    return via_stack(bottom, top, point(x, y), direction)

@@ -611,14 +611,18 @@ def strips_of(devices, sets):
     """The design file's strip lists: each set's devices, with a stack's name replaced by its fingers."""
     found = []
     for names in sets:
-        members = [key for name in names for key, entry in devices.items()
-                   if key == name or entry.get("stack") == name]
-        missing = [name for name in names if not any(key == name or devices[key].get("stack") == name
-                                                     for key in members)]
+        members = [key for key, entry in devices.items() if _named(key, entry, names)]
+        named = set(members) | {devices[key].get("stack") for key in members}
+        missing = [name for name in names if name not in named]
         if missing:
             raise SizingError(f"strip {' '.join(names)} names {missing[0]}, which is no device of its cell")
         found.append(members)
     return found
+
+
+def _named(key, entry, names):
+    """Whether names holds a device, or the series stack that it is a finger of."""
+    return key in names or entry.get("stack") in names
 
 
 # FUNCTIONAL CELLS
@@ -654,8 +658,7 @@ def split(core, stack):
     rest = dict(core)
     cells, used, instances = {}, {}, {}
     for cell, (instance, names, ports) in topology.CELLS.items():
-        # a device drawn as a series stack goes with its fingers
-        taken = [key for key, entry in rest.items() if key in names or entry.get("stack") in names]
+        taken = [key for key, entry in rest.items() if _named(key, entry, names)]
         cells[cell] = {"ports": dict(ports), "devices": {key: rest.pop(key) for key in taken}}
         instances[instance] = {"cell": cell, "pins": {port: port for port in ports}}
         used[instance] = set().union(*map(_nets, cells[cell]["devices"].values()))
