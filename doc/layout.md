@@ -44,7 +44,7 @@ A block stacks its strips with NMOS below PMOS, 1.5 um apart, right edges aligne
 | `chargeamp_stage2` | M11/M12 (2, DABBAD), M13/M14 (1, DABABABBABAD) | 31.32 um x 20.71 um | 648.48 um2 | 64.27 fF |
 | `chargeamp_cmfb2` | MD1/MD2 (1, DABD), MD3/MD4 (1, DABD), MD5/MD6 (1, DABD), MD7/MD8 (1, DABD) | 33.67 um x 40.49 um | 1363.1 um2 | 67.47 fF |
 
-The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_fF`, both from the signoff run of `.ci/run` on a clean clone of commit c35f5c1, in which DRC, LVS and extraction passed on all five library cells (`inpair`, `inpair_nf3` and the three blocks). The outlines are the prBoundary that `alpine layout` draws.
+The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_fF`, both from the signoff run of `.ci/run` on a clean clone of commit c35f5c1, in which DRC, LVS and extraction passed on all five library cells (`inpair`, `inpair_nf3` and the three blocks). The outlines are the prBoundary that `alpine layout` drew in that run's build. The code mends of commit 134bf1b left every GDS byte-identical.
 
 ![chargeamp_bias](chargeamp_bias.png)
 
@@ -54,7 +54,7 @@ The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_
 
 ## Cost in CI
 
-Each figure was measured on this machine under `taskset -c 0,1`, as the processor time that the step took.
+Each figure was measured on this machine under `taskset -c 0,1` on the tree committed as c35f5c1, as the processor time that the step took.
 
 | Step | Processor time | Elapsed |
 |---|---|---|
