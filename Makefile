@@ -13,7 +13,7 @@ TEST_CELLS := tests/cases/bin_fingers.json tests/cases/bin_mirror.json
 DESIGNS := designs/inpair.json tests/cases/inpair_nf3.json $(TEST_CELLS)
 CELLS := $(basename $(notdir $(DESIGNS)))
 # cells of the amplifier drawn as blocks of strips
-BLOCKS := chargeamp_bias chargeamp_stage2 chargeamp_cmfb2
+BLOCKS := chargeamp_bias chargeamp_stage1 chargeamp_stage2 chargeamp_cmfb1 chargeamp_cmfb2 chargeamp_reset chargeamp_feedback
 LAYOUTS := $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 GENERATED := designs xschem netlist magic benches
 design_of = $(filter %/$(1).json,$(DESIGNS))
@@ -23,11 +23,17 @@ design_of = $(filter %/$(1).json,$(DESIGNS))
 
 all: build
 	$(SIGNOFF) run $(CONFIG)
+	$(FEEDBACK_CAP)
 
 build: venv tables designs schematics benches layouts
 
 test: build pytest current check-predictions
 	$(SIGNOFF) run $(CONFIG)
+	$(FEEDBACK_CAP)
+
+# the capacitance across C_F in sign-off's extraction of the feedback cell, against the sizer's device runs
+FEEDBACK_CAP = $(ALPINE) feedback-cap build/signoff/chargeamp/netlists/chargeamp_feedback.spice \
+  --design designs/chargeamp.json --work build/feedback_cap
 
 # SET-UP
 venv: $(VENV)/.installed
@@ -104,10 +110,13 @@ build/gds/bin_%.gds: FORCE | designs
 	$(ALPINE) devices $(call design_of,bin_$*) --script magic/bin_$*_devices.tcl --out build/gds/devices/bin_$*
 	$(ALPINE) layout $(call design_of,bin_$*) --devices build/gds/devices/bin_$* --out $@ --placer row
 
-# the amplifier's blocks, each from its cell of the design file
+# the amplifier's blocks, each from its cell of the design file; the first stage places the input pair whole
+arrays_of = $(if $(filter stage1,$(1)),--array inpair designs/inpair.json build/gds/inpair.gds)
+build/gds/chargeamp_stage1.gds: build/gds/inpair.gds
+
 build/gds/chargeamp_%.gds: FORCE | designs
 	$(ALPINE) devices designs/chargeamp.json --cell chargeamp_$* --script magic/chargeamp_$*_devices.tcl --out build/gds/devices/chargeamp_$*
-	$(ALPINE) layout designs/chargeamp.json --cell chargeamp_$* --devices build/gds/devices/chargeamp_$* --out $@
+	$(ALPINE) layout designs/chargeamp.json --cell chargeamp_$* --devices build/gds/devices/chargeamp_$* $(call arrays_of,$*) --out $@
 
 # each drawn cell's picture in doc/, remade on request
 PICTURES := inpair $(BLOCKS)

@@ -52,7 +52,8 @@ def devices(args):
 def layout(args):
     from .layout import blocks, inpair, testcells
     if args.cell:
-        out = blocks.build(Path(args.design), args.cell, Path(args.devices), Path(args.out))
+        arrays = {name: (Path(design), Path(gds)) for name, design, gds in args.array or []}
+        out = blocks.build(Path(args.design), args.cell, Path(args.devices), Path(args.out), arrays)
         print(f"layout of {args.cell} from {args.design} -> {out}")
         return
     placer = {"pair": inpair, "row": testcells}[args.placer]
@@ -131,6 +132,23 @@ def guards(args):
     print(f"bands from seed {args.seed}, {args.samples} samples a corner, predictions.{source} -> {args.out}")
 
 
+def feedback_cap(args):
+    from .model import feedback_cap as extracted
+    sizer = extracted.sizer_figure(Path(args.design))
+    cell = extracted.read(Path(args.netlist), args.cell)
+    figure = extracted.run(cell, Path(args.work))
+    wires = extracted.wiring(cell)
+    result = extracted.compare(figure, sizer)
+    process, temp = extracted.POINT
+    print(f"extracted {args.cell}, fb to in less the plate: {result['extracted'] * 1e15:.4f} fF "
+          f"at {process} {temp} C (run in {args.work})")
+    print(f"of which wiring: {wires * 1e15:.4f} fF, and devices: {(figure - wires) * 1e15:.4f} fF")
+    print(f"sizer at {process} {temp}: {result['sizer'] * 1e15:.4f} fF ({args.design})")
+    print(f"difference: {result['difference'] * 1e15:+.4f} fF")
+    verdict = "a finding for the trim" if result["finding"] else "within"
+    print(f"limit {extracted.FINDING_F * 1e15:g} fF: {verdict}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="alpine")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -180,6 +198,8 @@ def main(argv=None):
     command.add_argument("--placer", choices=("pair", "row"), default="pair",
                          help="common-centroid input pair, or one row of devices in a tap ring")
     command.add_argument("--cell", help="one cell of a multi-cell design, drawn as a block of strips")
+    command.add_argument("--array", nargs=3, action="append", metavar=("NAME", "DESIGN", "GDS"),
+                         help="a cell that the block places whole, with its design file and GDS")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("tables", help="sweep the devices into gm/ID tables")
@@ -245,6 +265,13 @@ def main(argv=None):
     command.add_argument("--out", help="default: benches/NAME.sp")
     command.add_argument("--read", metavar="LOG", help="print the figures of a run's log instead")
     command.set_defaults(run=bench)
+
+    command = commands.add_parser("feedback-cap", help="capacitance that the extracted feedback cell adds across C_F, against the sizer's")
+    command.add_argument("netlist", help="the cell's extracted netlist from sign-off")
+    command.add_argument("--cell", default="chargeamp_feedback")
+    command.add_argument("--design", default="designs/chargeamp.json")
+    command.add_argument("--work", default="build/feedback_cap", help="run folder")
+    command.set_defaults(run=feedback_cap)
 
     args = parser.parse_args(argv)
     try:

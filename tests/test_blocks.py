@@ -241,7 +241,7 @@ def test_every_port_is_one_met3_pin_on_its_own_track(drawn, cell):
 def test_every_finger_and_one_dummy_at_each_row_end_are_drawn(drawn, cell):
     path, out = drawn[1][cell]
     devices = design.cells(design.load(path))[cell]["devices"]
-    _, plans = blocks.plan(design.load(path), cell)
+    _, plans, _ = blocks.plan(design.load(path), cell)
     layout, top = read(out, cell)
     gates = region(layout, top, "poly") & region(layout, top, "diff")
     dummies = sum(2 * len(plan.rows) for plan in plans)
@@ -260,7 +260,7 @@ def test_the_tail_joins_two_strips_on_a_track_of_its_own(drawn):
 
 
 def test_the_long_loads_of_the_example_take_two_rows():
-    _, plans = blocks.plan(design.load(EXAMPLE), "pair_block")
+    _, plans, _ = blocks.plan(design.load(EXAMPLE), "pair_block")
     loads = next(plan for plan in plans if plan.name == "MP1")
     assert (loads.unit_fingers, loads.rows) == (4, ["DABD", "DBAD"])
 

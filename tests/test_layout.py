@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -357,7 +358,7 @@ def test_devices_fail_when_the_generator_changes_a_size(tmp_path, monkeypatch, l
     real = magic.units
 
     def first_at_length(design):
-        return [dict(unit, length=length) for unit in real(design)][:1]
+        return [dict(unit, parameters=re.sub(r"\bl \S+", f"l {length}", unit["parameters"])) for unit in real(design)][:1]
 
     monkeypatch.setattr(magic, "units", first_at_length)
     if kept:

@@ -211,7 +211,8 @@ def flat_core(loaded):
 def test_split_of_the_flat_core_gives_the_design_file(loaded, flat_core):
     cells = sizer.split(flat_core, loaded["sizing"]["variables"]["reset_stack"])
     for name, body in cells.items():
-        written = {key: value for key, value in loaded["cells"][name].items() if key != "strips"}
+        written = {key: value for key, value in loaded["cells"][name].items()
+                   if key not in ("strips", "symmetric", "apart")}
         assert body == written, name
 
 

@@ -36,10 +36,11 @@ def span(boxes):
 
 # DEVICE UNITS
 
-def read_unit(layout, path, name, fingers):
-    """Copy one generated unit into layout and find its diffusion, implant, strips and gate pads."""
+def copy_cell(layout, path, name, missing="device GDS missing", hint=" (run alpine devices first)"):
+    """Copy cell name and everything under it from the GDS at path into layout."""
+    path = Path(path)
     if not path.is_file():
-        raise LayoutError(f"device GDS missing: {path} (run alpine devices first)")
+        raise LayoutError(f"{missing}: {path}{hint}")
     source = db.Layout()
     source.read(str(path))
     cell = source.cell(name)
@@ -47,10 +48,20 @@ def read_unit(layout, path, name, fingers):
         raise LayoutError(f"{path} holds no cell {name}")
     target = layout.create_cell(name)
     target.copy_tree(cell)
+    return target
+
+
+def merged(layout, cell, layer):
+    index = layout.find_layer(*kit.LAYERS[layer])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def read_unit(layout, path, name, fingers):
+    """Copy one generated unit into layout and find its diffusion, implant, strips and gate pads."""
+    target = copy_cell(layout, path, name)
 
     def region(layer):
-        index = source.find_layer(*kit.LAYERS[layer])
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+        return merged(layout, target, layer)
 
     diff = region("diff")
     met1 = region("met1")

@@ -30,28 +30,33 @@ def unit_name(design, device):
     return f"{design['cell']}_{device}"
 
 
+def _transistor(name, model, width, length, fingers):
+    options = " ".join(f"{key} {value}" for key, value in OPTIONS.items())
+    return {"name": name, "model": model,
+            "parameters": f"w {_number(width)} l {_number(length)} nf {fingers} {options}"}
+
+
 def units(design):
     """One generated cell for each device, drawn as one unit of fingers / units fingers."""
-    result = []
-    for name, device in design["devices"].items():
-        result.append({
-            "device": name,
-            "name": unit_name(design, name),
-            "model": device["model"],
-            "width": _number(device["finger_width_um"]),
-            "length": _number(device["length_um"]),
-            "fingers": device["fingers"] // device["units"],
-        })
-    return result
+    return [_transistor(unit_name(design, name), device["model"], device["finger_width_um"], device["length_um"],
+                        device["fingers"] // device["units"])
+            for name, device in design["devices"].items()]
 
 
 def block_units(design, cell):
-    """The units that the strips of one cell of a multi-cell design need."""
+    """The units that the strips of one cell of a multi-cell design need, and its MIM plates."""
     from . import blocks, strips
-    _, plans = blocks.plan(design, cell)
-    return [{"device": name, "name": name, "model": spec["model"], "width": _number(spec["width"]),
-             "length": _number(spec["length"]), "fingers": spec["fingers"]}
+    _, plans, entries = blocks.plan(design, cell)
+    made = [_transistor(name, spec["model"], spec["width"], spec["length"], spec["fingers"])
             for name, spec in strips.unit_specs(cell, plans).items()]
+    for entry in entries:
+        if entry.kind != "plate":
+            continue
+        for device in entry.devices.values():
+            made.append({"name": blocks.plate_unit_name(cell, device), "model": device["model"],
+                         "parameters": f"w {_number(device['width_um'])} l {_number(device['length_um'])} "
+                                       f"nx 1 ny 1"})
+    return made
 
 
 def render(made, source, generator=GENERATOR):
@@ -59,9 +64,7 @@ def render(made, source, generator=GENERATOR):
         loader=jinja2.PackageLoader("alpine.layout", "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
     )
-    options = " ".join(f"{key} {value}" for key, value in OPTIONS.items())
-    return environment.get_template("devices.tcl.j2").render(
-        generator=generator, source=source, units=made, options=options)
+    return environment.get_template("devices.tcl.j2").render(generator=generator, source=source, units=made)
 
 
 def run(script, out_dir, expected):

@@ -56,6 +56,9 @@ class StripPlan:
     body: str
     members: list
     rows: list  # pattern strings, top row first; D is a dummy unit
+    matched: bool = True
+    mirrored: bool = False  # lines of a pair's two nets at mirrored levels, for a two-sided block
+    apart: tuple = ()  # pairs of nets whose lines keep to the two ends of the levels
 
     @property
     def pmos(self):
@@ -146,11 +149,12 @@ def _divisors(number):
     return [value for value in range(number, 0, -1) if number % value == 0]
 
 
-def plan_strip(cell, name, devices):
+def plan_strip(cell, name, devices, matched=True, row_choices=ROW_CHOICES, mirrored=False, apart=()):
     """The unit size, rows and pattern of a strip of devices (name: design entry), checked for a common centroid.
 
     Each choice of unit fingers and rows is scored by how far the centroids lie apart in fingers; the best
-    wins, then the one whose rows overshoot the target width least, then the larger unit, then fewer rows."""
+    wins, then the one whose rows overshoot the target width least, then the larger unit, then fewer rows.
+    An unmatched strip is one row with each device's units side by side and no centroid to keep."""
     _check_set(cell, devices)
     first = next(iter(devices.values()))
     if len(devices) > len(LETTERS):
@@ -163,10 +167,15 @@ def plan_strip(cell, name, devices):
     if first["length_um"] < SHORTEST_MULTI_FINGER_UM:
         common = 1
 
+    if not matched:
+        row = DUMMY + "".join(member.letter * (member.fingers // common) for member in members) + DUMMY
+        return StripPlan(name, first["model"], first["length_um"], first["finger_width_um"], common,
+                         first["b"], members, [row], False, mirrored, tuple(apart))
+
     candidates = []
     for fingers in _divisors(common):
         counts = {member.letter: member.fingers // fingers for member in members}
-        for rows in ROW_CHOICES:
+        for rows in row_choices:
             if any(count % rows for count in counts.values()):
                 continue
             pattern = patterns(counts, rows)
@@ -180,30 +189,75 @@ def plan_strip(cell, name, devices):
         # the single-row pattern at one finger a unit names the device that lies farthest off
         counts = {member.letter: member.fingers for member in members}
         check_pattern(cell, patterns(counts, 1), groups)
-        raise LayoutError(f"{cell}: strip {name} has no pattern with a common centroid")
+        raise LayoutError(f"{cell}: strip {name} has no pattern with a common centroid in "
+                          f"{' or '.join(str(rows) for rows in row_choices)} rows")
     _, fingers, pattern = min(candidates, key=lambda candidate: candidate[0])
     check_pattern(cell, pattern, groups)
     return StripPlan(name, first["model"], first["length_um"], first["finger_width_um"], fingers,
-                     first["b"], members, pattern)
+                     first["b"], members, pattern, True, mirrored, tuple(apart))
+
+
+@dataclass
+class Listed:
+    """One entry of a cell's strip list: a matched strip, an unmatched row, a placed array cell or a plate."""
+    kind: str
+    devices: dict  # name: design entry
+    array: str = ""  # the placed cell of an array
+
+    def __iter__(self):
+        return iter(self.devices)
+
+
+KINDS = ("row", "array", "plate")
+
+
+def _entry(cell, index, entry):
+    """The kind, device names and array cell of one listed entry, refused where garbled."""
+    garbled = LayoutError(f"{cell}: 'strips' must be a list of lists of device names, or of row, array and "
+                          f"plate entries; entry {index + 1} is {entry!r}")
+    if isinstance(entry, list):
+        kind, names, array = "strip", entry, ""
+    elif isinstance(entry, dict) and len([key for key in entry if key in KINDS]) == 1:
+        kind = next(key for key in entry if key in KINDS)
+        if kind == "array":
+            if set(entry) != {"array", "devices"} or not isinstance(entry["array"], str) or not entry["array"]:
+                raise garbled
+            names, array = entry["devices"], entry["array"]
+        else:
+            if set(entry) != {kind}:
+                raise garbled
+            names, array = entry[kind], ""
+    else:
+        raise garbled
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise garbled
+    return kind, names, array
 
 
 def strip_sets(cell, devices, listed):
-    """The transistors of a cell in the strips that the design lists, each list a matched set of device
-    names. Every transistor must stand in exactly one list, and a series stack in one list."""
+    """The devices of a cell in the entries that the design lists. Every transistor must stand in exactly
+    one strip, row or array, every capacitor in a plate entry, and a series stack in one entry."""
     transistors = {name: device for name, device in devices.items() if "finger_width_um" in device}
+    capacitors = {name: device for name, device in devices.items() if name not in transistors}
     if not transistors:
         raise LayoutError(f"{cell}: no transistors to place")
-    if not isinstance(listed, list) or not all(isinstance(names, list) and names for names in listed):
-        raise LayoutError(f"{cell}: 'strips' must be a list of lists of device names")
+    if not isinstance(listed, list):
+        raise LayoutError(f"{cell}: 'strips' must be a list of lists of device names, or of row, array and "
+                          f"plate entries")
     seen = {}
-    for index, names in enumerate(listed):
+    found = []
+    for index, entry in enumerate(listed):
+        kind, names, array = _entry(cell, index, entry)
+        allowed = capacitors if kind == "plate" else transistors
+        what = "capacitor" if kind == "plate" else "transistor"
         for name in names:
-            if name not in transistors:
-                raise LayoutError(f"{cell}: strip {index + 1} lists {name!r}, which is no transistor of the cell")
+            if name not in allowed:
+                raise LayoutError(f"{cell}: strip {index + 1} lists {name!r}, which is no {what} of the cell")
             if name in seen:
                 raise LayoutError(f"{cell}: device {name} stands in strips {seen[name] + 1} and {index + 1}")
             seen[name] = index
-    missing = [name for name in transistors if name not in seen]
+        found.append(Listed(kind, {name: devices[name] for name in names}, array))
+    missing = [name for name in devices if name not in seen]
     if missing:
         raise LayoutError(f"{cell}: device {missing[0]} stands in no strip")
     stacks = {}
@@ -213,12 +267,21 @@ def strip_sets(cell, devices, listed):
     for stack, indices in stacks.items():
         if len(indices) > 1:
             raise LayoutError(f"{cell}: the devices of stack {stack} stand in more than one strip")
-    return [{name: transistors[name] for name in names} for names in listed]
+    return found
 
 
-def plan_cell(cell, devices, listed):
-    """Every strip of a cell's transistors, named after their first device."""
-    return [plan_strip(cell, next(iter(group)), group) for group in strip_sets(cell, devices, listed)]
+def plan_cell(cell, devices, listed, row_choices=None, mirrored=False, apart=()):
+    """Every strip and row of a cell's transistors, named after their first device; row_choices, where
+    given, maps a strip's name to the row counts that it may take."""
+    row_choices = row_choices or {}
+    plans = []
+    for entry in strip_sets(cell, devices, listed):
+        if entry.kind not in ("strip", "row"):
+            continue
+        name = next(iter(entry))
+        plans.append(plan_strip(cell, name, entry.devices, matched=entry.kind == "strip",
+                                row_choices=row_choices.get(name, ROW_CHOICES), mirrored=mirrored, apart=apart))
+    return plans
 
 
 # UNITS
@@ -253,12 +316,13 @@ class Strip:
     sketch: Sketch
     lines: list
     outline: db.Box  # everything of the strip, wells included
-    stub: db.Point  # the ring's way out on met2
+    stub: db.Point  # the ring's way out on met2, at its bottom right corner
+    stub_left: db.Point  # and at its bottom left corner, for a block with a channel on each side
 
     def moved(self, trans):
         return Strip(self.plan, self.sketch.moved(trans),
                      [Line(line.net, line.box.transformed(trans)) for line in self.lines],
-                     self.outline.transformed(trans), trans * self.stub)
+                     self.outline.transformed(trans), trans * self.stub, trans * self.stub_left)
 
 
 def _levels(nets, inner):
@@ -266,9 +330,26 @@ def _levels(nets, inner):
     return {net: inner + index * step for index, net in enumerate(nets)}
 
 
-def _row(plan, pattern, units):
+def level_order(plan, nets):
+    """The line levels of a row from the innermost out. A mirrored strip puts the p net of each pair
+    first, the nets of both sides in the middle and the n nets last in mirrored order, so that a turned
+    row swaps the two sides' places exactly. Nets kept apart take the two ends."""
+    nets = list(nets)
+    if plan.mirrored:
+        present = set(nets)
+        sided = [net for net in nets if net.endswith("p") and net[:-1] + "n" in present]
+        partners = [net[:-1] + "n" for net in sided]
+        nets = sided + [net for net in nets if net not in sided and net not in partners] + partners[::-1]
+    for first, last in plan.apart:
+        if first in nets and last in nets:
+            nets = [first] + [net for net in nets if net not in (first, last)] + [last]
+    return nets
+
+
+def _row(plan, pattern, units, turned=False):
     """One row centred on x = 0, with its source and drain lines from y = CENTRE_SPACE / 2 up, then the
-    units, then its gate lines; returns the sketch and the lines."""
+    units, then its gate lines; returns the sketch and the lines. A turned row takes its lines in the
+    opposite order, so that over a pair of rows every net's risers add up to the same length."""
     cells = [units["dummy"] if letter == DUMMY else units["unit"] for letter in pattern]
     widths = [unit["diff"].width() for unit in cells]
     total = sum(widths) + UNIT_GAP * (len(cells) - 1)
@@ -276,12 +357,17 @@ def _row(plan, pattern, units):
     left -= left % 5
 
     members = [plan.member(letter) for letter in dict.fromkeys(pattern) if letter != DUMMY]
-    terminal_nets = list(dict.fromkeys(net for member in members for net in (member.nets["s"], member.nets["d"])))
+    terminal_nets = level_order(plan, dict.fromkeys(net for member in members
+                                                    for net in (member.nets["s"], member.nets["d"])))
+    if turned:
+        terminal_nets.reverse()
     levels = _levels(terminal_nets, CENTRE_SPACE // 2 + LINE_WIDTH // 2)
     diff_bottom = max(levels.values()) + LINE_WIDTH // 2 + LINE_TO_DIFF
     unit_shapes = units["unit"]
     gate_top = diff_bottom - unit_shapes["diff"].bottom + max(box.top for box in unit_shapes["gates"])
     gate_nets = list(dict.fromkeys(member.nets["g"] for member in members))
+    if turned:
+        gate_nets.reverse()
     gate_levels = _levels(gate_nets, gate_top + GATE_TO_LINE + LINE_WIDTH // 2)
 
     sketch = Sketch()
@@ -341,7 +427,7 @@ def _pair(plan, patterns_pair, units):
     if len(patterns_pair) == 1:
         return top, top_lines
     turn = db.Trans(db.Trans.R180)
-    bottom, bottom_lines = _row(plan, patterns_pair[1][::-1], units)
+    bottom, bottom_lines = _row(plan, patterns_pair[1][::-1], units, turned=True)
     bottom = bottom.moved(turn)
     bottom_lines = [Line(line.net, line.box.transformed(turn)) for line in bottom_lines]
     return Sketch(top.shapes + bottom.shapes, top.units + bottom.units), top_lines + bottom_lines
@@ -379,8 +465,9 @@ def draw(plan, units, layout):
     if plan.pmos:
         outline = outline.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
 
-    # the ring leaves on met2 from its bottom right corner
+    # the ring leaves on met2 from its bottom corners
     corner = ring_sides(inner, TAP_WIDTH)["bottom"]
     stub = db.Point(corner.right - TAP_WIDTH // 2, corner.center().y)
+    stub_left = db.Point(corner.left + TAP_WIDTH // 2, corner.center().y)
     sketch.extend(via_at("met1", "met2", stub.x, stub.y))
-    return Strip(plan, sketch, lines, outline, stub)
+    return Strip(plan, sketch, lines, outline, stub, stub_left)

@@ -21,7 +21,9 @@ xf2 in mid mid mid sky130_fd_pr__pfet_01v8 L={rf_length} W={width} nf=1 ad={area
 * the reset stack's two end fingers, off, with the n-well on the output
 xr1 stack rg out out sky130_fd_pr__pfet_01v8 L={stack_length} W={width} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}
 xr2 in rg stack out sky130_fd_pr__pfet_01v8 L={stack_length} W={width} nf=1 ad={area} as={area} pd={perimeter} ps={perimeter}
-.control
+"""
+# the current into the input at AC ground, over the output's AC volt, read as a capacitance
+CONTROL = """.control
 set num_threads=1
 ac lin 1 {frequency} {frequency}
 let feedback_capacitance = imag(i(vin)) / (2 * pi * {frequency})
@@ -29,6 +31,7 @@ print feedback_capacitance
 .endc
 .end
 """
+DECK += CONTROL
 
 
 class ParasiticError(RuntimeError):

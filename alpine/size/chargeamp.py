@@ -604,19 +604,31 @@ def cells_of(sizes):
     }
     for cell, sets in topology.STRIPS.items():
         cells[cell]["strips"] = strips_of(cells[cell]["devices"], sets)
+        if cell in topology.SYMMETRIC:
+            cells[cell]["symmetric"] = True
+        if cell in topology.APART:
+            cells[cell]["apart"] = [list(pair) for pair in topology.APART[cell]]
     return cells
 
 
 def strips_of(devices, sets):
-    """The design file's strip lists: each set's devices, with a stack's name replaced by its fingers."""
+    """The design file's strip lists: each set's devices, with a stack's name replaced by its fingers. A set
+    given as a mapping (a row, an array or a plate) keeps its keys, with its devices listed the same way."""
     found = []
-    for names in sets:
-        members = [key for key, entry in devices.items() if _named(key, entry, names)]
+    for entry in sets:
+        names = entry if not isinstance(entry, dict) else entry.get("devices") or next(
+            value for key, value in entry.items() if key in ("row", "plate"))
+        members = [key for key, device in devices.items() if _named(key, device, names)]
         named = set(members) | {devices[key].get("stack") for key in members}
         missing = [name for name in names if name not in named]
         if missing:
             raise SizingError(f"strip {' '.join(names)} names {missing[0]}, which is no device of its cell")
-        found.append(members)
+        if not isinstance(entry, dict):
+            found.append(members)
+        elif "array" in entry:
+            found.append({"array": entry["array"], "devices": members})
+        else:
+            found.append({key: members for key in entry})
     return found
 
 

@@ -133,13 +133,24 @@ CELLS = {
                         {"rst": "in", "vcm": "in", "ibias": "in", "su": "out", "rr": "out", "rg": "out",
                          "vdd": "inout", "vss": "inout"}),
 }
-# matched sets of the drawn cells, each one strip of the layout; a series stack is named by its stack
+# matched sets of the drawn cells, each one strip of the layout; a series stack is named by its stack.
+# A row holds unmatched devices side by side, an array places a cell of its own whole, a plate is a MIM cap.
 STRIPS = {
     "chargeamp_bias": (("MB1", "MB2", "MB4"), ("MB3", "MB6", "MR2"), ("MB5",), ("MB7",), ("MR1",)),
+    "chargeamp_stage1": (("M9", "M10"), ("M7", "M8"), ("M0",), ("M1S", "M2S"), {"array": "inpair", "devices": ("M1", "M2")},
+                         ("M5", "M6"), ("M3", "M4")),
     "chargeamp_stage2": (("M11", "M12"), ("M13", "M14")),
+    "chargeamp_cmfb1": (("MC1", "MC2"), ("MC3", "MC4"), ("MC5", "MC6"), ("MC7", "MC8")),
     # one finger each, so the two pairs of the cross-coupled sense take a strip each
     "chargeamp_cmfb2": (("MD1", "MD2"), ("MD3", "MD4"), ("MD5", "MD6"), ("MD7", "MD8")),
+    "chargeamp_reset": ({"row": ("MS1", "MS3", "MI2", "MRE", "MRG")}, ("MRT", "MRT2"), ("MRS",),
+                        {"row": ("MS2", "MI1")}, ("MRQ",), {"row": ("MRQ2", "MRU")}),
+    "chargeamp_feedback": (("MF1", "MF2"), {"row": ("MRR", "MRD")}, {"plate": ("CF",)}),
 }
+# cells drawn about a vertical axis, with a channel on each side
+SYMMETRIC = ("chargeamp_stage1",)
+# nets whose lines and tracks keep to opposite ends, because the capacitance between them adds to C_F
+APART = {"chargeamp_feedback": (("fb", "in"),)}
 # C_F, R_F, the reset stack and its replica of one side: one cell, placed once a side. Inside it, devices and
 # inner nets carry no side letter, and the hand model's names put the side's letter before the trailing digits
 # (MF1 of XFBP is MFP1).
