@@ -279,3 +279,55 @@ The sizing flow's rule for guard bands (the plan's Sizing flow, step 6) was refi
      - minor
      - The scale covers it for now; the per-branch currents of a draw are to find it.
      - Open.
+
+Fifth round: blocks of the signal path
+--------------------------------------
+
+The layout choices for the first stage, CMFB1, reset and feedback blocks (the two-sided first stage, unmatched rows, the input pair placed whole, the feedback cell's plate, its nets kept apart and its two placements in the core) were reviewed by one fresh reviewer who saw only the requirements, the plan and the choices as stated, with the extracted figures of those blocks. The review was held after the blocks were drawn and had passed sign-off's DRC, LVS and extraction, not before. The reviewer read no layout code and no GDS. It ran Magic on the bare ``cap_mim_m3_1`` gencell and on plain metal squares, ngspice with the kit's n-well diode, and hand arithmetic from the design file. Its findings and what answered them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - About 2.2 fF of the 3.86 fF of extracted wiring between ``fb`` and ``in`` is an extraction artefact. Magic's rules do not let the capm plate shield the met4 contact from the met3 bottom plate: a plain met4 square of the contact's size over the same met3 with no capm extracts 2.19 fF. A trim that chases the extracted 5.71 fF would set the plate near 44.1 fF and the gain at ff near 67.77 dB in silicon, over the row, while the extracted benches read about 67.3 dB. The C_M plates carry the same artefact, about 0.25 pF each.
+     - serious
+     - The trim figure leaves out the plate's own ``fb``-to-``in`` coupling, taken from an extraction of the bare gencell at the same size. Whether sign-off's extracted netlist is corrected the same way is decided with the trim.
+     - Partly. "Amplifier layout", Feedback capacitance, states the artefact beside the figures, and our own Magic run of the plain square reproduced 2.1882 fF. The trim and its correction belong to the next issue.
+   * - 31
+     - A trim window of 49.2 fF to 50.5 fF admits 49.2 fF, which gives 67.51 dB to 67.52 dB of ideal gain at ff.
+     - minor
+     - The window of the third round, 49.4 fF to 50.5 fF, holds.
+     - Not yet: the window test comes with the trim in the next issue.
+   * - 32
+     - With XFBP right of the axis, its ``in`` pin is on the far side of the core from ``inn``, so both inputs cross the core, cross each other at the axis and pass the other cell's output.
+     - minor
+     - Each feedback cell sits on the half of the input it feeds (XFBN right as drawn, XFBP mirrored left), so the low-impedance outputs cross instead.
+     - ``alpine/layout/core.py`` places them so, and ``tests/test_signal_blocks.py`` checks that the two placements' pins are mirror images and that each ``in`` pin is the outermost. The differential check of the crossings comes with the core's extraction.
+   * - 33
+     - Every pin is at a block's top edge, while CMFB1 and the bias block sit under the first stage, so about eight nets would detour past its 144 um.
+     - minor
+     - Pins at the edge that faces the partner block.
+     - Not yet: listed in "Amplifier layout", Open points, for the core.
+   * - 34
+     - The input pair's met4 exits run across the first stage, so the core's horizontal met4 cannot pass that band.
+     - minor
+     - The core treats the band as a met4 blockage.
+     - Not yet: listed in "Amplifier layout", Open points.
+   * - 35
+     - Stage1, both feedback cells and both C_M plates already take about 22300 um2 before the other blocks and the wiring.
+     - minor
+     - Estimate the core's outline before assembly.
+     - The seven blocks add up to 25284 um2 ("Amplifier layout", Blocks drawn), against the area row's 50000 um2. The core's outline comes with the next issue.
+   * - 36
+     - The rf n-well leaks to the substrate through a diode that no netlist holds. For a 50 um2 island the reviewer's ngspice run gives 6.2e-13 A at 85 C and puts the input about 26 mV below the output, with no row failing.
+     - minor
+     - Keep the rf island small and note the limit.
+     - Listed in "Amplifier layout", Open points. Not simulated on the amplifier.
+
+The reviewer found the symmetry scheme of the first stage sound (the pairs' wiring agrees within 0.17 fF, and a remaining fF of unmatched supply coupling costs far less than the PSRR row), as well as the wiring that the first stage adds at ``fp`` (about 0.26 degrees of margin by hand), the pair's rings, the sense pairs of CMFB1 in their own tail wells, the unmatched rows of the reset block, and the wells and plate sense of the feedback cell.

@@ -251,7 +251,7 @@ def test_every_finger_and_one_dummy_at_each_row_end_are_drawn(drawn, cell):
 def test_the_tail_joins_two_strips_on_a_track_of_its_own(drawn):
     root, _ = drawn
     layout = db.Layout()
-    ports, placed = blocks.draw_strips(design.load(EXAMPLE), "pair_block", root / "devices" / "pair_block", layout)
+    ports, placed = blocks.draw_parts(design.load(EXAMPLE), "pair_block", root / "devices" / "pair_block", layout)
     connections = blocks.connections_of(placed)
     assert len(set(connections["tail"])) == 2
     tracks = blocks.assign_tracks(connections, ports)

@@ -240,16 +240,18 @@ def test_the_feedback_cell_holds_one_square_plate_at_the_sizer_size(drawn):
 def test_the_two_feedback_placements_are_mirror_images(drawn):
     points, outline = core.terminals(drawn[2]["chargeamp_feedback"], "chargeamp_feedback")
     places = core.feedback_placements(outline)
-    right, left = (core.placed(points, places[name]) for name in ("XFBP", "XFBN"))
+    right, left = (core.placed(points, places[name]) for name in ("XFBN", "XFBP"))
     assert core.mirror_faults(right, left) == []
     assert all(point.x > 0 for point in right.values()) and all(point.x < 0 for point in left.values())
-    assert (outline.transformed(places["XFBP"]).left, outline.transformed(places["XFBN"]).right) == (
+    assert (outline.transformed(places["XFBN"]).left, outline.transformed(places["XFBP"]).right) == (
         core.AXIS_GAP // 2, -core.AXIS_GAP // 2)
+    # each cell's input pin lies on the half of the input that it feeds, farthest from the axis
+    assert right["in"].x == max(point.x for point in right.values())
 
 
 def test_a_copy_that_is_only_moved_is_not_a_mirror_image(drawn):
     points, outline = core.terminals(drawn[2]["chargeamp_feedback"], "chargeamp_feedback")
-    right = core.placed(points, core.feedback_placements(outline)["XFBP"])
+    right = core.placed(points, core.feedback_placements(outline)["XFBN"])
     moved = core.placed(points, db.Trans(-outline.right - core.AXIS_GAP // 2, 0))
     assert core.mirror_faults(right, moved)
     assert core.mirror_faults(moved, right)
@@ -262,13 +264,15 @@ def test_a_terminal_on_one_side_only_is_a_fault():
     assert core.mirror_faults(left, right) == ["in only on the left"]
 
 
-def test_terminals_of_a_missing_or_garbled_file_fail(tmp_path):
-    with pytest.raises(LayoutError, match="no GDS"):
+def test_terminals_of_a_missing_or_garbled_file_fail(drawn, tmp_path):
+    with pytest.raises(LayoutError, match="no such file"):
         core.terminals(tmp_path / "none.gds", "chargeamp_feedback")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout")
-    with pytest.raises(Exception):
+    with pytest.raises(LayoutError, match="is not a GDS file"):
         core.terminals(garbled, "chargeamp_feedback")
+    with pytest.raises(LayoutError, match="has no cell chargeamp_feedbak"):
+        core.terminals(drawn[2]["chargeamp_feedback"], "chargeamp_feedbak")
 
 
 # ARRAYS AND PLATES REFUSED
@@ -321,3 +325,16 @@ def test_strips_of_the_symmetric_first_stage_that_hold_a_pair_take_even_rows():
         if nets & {"fp", "fn", "o1p", "o1n", "sp", "sn"}:
             assert len(plan.rows) in (2, 4), plan.name
         assert plan.mirrored
+
+
+@pytest.mark.parametrize("names, message", [(["fb", "fb"], "pin fb stands twice"), ([], "no met3 pins")])
+def test_terminals_named_twice_or_not_at_all_fail(tmp_path, names, message):
+    layout = db.Layout()
+    top = layout.create_cell("chargeamp_feedback")
+    top.shapes(layout.layer(*kit.LAYERS["met1"])).insert(db.Box(0, 0, 100, 100))
+    for index, name in enumerate(names):
+        top.shapes(layout.layer(*kit.LAYERS["met3_label"])).insert(db.Text(name, db.Trans(index * 10, 0)))
+    path = tmp_path / "pins.gds"
+    layout.write(str(path))
+    with pytest.raises(LayoutError, match=message):
+        core.terminals(path, "chargeamp_feedback")

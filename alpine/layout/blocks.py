@@ -339,12 +339,6 @@ def draw_parts(design, cell, devices_dir, layout, arrays=None):
     return ports, stack(parts, centred=two_sided)
 
 
-def draw_strips(design, cell, devices_dir, layout):
-    """The ports of a strips-only cell and its strips, drawn and stacked in layout."""
-    ports, parts = draw_parts(design, cell, devices_dir, layout)
-    return ports, parts
-
-
 def stack(parts, centred=False):
     """The parts in a column, NMOS strips at the bottom, then arrays, PMOS strips and plates, otherwise in
     design order from the bottom. A one-sided block aligns their right edges at x = 0 so that every line

@@ -1,31 +1,26 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from .. import kit
+from ..verify import guardring
 from .common import LayoutError
 
 AXIS_GAP = 2000  # nm between the two feedback cells at the core's axis
-FEEDBACK_SIDES = {"XFBP": "right", "XFBN": "left"}  # each side's output on its own half
 
 
 def feedback_placements(outline, gap=AXIS_GAP):
-    """The two placements of the feedback cell: XFBP right of the axis as drawn, XFBN left of it,
-    mirrored about the axis at x = 0."""
+    """The two placements of the feedback cell, each on the half of the input that it feeds, so that the
+    outputs rather than the inputs cross the axis: XFBN (in = inp) right of the axis as drawn, XFBP
+    (in = inn) left of it, mirrored about the axis at x = 0."""
     shift = gap // 2 - outline.left
-    return {"XFBP": db.Trans(shift, 0), "XFBN": db.Trans(db.Trans.M90, -shift, 0)}
+    return {"XFBN": db.Trans(shift, 0), "XFBP": db.Trans(db.Trans.M90, -shift, 0)}
 
 
 def terminals(path, cell_name):
     """{name: point} of a cell's met3 pins, refused where a name stands twice or none is found."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"no GDS at {path}")
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LayoutError(f"{path} holds no cell {cell_name}")
+    try:
+        layout, cell = guardring.load(path, cell_name)
+    except guardring.InputError as error:
+        raise LayoutError(str(error)) from None
     index = layout.find_layer(*kit.LAYERS["met3_label"])
     found = {}
     for shape in ([] if index is None else cell.shapes(index).each(db.Shapes.STexts)):

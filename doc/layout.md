@@ -1,16 +1,18 @@
 # Amplifier layout
 
-The amplifier's core is drawn as functional cells, each a cell of the schematic (see "Charge amplifier at transistor level") and a block of the layout. Every block is a column of strips with a routing channel of vertical met3 tracks on its right. A strip holds one matched set of transistors with its own tap ring. The core will place the blocks about a vertical axis and join them on met3 and met4.
+The amplifier's core is drawn as functional cells, each a cell of the schematic (see "Charge amplifier at transistor level") and a block of the layout. Every block is a column of strips with a routing channel of vertical met3 tracks on its right, or on both sides for the first stage. A strip holds one matched set of transistors with its own tap ring. The core will place the blocks about a vertical axis and join them on met3 and met4.
 
-Three blocks are drawn and signed off so far: `chargeamp_bias`, `chargeamp_stage2` and `chargeamp_cmfb2`. Each is a `[library]` cell of `signoff/chargeamp.toml`, and sign-off runs the kit's KLayout deck and Magic's full rules, LVS and extraction on it beside `inpair`.
+All seven blocks of the core are drawn and signed off. Each is a `[library]` cell of `signoff/chargeamp.toml`, and sign-off runs the kit's KLayout deck and Magic's full rules, LVS and extraction on it beside `inpair` and `inpair_nf3`.
 
-| Cell | Layout | Wells |
+| Cell | Layout | Wells and their nets |
 |---|---|---|
 | `chargeamp_bias` | block, signed off | one n-well on `vdd` for each PMOS strip |
+| `chargeamp_stage1` | two-sided block with `inpair` at its centre, signed off | M3/M4 and M5/M6 each in an n-well on `vdd`, and the pair's own n-well ring on `vdd` |
 | `chargeamp_stage2` | block, signed off | M13, M14 in an n-well on `vdd` |
+| `chargeamp_cmfb1` | block, signed off | MC1/MC2 in an n-well on `t1a`, MC3/MC4 on `t1b`, MC5/MC6 on `vdd` |
 | `chargeamp_cmfb2` | block, signed off | MD7, MD8 in an n-well on `vdd` |
-| `chargeamp_stage1` | `inpair` only | |
-| `chargeamp_cmfb1`, `chargeamp_reset`, `chargeamp_feedback` | not drawn yet | |
+| `chargeamp_reset` | block, signed off | one n-well on `vdd` for each PMOS strip or row |
+| `chargeamp_feedback` | block with the C_F plate, signed off | MF1/MF2 in an n-well on `rf`, the replica and reset stack in an n-well on `fb` |
 | `chargeamp_core`, `chargeamp` | not drawn yet | |
 
 ## Strips
@@ -22,52 +24,98 @@ A strip is built from two Magic units: a `gencell` of the strip's model and L wi
 - The chosen pattern puts the devices' centroids closest together, counted in fingers. Ties go to the rows that overshoot a width of 32 um least, then to the larger unit, then to fewer rows.
 - A pattern whose centroids lie more than one unit pitch apart in either direction is refused, with the device that lies farthest from the strip's centre named.
 - Below L = 0.3 um the unit has one finger, because Magic would otherwise alternate the gate contacts above and below the diffusion.
+- Devices that need no matching (the reset block's switches, its inverter and the feedback cell's replica and stack) may share an unmatched row instead: one row, each device's units side by side, a dummy at each end and no centroid to keep.
 
-Sources and drains leave each unit on met1 and land through via1 on one met2 line a net, below the row. Each unit's gate pads are joined on met1 and rise to one met2 line a gate net, above the row. In a pair of rows the second row's lines face the first row's, so each row keeps lines of its own. An NMOS strip sits in a p-tap ring on `vss`. A PMOS strip sits in one n-well that also holds its n-tap ring, on the strip's body net. The ring leaves the strip on met2 from its bottom right corner.
+Sources and drains leave each unit on met1 and land through via1 on one met2 line a net, below the row. Each unit's gate pads are joined on met1 and rise to one met2 line a gate net, above the row. In a pair of rows the second row's lines face the first row's, so each row keeps lines of its own, and the second row takes its line levels in the opposite order, so that over the pair every net's risers add up to the same length. An NMOS strip sits in a p-tap ring on `vss`. A PMOS strip sits in one n-well that also holds its n-tap ring, on the strip's body net. The ring leaves the strip on met2 from its bottom right corner.
 
 ## Blocks
 
-A block stacks its strips with NMOS below PMOS, 1.5 um apart, right edges aligned, so that every line is short on its way to the channel.
+A block stacks its parts in a column: NMOS strips at the bottom, then an array cell placed whole, PMOS strips and MIM plates, otherwise in the order that the design lists them, 1.5 um apart. A one-sided block aligns their right edges with a channel on the right, so that every line is short on its way to it.
 
 - The channel holds one met3 track for each net that is a port of the cell or reaches the channel more than once (two strips, two rows, or a gate and a drain). Each line of such a net runs on to its track and meets it through one via2. A net with a single line stays inside its strip.
 - Signal nets come first in the channel, sorted so that the two nets of a pair (`outp`, `outn`) lie side by side, and the supplies last.
 - A port's track runs to the top edge, where its met3 pin and label sit.
 - `vdd` and `vss` are the met1 rings of the strips, joined by their tracks.
+- Two nets that a cell keeps apart (`fb` and `in` of the feedback cell, because the capacitance between them adds to C_F) take the two ends of the line levels in every strip and the first and last signal tracks of the channel.
+- A MIM plate is Magic's `cap_mim_m3_1` cell at the design's size. Its bottom plate leaves on met4 from its contact strip on the right, and its top plate rises 1.2 um above the plate on met4 before it turns to its track, so no wiring crosses the plate.
 
-`make layouts` writes each block's Magic script to `magic/CELL_devices.tcl` and the GDS to `build/gds/CELL.gds`. `make picture` makes the pictures below from those files.
+### The two-sided first stage
+
+`chargeamp_stage1` is drawn about a vertical axis with a channel on each side. Every part sits on the axis. The nets of each pair (`fp`/`fn`, `o1p`/`o1n`, `sp`/`sn`, `inp`/`inn`) take tracks at the same distance from the axis, the p net on the right, because the pair's M1 (`inp`) lies right of its axis. Every other net has a track at its place on both sides, with a pin on each, and the two tracks are joined through the strips' lines.
+
+- Every strip that carries a pair's net has two or four rows. Its line levels hold the p nets at one end, the shared nets in the middle and the n nets mirrored at the other end, so that the turned row gives each side the other's place.
+- Every line spans the strip's widest line on both sides of the axis before it runs to its channel, so the two lines of a pair are mirror images. A pair's two tracks span the same height.
+- `inpair` is placed whole at the centre, with its p-tap and n-well rings (see "Input pair"). Its ports are met3 lines inside the rings. They leave on met4 through one via3 each: the drains at the pair's centre line, the gates 1 um above it toward their own sides, and the tail 1 um below it to both channels. Its rings reach the `vss` and `vdd` tracks on met2 lines along their top sides.
+- M1S and M2S share the tail as a matched strip of their own in a p-tap ring, below the pair, with M0 below them.
+
+Sign-off's extraction gives the two nets of each pair the same wiring capacitance within 0.6 %: `fp` 131.11 fF and `fn` 131.14 fF, `o1p` 64.24 fF and `o1n` 64.34 fF, `sp` 30.88 fF and `sn` 30.93 fF, `inp` 30.06 fF and `inn` 30.23 fF. Each is the sum of the net's capacitors in `build/signoff/chargeamp/netlists/chargeamp_stage1.spice` of the signoff run of `.ci/run` on a clean clone of commit 5a7f351. Before the levels were mirrored, a scratch sign-off run of an uncommitted trial of the block read `fp` 136.33 fF against `fn` 131.02 fF. The guard-ring rule, run on the `inpair` cell inside the block's GDS, passes (`tests/test_signal_blocks.py`).
+
+`make layouts` writes each block's Magic script to `magic/CELL_devices.tcl` and the GDS to `build/gds/CELL.gds`. The first stage also reads `build/gds/inpair.gds` and `designs/inpair.json`, and refuses an `inpair` whose M1 and M2 differ from its own in model, L, W or fingers. `make picture` makes the pictures below from those files.
 
 ## Blocks drawn
 
 | Cell | Strips (unit fingers, pattern) | Outline | Area | Wiring capacitance |
 |---|---|---|---|---|
 | `chargeamp_bias` | MB1/MB2/MB4 (1, DABCCBAD), MB7 stack of 5 (1, DABCEFD), MR1 (1, DAD), MB3/MB6/MR2 (3, DABCBAD), MB5 (1, DAD) | 64.32 um x 50.80 um | 3267.5 um2 | 197.96 fF |
+| `chargeamp_stage1` | M9/M10 (2, DABD/DBAD), M7/M8 (2, DABD/DBAD), M0 (4, DAD in 4 rows), M1S/M2S (4, DABD/DBAD), `inpair`, M5/M6 (4, DABD/DBAD in 4 rows), M3/M4 (9, DABD/DBAD in 4 rows) | 87.32 um x 144.46 um | 12614.2 um2 | 1085.99 fF |
 | `chargeamp_stage2` | M11/M12 (2, DABBAD), M13/M14 (1, DABABABBABAD) | 31.32 um x 20.71 um | 648.48 um2 | 64.27 fF |
+| `chargeamp_cmfb1` | MC1/MC2 (4, DABD/DBAD), MC3/MC4 (4, DABD/DBAD), MC5/MC6 (3, DABD/DBAD in 4 rows), MC7/MC8 (2, DABD/DBAD) | 40.14 um x 76.58 um | 3073.9 um2 | 358.80 fF |
 | `chargeamp_cmfb2` | MD1/MD2 (1, DABD), MD3/MD4 (1, DABD), MD5/MD6 (1, DABD), MD7/MD8 (1, DABD) | 33.67 um x 40.49 um | 1363.1 um2 | 67.47 fF |
+| `chargeamp_reset` | row MS1, MS3, MI2, MRE, MRG (1, DABCEFD), MRT/MRT2 (1, DABD), MRS (1, DAD), row MS2, MI1 (1, DABD), MRQ (16, DAD), row MRQ2, MRU (1, DABD) | 37.58 um x 62.98 um | 2366.6 um2 | 184.98 fF |
+| `chargeamp_feedback` | MF1/MF2 (1, DABD), row MRR and the stack MRD1 to MRD4 (1, DAAAABCEFD), C_F plate 4.75 um square | 62.36 um x 31.27 um | 1949.7 um2 | 142.84 fF |
 
-The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_fF`, both from the signoff run of `.ci/run` on a clean clone of commit c35f5c1, in which DRC, LVS and extraction passed on all five library cells (`inpair`, `inpair_nf3` and the three blocks). The outlines are the prBoundary that `alpine layout` drew in that run's build. The code mends of commit 134bf1b left every GDS byte-identical.
+The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_fF`, both from the signoff run of `.ci/run` on a clean clone of commit 5a7f351, in which DRC, LVS and extraction passed on all nine library cells (`inpair`, `inpair_nf3` and the seven blocks). The outlines are the prBoundary that `alpine layout` drew from that tree. The bias, second-stage and CMFB2 blocks kept the shapes of commit c35f5c1 (a KLayout XOR of each layer and the labels found no difference) and the same figures. The seven blocks add up to 25284 um2 before the second feedback cell, the core's plates and its wiring, against the area row's 50000 um2 for the core.
 
 ![chargeamp_bias](chargeamp_bias.png)
 
+![chargeamp_stage1](chargeamp_stage1.png)
+
 ![chargeamp_stage2](chargeamp_stage2.png)
+
+![chargeamp_cmfb1](chargeamp_cmfb1.png)
 
 ![chargeamp_cmfb2](chargeamp_cmfb2.png)
 
+![chargeamp_reset](chargeamp_reset.png)
+
+![chargeamp_feedback](chargeamp_feedback.png)
+
+## Feedback capacitance
+
+The sizer trims C_F from device runs of R_F and the reset stack, which add 1.64 fF to 1.97 fF across it (1.8288 fF at tt and 27 C). `alpine feedback-cap` reads the same figure from sign-off's extraction of `chargeamp_feedback`. It takes the plate out of the extracted netlist and runs ngspice in the sizer's conditions: tt, 27 C, `fb` and `in` at 0.9 V with 1 V of AC on `fb`, `rg` at 1.8 V so that the stack is off, and `rr` at AC ground. The current into `in` at 1 kHz is read as a capacitance. The command also prints the sum of the extraction's own capacitors between `fb` and `in`, which is the wiring's share.
+
+| Figure | fF |
+|---|---|
+| Extracted, `fb` to `in`, less the plate | 5.7129 |
+| of which wiring (the extraction's capacitors between `fb` and `in`) | 3.8597 |
+| of which devices | 1.8532 |
+| Sizer's device runs at tt, 27 C | 1.8288 |
+| Difference | +3.8841 |
+
+The figures are the `feedback-cap` step of `.ci/run` on a clean clone of commit 5a7f351. The devices agree with the sizer within 0.03 fF. The wiring adds 3.86 fF, over the 0.3 fF that the trim may leave to chance, so this is a finding for the trim in the next issue: the plate must shrink by about that much, and the core's crossings will add more. A one-off Magic extraction of the plate's gencell alone (`gds read`, `extract all`, `ext2spice cthresh 0`, run by hand on the 4.75 um plate unit and not kept as a script) gives 2.38 fF between its two terminals besides the device, so most of the wiring's share is the plate's own edge. Most of that is not capacitance in silicon. The design review of these blocks (fourth round) found that Magic's extraction rules do not let the capm plate shield the met4 contact from the met3 bottom plate: a plain met4 square of the contact's size over the same met3, with no capm at all, extracts 2.19 fF (our own Magic run of that geometry reproduced 2.1882 fF). In silicon the capm plate at the met4 potential lies between them. The wiring that the plate does not explain is then about 1.7 fF, still a finding. The trim in the next issue must therefore not chase the extracted figure as it stands: trimmed to 5.71 fF, the plate would come out near 44.1 fF and the gain at ff near 67.77 dB in silicon, over the row, while the extracted benches would read about 67.3 dB (the review's hand arithmetic from the design file's plate model). The same extraction adds about 0.25 pF to each C_M plate (4.3 %). Whether sign-off's extracted netlist must be corrected in the same way is open for that issue. Keeping `fb` and `in` apart and putting MRD4 at the channel end of its row took the wiring's share down to 3.86 fF, from 6.88 fF and then 4.26 fF in scratch sign-off runs of two uncommitted trials of the cell.
+
+In the core the cell is placed twice, each on the half of the input that it feeds, so that the outputs rather than the inputs cross the axis: XFBN (`in` on `inp`) as drawn right of the axis and XFBP (`in` on `inn`) mirrored about it, 2 um apart at the axis (`alpine/layout/core.py`). The `in` pin is then the one farthest from the axis on each side, next to the first stage's outer input tracks. `tests/test_signal_blocks.py` checks that the two placements' pins are mirror images, and that a copy that is only moved is not.
+
 ## Cost in CI
 
-Each figure was measured on this machine under `taskset -c 0,1` on the tree committed as c35f5c1, as the processor time that the step took.
+Each figure was measured on this machine under `taskset -c 2,3` (two cores, while a CI run held cores 0 and 1) on the tree of commit 5a7f351, as the processor time that the step took.
 
 | Step | Processor time | Elapsed |
 |---|---|---|
-| Magic units and layout of the three blocks (`make build/gds/chargeamp_bias.gds` and the two others) | 3.1 s | 3.2 s |
-| Sign-off's DRC, LVS and extraction of the three blocks alone (`signoff run --only drc,lvs,pex` on a configuration that lists only them) | 8.0 s | 6.3 s |
-| `tests/test_blocks.py`, which draws the three blocks and the tests' own block again | 3.2 s | 4.0 s |
+| Magic units and layouts of the first stage, CMFB1, reset and feedback blocks (`make build/gds/chargeamp_stage1.gds` and the three others, `inpair` included) | 5.2 s | 5.2 s |
+| Sign-off's DRC, LVS and extraction of those four blocks alone (`signoff run --only drc,lvs,pex` on a configuration that lists only them) | 9.6 s | 6.4 s |
+| `alpine feedback-cap` on the extracted feedback cell | 4.2 s | 4.1 s |
+| `tests/test_signal_blocks.py` and `tests/test_feedback_cap.py` | 17.9 s | 17.7 s |
 
-Together the new cells add about a quarter of a core-minute to CI.
+Together the four new blocks add about 0.6 core-minutes to CI. The three blocks of the previous issue cost about a quarter of a core-minute (measured on the tree of commit c35f5c1). `.ci/run` on a clean clone of commit 5a7f351 took 21.5 minutes under `taskset -c 0,1`.
 
 ## Open points
 
 - MD1 to MD4 have one finger each, so the two cross-coupled pairs cannot share a common centroid. Each pair takes a strip of its own, with its devices one pitch apart.
 - M13 and M14 have five fingers each. The pattern DABABABBABAD puts their centroids 0.2 unit pitches apart, against 5 fingers apart with one unit each.
-- The channel lies on one side, so the two nets of a pair reach their tracks over unequal lengths of met2. Equal lengths need a block that is symmetric about its axis, which `chargeamp_stage1` will be.
-- No signed-off block has more than one row yet. Two rows are drawn in the tests' own block (`tests/cases/blocks_example.json`), and two and four rows in a trial of the first stage's M3 to M10, on which `signoff run --only drc,lvs,pex` of a scratch configuration passed DRC, LVS and extraction. The first stage will be the first signed-off block with them.
-- The cells not drawn yet list no strips, and the generator refuses them with that message.
+- Only the first stage is two-sided. The pairs of the one-sided blocks (`outp`/`outn` in the second stage and CMFB2, `o1p`/`o1n` in CMFB1) reach their tracks over unequal lengths of met2.
+- The feedback cell's replica and stack lie in one row 55 um long, because the stack's four single fingers cannot be split over two rows, so the cell is wide and low.
+- The wiring across C_F is the finding above, including the plate's extraction artefact. The trim belongs to the next issue, which holds the extracted C_F to 49.4 fF to 50.5 fF (Design review, third round, finding 20), not to the 49.2 fF of the plan's first wording.
+- Every pin sits at the top edge of its block. In the core, CMFB1 and the bias block lie under the first stage, so about eight nets (`o1p`, `o1n`, `vbp`, `vbpc`, `vbnc`, `ibias`, `su`, `cm1g`) would run past the 144 um of the first stage. The core should take pins at the edge that faces the partner block.
+- The pair's three met4 exits run across the first stage from channel to channel, so the core's met4 cannot pass through that band.
+- The rf n-well of each feedback cell leaks to the substrate, and no netlist holds that diode. The review's estimate for a 50 um2 island pulls the input 26 mV below the output at 85 C, with no row failing.
