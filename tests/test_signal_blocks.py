@@ -113,7 +113,7 @@ def test_mirrored_tracks_share_an_index_between_a_pair_and_keep_supplies_last():
 
 
 def test_side_nets_need_both_halves_of_a_pair():
-    assert blocks.side_nets({"fp", "fn", "vbp", "p", "n", "o1p"}) == {"fp": "right", "fn": "left"}
+    assert strips.side_nets({"fp", "fn", "vbp", "p", "n", "o1p"}) == {"fp": "right", "fn": "left"}
 
 
 def test_nets_kept_apart_must_be_ports(tmp_path):
@@ -153,7 +153,7 @@ def test_every_port_has_its_pins(drawn, cell):
     found = pins(drawn[2][cell], cell)
     assert set(found) == set(ports)
     two_sided = design.cells(design.load(AMPLIFIER))[cell].get("symmetric")
-    sides = blocks.side_nets(set(ports)) if two_sided else {}
+    sides = strips.side_nets(set(ports)) if two_sided else {}
     assert all(found[port] == (1 if port in sides or not two_sided else 2) for port in ports)
 
 

@@ -7,7 +7,7 @@ from .. import design as designs
 from .. import kit
 from . import inpair as pair_maker
 from . import strips as strip_maker
-from .common import LayoutError, Sketch, copy_cell, label, layer_index, merged, read_unit, write_gds
+from .common import DBU, LayoutError, Sketch, copy_cell, label, layer_index, merged, read_unit, write_gds
 from .vias import via_at
 
 SUPPLIES = ("vdd", "vss")
@@ -51,16 +51,6 @@ def cell_of(design, cell):
     return body["ports"], body["devices"], body["strips"]
 
 
-def side_nets(nets):
-    """{net: 'right' or 'left'} for the nets that come in pairs (fp and fn), the p net on the right."""
-    found = {}
-    for net in nets:
-        if net.endswith("p") and net[:-1] + "n" in nets and len(net) > 1:
-            found[net] = "right"
-            found[net[:-1] + "n"] = "left"
-    return found
-
-
 def plan(design, cell):
     """The ports of a cell, its strip plans and its list entries. A symmetric cell's strips that hold a
     net of a pair take an even number of rows, so that both nets' risers come out equal."""
@@ -68,21 +58,27 @@ def plan(design, cell):
     entries = strip_maker.strip_sets(cell, devices, listed)
     choices = {}
     if symmetric(design, cell):
-        pairs = side_nets({device[key] for device in devices.values() for key in "dgs" if key in device})
+        pairs = strip_maker.side_nets({device[key] for device in devices.values() for key in "dgs" if key in device})
         for entry in entries:
             nets = {device[key] for device in entry.devices.values() for key in "dgs" if key in device}
             if entry.kind == "strip" and nets & set(pairs):
                 choices[next(iter(entry))] = (2, 4)
-    apart = [tuple(pair) for pair in designs.cells(design)[cell].get("apart", [])]
-    for pair in apart:
-        if len(pair) != 2 or any(net not in ports for net in pair):
-            raise LayoutError(f"{cell}: nets kept apart must be two ports, not {list(pair)}")
-    plans = strip_maker.plan_cell(cell, devices, listed, choices, symmetric(design, cell), apart)
+    plans = strip_maker.plan_cell(cell, entries, choices, symmetric(design, cell), kept_apart(design, cell))
     return ports, plans, entries
 
 
 def symmetric(design, cell):
     return bool(designs.cells(design)[cell].get("symmetric"))
+
+
+def kept_apart(design, cell):
+    """The pairs of ports whose lines and tracks keep to opposite ends."""
+    body = designs.cells(design)[cell]
+    apart = [tuple(pair) for pair in body.get("apart", [])]
+    for pair in apart:
+        if len(pair) != 2 or any(net not in body["ports"] for net in pair):
+            raise LayoutError(f"{cell}: nets kept apart must be two ports, not {list(pair)}")
+    return apart
 
 
 # PARTS OF THE COLUMN
@@ -187,7 +183,7 @@ def array_part(layout, cell, entry, array_design, gds_path):
     sketch = Sketch()
     exits = []
     ports = _labels(layout, target, "met3")
-    sides = side_nets(set(nets.values()))
+    sides = strip_maker.side_nets(set(nets.values()))
     ordered = sorted(ports, key=lambda text: abs(ports[text].x))
     level = {}
     for text in ordered:
@@ -266,17 +262,21 @@ def stem(net):
     return net[:-1] if len(net) > 1 and net[-1] in "pn" else net
 
 
+def _needing(connections, ports):
+    """The nets that need a track: every port, and every net that reaches the channel more than once."""
+    for net in ports:
+        if net not in connections:
+            raise LayoutError(f"port {net} reaches no device of the block")
+    return [net for net, places in connections.items() if net in ports or len(places) > 1]
+
+
 def assign_tracks(connections, ports, apart=()):
     """One channel track for each net that leaves the block or joins two places, as {net: index}.
 
     connections maps each net to the parts where it reaches the channel, one entry a line, exit or ring.
     Signal nets come first, a pair's two nets side by side, then the supplies. Of two nets kept apart,
     the first takes the first track and the second the last signal track."""
-    for net in ports:
-        if net not in connections:
-            raise LayoutError(f"port {net} reaches no device of the block")
-    needing = [net for net, places in connections.items() if net in ports or len(places) > 1]
-    order = sorted(needing, key=lambda net: (net in SUPPLIES, stem(net), net))
+    order = sorted(_needing(connections, ports), key=lambda net: (net in SUPPLIES, stem(net), net))
     for first, last in apart:
         if first in order and last in order:
             signals = [net for net in order if net not in SUPPLIES and net not in (first, last)]
@@ -287,10 +287,7 @@ def assign_tracks(connections, ports, apart=()):
 def mirrored_tracks(connections, ports):
     """Tracks of a two-sided block as {net: index}: a pair's two nets share an index, one on each side,
     and every other net has a track at its index on both sides."""
-    for net in ports:
-        if net not in connections:
-            raise LayoutError(f"port {net} reaches no device of the block")
-    needing = [net for net, places in connections.items() if net in ports or len(places) > 1]
+    needing = _needing(connections, ports)
     keys = sorted({(net in SUPPLIES, stem(net)) for net in needing})
     index = {key: position for position, key in enumerate(keys)}
     return {net: index[(net in SUPPLIES, stem(net))] for net in needing}
@@ -365,7 +362,7 @@ def _track_positions(parts, ports, two_sided, apart=()):
     half = max(abs(column.left), abs(column.right))
     column = db.Box(-half, column.bottom, half, column.top)
     first = half + CHANNEL_SPACE + TRACK_WIDTH // 2
-    sides = side_nets(set(connections))
+    sides = strip_maker.side_nets(set(connections))
     found = {}
     for net, index in mirrored_tracks(connections, ports).items():
         x = first + index * TRACK_PITCH
@@ -383,7 +380,6 @@ def wire(parts, ports, two_sided, apart=()):
     runs = {}
     reach = {key: [] for key in track_x}
     half = TRACK_WIDTH // 2
-    via_of = {"met2": "met3", "met4": "met3"}
     for part in parts:
         sketch.shapes += part.sketch.shapes
         sketch.units += part.sketch.units
@@ -398,9 +394,8 @@ def wire(parts, ports, two_sided, apart=()):
                 else:
                     box = db.Box(min(box.left, x - half), box.bottom, box.right, box.top)
                 y = box.center().y
-                lower, upper = sorted((exit.layer, via_of[exit.layer]))
-                sketch.extend(via_at(lower, upper, x, y, {lower: "x" if lower == exit.layer else "y",
-                                                          upper: "x" if upper == exit.layer else "y"}))
+                lower, upper = sorted((exit.layer, "met3"))
+                sketch.extend(via_at(lower, upper, x, y, {exit.layer: "x", "met3": "y"}))
                 reach[key].append(y)
             if targets or not exit.optional:
                 sketch.add(exit.layer, box)
@@ -415,11 +410,11 @@ def wire(parts, ports, two_sided, apart=()):
     spans = {key: (min(ys), max(ys)) for key, ys in reach.items()}
     if two_sided:
         # both tracks of a pair span the rows of either, so that the two come out equal
-        for (net, side), (low, high) in list(spans.items()):
-            partner = (net[:-1] + "n", "left") if side == "right" and net.endswith("p") else None
-            if partner in spans:
-                both = (min(low, spans[partner][0]), max(high, spans[partner][1]))
-                spans[(net, side)] = spans[partner] = both
+        for net, side in strip_maker.side_nets({net for net, _ in spans}).items():
+            if side == "right":
+                other = (strip_maker.partner(net), "left")
+                both = (min(spans[(net, side)][0], spans[other][0]), max(spans[(net, side)][1], spans[other][1]))
+                spans[(net, side)] = spans[other] = both
     for key, x in track_x.items():
         low, high = spans[key][0] - TRACK_WIDTH, spans[key][1] + TRACK_WIDTH
         if key[0] in ports:
@@ -427,7 +422,7 @@ def wire(parts, ports, two_sided, apart=()):
             pins[key] = (x, pin_y)
         sketch.add("met3", db.Box(x - half, low, x + half, high))
         runs.setdefault(key[0], []).append(("met3", db.Box(x - half, low, x + half, high)))
-    xs = [x for x in track_x.values()]
+    xs = list(track_x.values())
     bounds = db.Box(min(column.left, min(xs) - half) - EDGE, column.bottom - EDGE,
                     max(column.right, max(xs) + half) + EDGE, edge)
     return sketch, pins, bounds, runs
@@ -439,11 +434,10 @@ def build(design_path, cell, devices_dir, out_path, arrays=None):
     loaded = {name: (designs.load(array_design), gds) for name, (array_design, gds) in (arrays or {}).items()}
     Path(out_path).unlink(missing_ok=True)
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = DBU
     top = layout.create_cell(cell)
     ports, parts = draw_parts(design, cell, devices_dir, layout, loaded)
-    apart = [tuple(pair) for pair in designs.cells(design)[cell].get("apart", [])]
-    sketch, pins, bounds, _ = wire(parts, ports, symmetric(design, cell), apart)
+    sketch, pins, bounds, _ = wire(parts, ports, symmetric(design, cell), kept_apart(design, cell))
     sketch.draw(layout, top)
     for part in parts:
         for index, trans in part.instances:

@@ -270,12 +270,12 @@ def strip_sets(cell, devices, listed):
     return found
 
 
-def plan_cell(cell, devices, listed, row_choices=None, mirrored=False, apart=()):
-    """Every strip and row of a cell's transistors, named after their first device; row_choices, where
-    given, maps a strip's name to the row counts that it may take."""
+def plan_cell(cell, entries, row_choices=None, mirrored=False, apart=()):
+    """Every strip and row among a cell's listed entries (from strip_sets), named after their first device;
+    row_choices, where given, maps a strip's name to the row counts that it may take."""
     row_choices = row_choices or {}
     plans = []
-    for entry in strip_sets(cell, devices, listed):
+    for entry in entries:
         if entry.kind not in ("strip", "row"):
             continue
         name = next(iter(entry))
@@ -330,16 +330,31 @@ def _levels(nets, inner):
     return {net: inner + index * step for index, net in enumerate(nets)}
 
 
+def side_nets(nets):
+    """{net: 'right' or 'left'} for the nets that come in pairs (fp and fn), the p net on the right."""
+    found = {}
+    for net in nets:
+        if len(net) > 1 and net.endswith("p") and net[:-1] + "n" in nets:
+            found[net] = "right"
+            found[net[:-1] + "n"] = "left"
+    return found
+
+
+def partner(net):
+    """The other net of a pair."""
+    return net[:-1] + ("n" if net.endswith("p") else "p")
+
+
 def level_order(plan, nets):
     """The line levels of a row from the innermost out. A mirrored strip puts the p net of each pair
     first, the nets of both sides in the middle and the n nets last in mirrored order, so that a turned
     row swaps the two sides' places exactly. Nets kept apart take the two ends."""
     nets = list(nets)
     if plan.mirrored:
-        present = set(nets)
-        sided = [net for net in nets if net.endswith("p") and net[:-1] + "n" in present]
-        partners = [net[:-1] + "n" for net in sided]
-        nets = sided + [net for net in nets if net not in sided and net not in partners] + partners[::-1]
+        sides = side_nets(set(nets))
+        sided = [net for net in nets if sides.get(net) == "right"]
+        partners = [partner(net) for net in sided]
+        nets = sided + [net for net in nets if net not in sides] + partners[::-1]
     for first, last in plan.apart:
         if first in nets and last in nets:
             nets = [first] + [net for net in nets if net not in (first, last)] + [last]

@@ -616,19 +616,19 @@ def strips_of(devices, sets):
     given as a mapping (a row, an array or a plate) keeps its keys, with its devices listed the same way."""
     found = []
     for entry in sets:
-        names = entry if not isinstance(entry, dict) else entry.get("devices") or next(
-            value for key, value in entry.items() if key in ("row", "plate"))
+        if not isinstance(entry, dict):
+            names, written = entry, (lambda members: members)
+        elif "array" in entry:
+            names, written = entry["devices"], (lambda members: {"array": entry["array"], "devices": members})
+        else:
+            (kind, names), = entry.items()
+            written = (lambda members: {kind: members})
         members = [key for key, device in devices.items() if _named(key, device, names)]
         named = set(members) | {devices[key].get("stack") for key in members}
         missing = [name for name in names if name not in named]
         if missing:
             raise SizingError(f"strip {' '.join(names)} names {missing[0]}, which is no device of its cell")
-        if not isinstance(entry, dict):
-            found.append(members)
-        elif "array" in entry:
-            found.append({"array": entry["array"], "devices": members})
-        else:
-            found.append({key: members for key in entry})
+        found.append(written(members))
     return found
 
 

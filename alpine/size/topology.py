@@ -137,8 +137,8 @@ CELLS = {
 # A row holds unmatched devices side by side, an array places a cell of its own whole, a plate is a MIM cap.
 STRIPS = {
     "chargeamp_bias": (("MB1", "MB2", "MB4"), ("MB3", "MB6", "MR2"), ("MB5",), ("MB7",), ("MR1",)),
-    "chargeamp_stage1": (("M9", "M10"), ("M7", "M8"), ("M0",), ("M1S", "M2S"), {"array": "inpair", "devices": ("M1", "M2")},
-                         ("M5", "M6"), ("M3", "M4")),
+    "chargeamp_stage1": (("M9", "M10"), ("M7", "M8"), ("M0",), ("M1S", "M2S"),
+                         {"array": "inpair", "devices": ("M1", "M2")}, ("M5", "M6"), ("M3", "M4")),
     "chargeamp_stage2": (("M11", "M12"), ("M13", "M14")),
     "chargeamp_cmfb1": (("MC1", "MC2"), ("MC3", "MC4"), ("MC5", "MC6"), ("MC7", "MC8")),
     # one finger each, so the two pairs of the cross-coupled sense take a strip each
