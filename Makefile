@@ -69,7 +69,12 @@ chargeamp-doc: designs
 # The command line (alpine/cli.py) is left out of the sizer's sources, because every command of the tool
 # lives there. designs/mismatch.toml has no rule of its own, so that a layout build does not fit again;
 # a full build runs the fit before it sizes.
+# The area model plans each block as the layout generator does, so the planner's modules are sources too.
+# The input pair's own sizer and layout stay out, so that a fault build of the pair's ring does not size
+# again; the area model reads only their spacings.
 SIZER_SOURCES := $(filter-out alpine/size/inpair.py,$(wildcard alpine/size/*.py)) $(wildcard alpine/model/*.py) \
+  $(wildcard alpine/layout/strips.py alpine/layout/blocks.py alpine/layout/common.py alpine/layout/core.py \
+  alpine/layout/vias.py) \
   alpine/design.py alpine/kit.py alpine/spice.py alpine/gmid/table.py alpine/gmid/grid.py alpine/gmid/sweep.py
 SIZER_INPUTS := $(SIZER_SOURCES) build/gmid/.built designs/mismatch.toml signoff/chargeamp.limits.toml $(CONFIG) \
   $(wildcard designs/guards.toml designs/wiring.toml)
@@ -91,7 +96,7 @@ predict: venv
 schematics: designs
 	$(ALPINE) schematic designs/chargeamp.json $(DESIGNS)
 
-BENCHES := headroom ac loop startup noise rf
+BENCHES := headroom ac loop startup release noise rf
 
 benches: schematics
 	for bench in $(BENCHES); do \

@@ -82,7 +82,7 @@ def guardring(args):
     return rule.main(args)
 
 
-BENCHES = ("headroom", "ac", "loop", "startup", "noise", "rf")
+BENCHES = ("headroom", "ac", "loop", "startup", "release", "noise", "rf")
 
 
 def bench(args):

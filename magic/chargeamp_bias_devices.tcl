@@ -34,12 +34,11 @@ proc unit {name library device parameters} {
 }
 
 if {[catch {
-    unit chargeamp_bias_nfet_01v8_l3p75_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.75 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_bias_pfet_01v8_l2p4_nf3 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.4 nf 3 guard 0 topc 1 botc 0}
-    unit chargeamp_bias_pfet_01v8_l2p4_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.4 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_bias_nfet_01v8_l2p75_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 2.75 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_bias_pfet_01v8_l2p85_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.85 nf 1 guard 0 topc 1 botc 0}
     unit chargeamp_bias_pfet_01v8_l4_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 4 nf 1 guard 0 topc 1 botc 0}
     unit chargeamp_bias_nfet_01v8_l4_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 4 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_bias_nfet_01v8_l0p3_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 0.3 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_bias_nfet_01v8_l0p25_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 0.25 nf 1 guard 0 topc 1 botc 0}
 } message]} {
     puts stderr "device generation failed: $message"
     exit 1

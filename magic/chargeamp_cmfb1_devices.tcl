@@ -34,12 +34,11 @@ proc unit {name library device parameters} {
 }
 
 if {[catch {
-    unit chargeamp_cmfb1_pfet_01v8_lvt_l1p05_nf4 sky130 sky130_fd_pr__pfet_01v8_lvt {w 2 l 1.05 nf 4 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb1_pfet_01v8_lvt_l1p05_nf1 sky130 sky130_fd_pr__pfet_01v8_lvt {w 2 l 1.05 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb1_pfet_01v8_l2p4_nf3 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.4 nf 3 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb1_pfet_01v8_l2p4_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.4 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb1_nfet_01v8_l3p45_nf2 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.45 nf 2 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb1_nfet_01v8_l3p45_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.45 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb1_pfet_01v8_lvt_l1p95_nf3 sky130 sky130_fd_pr__pfet_01v8_lvt {w 2 l 1.95 nf 3 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb1_pfet_01v8_lvt_l1p95_nf1 sky130 sky130_fd_pr__pfet_01v8_lvt {w 2 l 1.95 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb1_pfet_01v8_l2p85_nf3 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.85 nf 3 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb1_pfet_01v8_l2p85_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.85 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb1_nfet_01v8_l3p8_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.8 nf 1 guard 0 topc 1 botc 0}
 } message]} {
     puts stderr "device generation failed: $message"
     exit 1

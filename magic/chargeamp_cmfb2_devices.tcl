@@ -34,9 +34,9 @@ proc unit {name library device parameters} {
 }
 
 if {[catch {
-    unit chargeamp_cmfb2_nfet_01v8_lvt_l0p95_nf1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.95 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb2_nfet_01v8_l3p75_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.75 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_cmfb2_pfet_01v8_l0p4_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.4 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb2_nfet_01v8_lvt_l0p9_nf1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.9 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb2_nfet_01v8_l2p75_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 2.75 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_cmfb2_pfet_01v8_l0p7_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.7 nf 1 guard 0 topc 1 botc 0}
 } message]} {
     puts stderr "device generation failed: $message"
     exit 1

@@ -35,7 +35,9 @@ proc unit {name library device parameters} {
 
 if {[catch {
     unit chargeamp_reset_nfet_01v8_l0p15_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_reset_nfet_01v8_l4_nf5 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 4 nf 5 guard 0 topc 1 botc 0}
     unit chargeamp_reset_nfet_01v8_l4_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 4 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_reset_nfet_01v8_lvt_l4_nf1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 4 nf 1 guard 0 topc 1 botc 0}
     unit chargeamp_reset_pfet_01v8_l0p15_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
     unit chargeamp_reset_pfet_01v8_l0p5_nf16 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 16 guard 0 topc 1 botc 0}
     unit chargeamp_reset_pfet_01v8_l0p5_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0}

@@ -34,18 +34,18 @@ proc unit {name library device parameters} {
 }
 
 if {[catch {
-    unit chargeamp_stage1_nfet_01v8_l3p45_nf2 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.45 nf 2 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_l3p45_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.45 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_l1p5_nf2 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 1.5 nf 2 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_l1p5_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 1.5 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_l3p75_nf4 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.75 nf 4 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_l3p75_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.75 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_lvt_l1p45_nf4 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.45 nf 4 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_nfet_01v8_lvt_l1p45_nf1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.45 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_pfet_01v8_l1p7_nf4 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 1.7 nf 4 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_pfet_01v8_l1p7_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 1.7 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_pfet_01v8_l2p4_nf9 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.4 nf 9 guard 0 topc 1 botc 0}
-    unit chargeamp_stage1_pfet_01v8_l2p4_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.4 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_l3p8_nf3 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.8 nf 3 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_l3p8_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 3.8 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_l1p85_nf3 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 1.85 nf 3 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_l1p85_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 1.85 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_l2p75_nf9 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 2.75 nf 9 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_l2p75_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 2.75 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_lvt_l1p4_nf4 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.4 nf 4 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_nfet_01v8_lvt_l1p4_nf1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.4 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_pfet_01v8_l2_nf9 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2 nf 9 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_pfet_01v8_l2_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_pfet_01v8_l2p85_nf15 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.85 nf 15 guard 0 topc 1 botc 0}
+    unit chargeamp_stage1_pfet_01v8_l2p85_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 2.85 nf 1 guard 0 topc 1 botc 0}
 } message]} {
     puts stderr "device generation failed: $message"
     exit 1

@@ -34,9 +34,8 @@ proc unit {name library device parameters} {
 }
 
 if {[catch {
-    unit chargeamp_stage2_nfet_01v8_l0p3_nf2 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 0.3 nf 2 guard 0 topc 1 botc 0}
-    unit chargeamp_stage2_nfet_01v8_l0p3_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 0.3 nf 1 guard 0 topc 1 botc 0}
-    unit chargeamp_stage2_pfet_01v8_l0p4_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.4 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage2_nfet_01v8_l0p25_nf1 sky130 sky130_fd_pr__nfet_01v8 {w 2 l 0.25 nf 1 guard 0 topc 1 botc 0}
+    unit chargeamp_stage2_pfet_01v8_l0p7_nf1 sky130 sky130_fd_pr__pfet_01v8 {w 2 l 0.7 nf 1 guard 0 topc 1 botc 0}
 } message]} {
     puts stderr "device generation failed: $message"
     exit 1

@@ -34,9 +34,9 @@ proc unit {name library device parameters} {
 }
 
 if {[catch {
-    unit inpair_M1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.45 nf 2 guard 0 topc 1 botc 0}
-    unit inpair_M2 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.45 nf 2 guard 0 topc 1 botc 0}
-    unit inpair_MD sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.45 nf 1 guard 0 topc 1 botc 0}
+    unit inpair_M1 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.4 nf 2 guard 0 topc 1 botc 0}
+    unit inpair_M2 sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.4 nf 2 guard 0 topc 1 botc 0}
+    unit inpair_MD sky130 sky130_fd_pr__nfet_01v8_lvt {w 2 l 1.4 nf 1 guard 0 topc 1 botc 0}
 } message]} {
     puts stderr "device generation failed: $message"
     exit 1

@@ -20,7 +20,7 @@ def deck(design, source, netlist, include=None):
     pins = common.pins(design, netlist)
     return common.TEMPLATES.get_template("ac.sp.j2").render(
         top=design["top"], source=source, netlist=include or netlist, pins=pins,
-        seeds=common.seeds(design, common.top_nets(design)),
+        seeds=common.seeds(design, common.top_nets(design)), fixed=common.released(design),
         gmin=f"{common.GMIN_S:g}", points=SWEEP[0], start=SWEEP[1], stop=SWEEP[2],
         spot_hz=[f"{frequency:g}" for frequency in SPOT_HZ])
 
@@ -39,6 +39,9 @@ def read(text):
     """The run's op, supply current, sensor curve and spot voltages, checked for completeness."""
     common.nodes_found(text)
     common.no_fallback(text)
+    printed = common.lines_of(text, "op:")
+    if len(printed) != 1:
+        raise BenchError(f"the run printed {len(printed)} 'op:' lines, not one")
     op = common.working_op(text)
     lines = common.lines_of(text, "ac:")
     if "end" not in lines:
@@ -110,13 +113,14 @@ def differential(nodes, source):
 
 
 def figures(run):
-    curve, spots = run["curve"], run["spots"]
+    curve, spots, op = run["curve"], run["spots"], run["op"]
     gain_db = gain_at(curve, GAIN_HZ)
     f_low, f_high = corners_3db(curve, gain_db)
     sensor = abs(differential(spots[("sensor", PSRR_HZ)], "sensor"))
     supply = max(abs(differential(spots[("supply", PSRR_HZ)], "supply")), SUPPLY_FLOOR)
     return {"gain_db": gain_db, "f_high_hz": f_high, "f_low_hz": f_low,
-            "psrr_db": 20 * math.log10(sensor / supply), "idd_ua": 1e6 * run["idd_a"]}
+            "psrr_db": 20 * math.log10(sensor / supply), "idd_ua": 1e6 * run["idd_a"],
+            "vocm_err_mv": 1e3 * abs((op["outp"] + op["outn"]) / 2 - op["vcm"])}
 
 
 def report(text):

@@ -141,6 +141,12 @@ LEVELS = {
     "vbpc": (("M5", "g"),),
     "vbnc": (("M7", "g"),),
     "vref1": (("MC2", "g"),),
+    # the CMFB amplifiers' tails and sense-side diodes; without them an op with rst low can find the state
+    # with both outputs at vss once CMFB2's pairs have several fingers
+    "t1": (("MC5", "d"), ("MC6", "d")),
+    "c1x": (("MC8", "d"),),
+    "t2": (("MD5", "d"), ("MD6", "d")),
+    "c2x": (("MD8", "d"),),
 }
 MIDDLES = (("MFP1", "b"), ("MFN1", "b"))  # R_F's middle nodes, at the outputs' level
 
@@ -182,6 +188,27 @@ def level_nets(design, cell=None, prefix="xdut", straps=None, feedback=False):
             if node not in nodes:
                 nodes.append(node)
         found[level] = nodes
+    return found
+
+
+# The reset cell's nodes by a device terminal on each, at their level in reset and once released. They are no
+# hand-model level. The op with rst high starts them at the reset levels, the op with rst low at the released
+# ones: started at the reset levels, that op found the state with both outputs at vss at ff. The hold node is
+# left to the solver: its released level as a nodeset kept the op with rst high from converging at tt, -40 C
+# and 1.89 V, in a run of the startup bench on the schematic.
+RELEASED = {"su": (("M1S", "g"), "{vdd/2}", "0"), "sdet": (("MSN", "d"), "0", "{vdd}")}
+
+
+def released(design, cell=None, prefix="xdut"):
+    """Each reset-cell node under a cell with the deck parameter of its nodeset, its level in reset and the
+    value that the seeding step gives it once the op with rst high has run."""
+    fingers = hand_fingers(design, cell or design["top"], prefix)
+    found = []
+    for name, ((device, terminal), reset, after) in RELEASED.items():
+        if device not in fingers:
+            raise BenchError(f"{cell or design['top']} has no device {device}, whose terminal {terminal} is {name}")
+        node = fingers[device]["nets"][terminal]
+        found.append({"node": node, "name": "seed_" + re.sub(r"\W", "_", node), "value": reset, "released": after})
     return found
 
 

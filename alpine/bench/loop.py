@@ -119,7 +119,7 @@ def deck(design, source, netlist, include=None):
         cell=CELL, source=source, netlist=include or netlist, pins=ports, ibias=f"{IBIAS_A:g}",
         c_pzt=f"{hand.C_PZT:g}", c_load=f"{hand.C_LOAD:g}",
         c_f={corner: f"{value:.5e}" for corner, value in c_f.items()},
-        seeds=common.seeds(design, nets), gmin=f"{GMIN_S:g}",
+        seeds=common.seeds(design, nets), fixed=common.released(design, CELL), gmin=f"{GMIN_S:g}",
         sources={probe.name: sources(probe) for probe in BREAKS},
         probes={run: control(probe, run) for run, probe in RUNS.items()},
         runs=" ".join(RUNS), points=points(SWEEP))

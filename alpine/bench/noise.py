@@ -43,7 +43,7 @@ def input_pair(design):
 def deck(design, source, netlist, include=None):
     return common.TEMPLATES.get_template("noise.sp.j2").render(
         top=design["top"], source=source, netlist=include or netlist, pins=common.pins(design, netlist),
-        seeds=common.seeds(design, common.top_nets(design)),
+        seeds=common.seeds(design, common.top_nets(design)), fixed=common.released(design),
         gmin=f"{common.GMIN_S:g}", c_pzt=f"{C_PZT:g}", pair=input_pair(design), points=POINTS,
         band=[f"{value:g}" for value in BAND_HZ], sweep_stop=f"{sweep_stop():.6g}")
 

@@ -59,7 +59,8 @@ def deck(design, source, netlist, include=None):
     sides = network(design)
     return common.TEMPLATES.get_template("rf.sp.j2").render(
         cell=CELL, source=source, netlist=include or netlist, pins=[STRAPS.get(port, port) for port in ports],
-        nodesets=common.nodesets(design, common.level_nets(design, CELL, straps=STRAPS)),
+        nodesets=common.nodesets(design, common.level_nets(design, CELL, straps=STRAPS))
+        + [f".nodeset v({node['node']})={node['released']}" for node in common.released(design, CELL)],
         gmin=f"{GMIN_S:g}", probes=[f"{value:g}" for value in PROBE_GMIN_S],
         middle={side: sides[side]["middle"] for side in SIDES},
         stack={side: " + ".join(sides[side]["junctions"]) for side in SIDES},

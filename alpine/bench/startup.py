@@ -29,7 +29,7 @@ def deck(design, source, netlist, include=None):
         top=design["top"], source=source, netlist=include or netlist, pins=common.pins(design, netlist),
         ramp=RAMP, hold=_time(HOLD_S), fall_end=_time(HOLD_S + FALL_S), read=_time(HOLD_S + READ_AFTER_S),
         read_after=f"{READ_AFTER_S * 1e3:g} ms", step=STEP, max_step=MAX_STEP,
-        seeds=common.seeds(design, common.top_nets(design)), near_v=f"{NEAR_V:g}", near=f"{NEAR_V * 1e3:g} mV",
+        seeds=common.seeds(design, common.top_nets(design)), fixed=common.released(design), near_v=f"{NEAR_V:g}", near=f"{NEAR_V * 1e3:g} mV",
         gmin=f"{GMIN_S:g}")
 
 

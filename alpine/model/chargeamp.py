@@ -13,6 +13,7 @@ IBIAS = 2e-6
 CF_PLATE_UM = 4.85
 GAIN_FREQUENCY = 1e3
 SIGMAS = 3.0
+VOCM_SIGMAS = 3.5  # the outputs' common-mode row
 
 
 @dataclass(frozen=True)
@@ -217,6 +218,7 @@ class Sizes:
     cf_plate_um: float = CF_PLATE_UM
     cm_plate_um: float = 0.0
     reset_stack: int = 1
+    su_plate_um: float = 0.0  # CS, the start-up ramp's capacitor on su
     feedback_parasitic: dict = field(default_factory=dict)  # F from each output to the opposite input, by "process temp"
     output_load: dict = field(default_factory=dict)  # load terms of the feedback network at each output, by "process temp"
     wiring: dict = field(default_factory=dict)  # wiring allowance to ground by net, F
@@ -272,12 +274,15 @@ def cmfb_split(tail, diode, name, faults):
     return sense, reference
 
 
-def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, tolerance=1e-5, damping=0.5):
+def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, tolerance=1e-5, damping=0.5,
+                    cmfb2_offset=0.0):
     """Node voltages and device operating points of the symmetric amplifier in closed loop.
 
     In normal operation the inputs sit at the outputs' common mode, because R_F is their only DC
     path. In reset the inputs are held at 0 V, the start-up pair's gates sit at vcm, and the replica
-    of the reset path draws its current from each output."""
+    of the reset path draws its current from each output. cmfb2_offset is CMFB2's input-referred
+    offset in volts, which the sense devices carry as a threshold shift, so the outputs settle about
+    that far from vcm."""
     circuit = Circuit(sizes, point, folder)
     vdd = point.vdd
     nodes = {}
@@ -344,7 +349,7 @@ def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, 
         i_t2 = circuit.current("MD5", vbn, max(t2, 0.05))
         sense_side2, reference_side2 = cmfb_split(i_t2, i_d7, "CMFB2", faults)
         t2 = vcm - circuit.vgs_for("MD2", reference_side2, max(cm2g - t2, 0.05), max(t2, 0.0))
-        out = t2 + circuit.vgs_for("MD1", sense_side2, max(c2x - t2, 0.05), max(t2, 0.0))
+        out = t2 + circuit.vgs_for("MD1", sense_side2, max(c2x - t2, 0.05), max(t2, 0.0)) + cmfb2_offset
         c2x = vdd - circuit.diode("MD8", 2 * sense_side2, vdd - c2x, passes=2)
 
         after = np.array([o1, out, tail, fp, sp, t1, c1x, t2, c2x, cm1g, cm2g])
@@ -397,7 +402,7 @@ def operating_point(sizes, point, vcm, reset=False, folder=None, iterations=80, 
     add("MC7", cm1g, cm1g)
     add("MC8", c1x, c1x)
     add("MD5", vbn, t2)
-    add("MD1", out - t2, c2x - t2, t2)
+    add("MD1", out - cmfb2_offset - t2, c2x - t2, t2)
     add("MD2", vcm - t2, cm2g - t2, t2)
     add("MD7", vdd - cm2g, vdd - cm2g)
     add("MD8", vdd - c2x, vdd - c2x)
@@ -658,7 +663,7 @@ def reset_path(sizes, point, vcm, folder=None):
     replica = circuit.op("MRRP", vsg_replica, vsg_replica, 0.0)
     per_finger = (replica.gm + replica.gmbs) / replica.fingers
     resistance = sizes.reset_stack / per_finger
-    return dict(i_replica=i_r, vsg_replica=vsg_replica, r_rst=resistance, gm_id_replica=replica.gm_id)
+    return dict(i_replica=i_r, vsg_replica=vsg_replica, r_rst=resistance, gm_id_replica=replica.gm_id, vsg_rq=vsg_q)
 
 
 def figures(sizes, corner, coefficients, folder=None):
@@ -702,7 +707,11 @@ def figures(sizes, corner, coefficients, folder=None):
     offset = SIGMAS * sigma_vt(sense["model"], area_of(sense), coefficients)
     idd = op.currents["idd"] + 2 * op.ops["M11"].gm * offset
 
-    pm_dm_sigma = pm_dm - second_stage_margin(op, values, sizes, coefficients, frequencies)
+    # margin lost at one sigma of the second stage's current and of the outputs' common mode
+    vocm_sigma = math.hypot(*common_mode_terms(op, sizes, coefficients).values())
+    stage_loss = pm_dm - second_stage_margin(op, values, sizes, coefficients, frequencies)
+    common_loss = common_mode_loss(sizes, point, vcm, pm_dm, vocm_sigma, frequencies, folder)
+    pm_dm_sigma = math.hypot(stage_loss, common_loss)
     idd_sigma = 2 * op.currents["second"] * second_stage_spread(op, sizes, coefficients)
 
     return dict(
@@ -713,7 +722,9 @@ def figures(sizes, corner, coefficients, folder=None):
         c_f_ff=values["c_f"] * 1e15, c_m_pf=values["c_m"] * 1e12, beta=values["beta"],
         r_rst_ohm=r_rst, reset_zero_hz=zero_hz, reset_pole_hz=1 / (2 * math.pi * r_rst * (values["c_f"] + values["c_total"])),
         reset_phase_cost_deg=reset_cost, pm_reset_deg=pm_reset, gm1_us=values["gm1"] * 1e6,
-        second_stage_gain=values["a2"], r1_ohm=values["r1"], faults=op.faults,
+        second_stage_gain=values["a2"], r1_ohm=values["r1"],
+        vocm_err_mv=1e3 * (abs(op.nodes["out"] - vcm) + VOCM_SIGMAS * vocm_sigma), vocm_sigma_mv=1e3 * vocm_sigma,
+        faults=op.faults,
     )
 
 
@@ -736,6 +747,88 @@ def second_stage_margin(op, values, sizes, coefficients, frequencies):
         raise ModelError("the second stage's current spread exceeds its current")
     scaled = dict(values, gm11=values["gm11"] * lower, g2=values["g2"] * lower)
     return crossover(frequencies, scaled["beta"] * open_loop(scaled, frequencies))[1]
+
+
+# OUTPUTS' COMMON MODE
+# mismatch sources of the outputs' common mode, by the devices that draw them
+COMMON_MODE_SOURCES = {
+    "CMFB2 pairs": ("MD1", "MD2", "MD3", "MD4"),
+    "CMFB2 mirror": ("MD7", "M13", "M14"),
+    "CMFB2 load": ("MD8",),
+    "CMFB2 tails": ("MD5", "MD6"),
+    "second stage": ("M11", "M12", "MR1", "MR2"),
+    "first stage and CMFB1": ("M0", "M3", "M4", "M9", "M10", "MC1", "MC2", "MC3", "MC4", "MC5", "MC6", "MC7"),
+    "bias": ("MB1", "MB2", "MB3"),
+}
+
+
+def common_mode_shift(op, shifts):
+    """First-order shift of the outputs' common mode, in volts, for threshold shifts by device name
+    (|VT| up, in volts), which is CMFB2's input-referred offset. The outputs sit at vcm - VGS(MD2)
+    + VGS(MD1), and the current that MD7 must carry for M13 to match M11 enters through the pairs'
+    gm. M11's current follows o1, which CMFB1 holds at vref1 against the first stage's branch
+    current, so the chain starts at the bias."""
+    ops, currents = op.ops, op.currents
+
+    def shift(*names):
+        # one side's device stands for both in the common mode, so the two sides' shifts average
+        return sum(shifts.get(name, 0.0) for name in names) / len(names)
+
+    def ratio(name):
+        return ops[name].gm_id
+
+    # BIAS: the diodes' |VGS| changes and the relative changes of the currents they set
+    vbn = shift("MB1")
+    vbp_vsg = ratio("MB2") * (vbn - shift("MB2")) / ratio("MB3") + shift("MB3")
+    fold_p = ratio("M3") * (vbp_vsg - shift("M3"))
+    fold_n = ratio("M4") * (vbp_vsg - shift("M4"))
+    cmfb1_tail = ratio("MC5") * (vbp_vsg - shift("MC5", "MC6"))
+    vref1 = ratio("MR2") * (vbp_vsg - shift("MR2")) / ratio("MR1") + shift("MR1")
+    tail = ratio("M0") * (vbn - shift("M0"))
+
+    # FIRST STAGE AND CMFB1: the sinks take what the folding sources leave, and MC7 mirrors them
+    branch = (currents["fold"] * fold_p + currents["fold_n"] * fold_n - currents["tail"] * tail) / 2
+    cm1g = branch / currents["branch"] / ratio("M9") + shift("M9", "M10")
+    reference1 = ops["MC7"].id * ratio("MC7") * (cm1g - shift("MC7")) / 2
+    sense1 = currents["cmfb1_tail"] * cmfb1_tail - reference1
+    o1 = (vref1 + reference1 / ops["MC2"].gm + shift("MC2", "MC4")
+          - sense1 / ops["MC1"].gm - shift("MC1", "MC3"))
+
+    # SECOND STAGE AND CMFB2: MD7 shares M13's VSG
+    second_stage = ratio("M11") * (o1 - shift("M11", "M12"))
+    cm2g = second_stage / ratio("M13") + shift("M13", "M14")
+    reference2 = ops["MD7"].id * ratio("MD7") * (cm2g - shift("MD7")) / 2
+    sense2 = currents["cmfb2_tail"] * ratio("MD5") * (vbn - shift("MD5", "MD6")) - reference2
+    # MD8 moves only the sense devices' drains, so it enters through their gds
+    load = ops["MD1"].gds / ops["MD1"].gm * shift("MD8")
+    # the mean of two pairs' differences: four devices of sigma_vt / sqrt(2), each at 1/2, give sigma_vt / sqrt(2)
+    pairs = shift("MD1", "MD3") - shift("MD2", "MD4")
+    return pairs + sense2 / ops["MD1"].gm - reference2 / ops["MD2"].gm + load
+
+
+def common_mode_terms(op, sizes, coefficients):
+    """One sigma of the outputs' common mode from each group of mismatch sources, in volts."""
+    terms = {}
+    for group, names in COMMON_MODE_SOURCES.items():
+        square = 0.0
+        for name in names:
+            size = sizes.devices[name]
+            # the fitted coefficient is a pair's difference, so one device draws 1/sqrt(2) of it
+            device = sigma_vt(size["model"], area_of(size), coefficients) / math.sqrt(2)
+            square += (common_mode_shift(op, {name: 1.0}) * device) ** 2
+        terms[group] = math.sqrt(square)
+    return terms
+
+
+def common_mode_loss(sizes, point, vcm, pm_dm, sigma, frequencies, folder=None):
+    """The larger differential margin lost with CMFB2 one sigma off either way, none if both gain. The
+    outputs' level sets M11's VDS and M13's VSD, so g_out2, A2 and the second pole move with it."""
+    losses = [0.0]
+    for offset in (sigma, -sigma):
+        moved = operating_point(sizes, point, vcm, folder=folder, cmfb2_offset=offset)
+        values = stage_values(moved, sizes, point.process)
+        losses.append(pm_dm - crossover(frequencies, values["beta"] * open_loop(values, frequencies))[1])
+    return max(losses)
 
 
 def psrr_db(op, values, sizes, coefficients):

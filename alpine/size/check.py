@@ -1,9 +1,11 @@
 import csv
+import re
 import subprocess
 import tomllib
 from pathlib import Path
 
 from .. import design as designs
+from .. import spice
 from ..numbers import finite
 
 BENCHES = ("ac", "loop")
@@ -107,6 +109,68 @@ def table(found, rows, predictions):
     return lines
 
 
+RUN_FOLDER = re.compile(r"(?P<corner>tt|ss|ff)(?:_sample_(?P<sample>[1-9][0-9]*))?")
+POST_FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def values_of_runs(folder, bench, config_path):
+    """Every row's values that each run of one bench printed in its post step, as values.csv lines, and the
+    runs that printed none. signoff writes no values of a row of which a run failed, so a draw in which a
+    sample has no working state is read from the runs themselves. A run folder without a post log, or a
+    post log whose figure is no number, fails."""
+    folder = Path(folder)
+    rows = {name: row for name, row in rows_of(config_path).items()
+            if str(row.get("figure", "")).startswith(f"{bench}.")}
+    runs = sorted(path for path in folder.iterdir() if path.is_dir() and RUN_FOLDER.fullmatch(path.name)) \
+        if folder.is_dir() else []
+    if not runs:
+        raise CheckError(f"{folder} holds no run of bench {bench}")
+    lines, failed = [], []
+    for run in runs:
+        place = RUN_FOLDER.fullmatch(run.name)
+        post = run / "post.log"
+        where = place["corner"] + (f" sample {place['sample']}" if place["sample"] else "")
+        if not post.is_file():
+            # signoff voids a run with an ngspice error and runs no post step on it
+            log = run / "run.log"
+            errors = [line for line in log.read_text(errors="replace").splitlines()
+                      if spice.FATAL.search(line)] if log.is_file() else []
+            if not errors:
+                raise CheckError(f"{run} holds no post.log and no ngspice error that explains it")
+            failed.append(where)
+            continue
+        printed = {}
+        for text in post.read_text(errors="replace").splitlines():
+            if match := POST_FIGURE.match(text.strip()):
+                printed.setdefault(match.group(1), []).append(finite(match.group(2), CheckError,
+                                                                     f"{post}: {match.group(1)}"))
+        if not printed:
+            failed.append(where)
+            continue
+        for name, row in rows.items():
+            # as signoff does, a row with mismatch samples takes the samples' runs and any other the corner's
+            if bool(row.get("samples")) != bool(place["sample"]):
+                continue
+            figure = row["figure"].split(".", 1)[1]
+            values = printed.get(figure)
+            if not values:
+                raise CheckError(f"{post} printed no {figure}, which row {name} reads")
+            lines += [{"row": name, "where": where, "value": value, "unit": row.get("unit", ""),
+                       "netlist": "schematic"} for value in values]
+    return lines, failed
+
+
+def write_values(lines, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=("row", "where", "value", "unit", "netlist"))
+        writer.writeheader()
+        for line in lines:
+            writer.writerow({**line, "value": f"{line['value']:.6g}"})
+    return path
+
+
 def command(config_path, bench, signoff="signoff", samples=None, seed=None, out=None):
     """The signoff sim command of one bench on the schematic, and the values.csv that it leaves."""
     config_path = Path(config_path)
@@ -130,15 +194,19 @@ def run(config_path, design_path, signoff="signoff", samples=None, seed=None, ou
     config_path = Path(config_path)
     rows = rows_of(config_path)
     predictions = designs.read_json(design_path, CheckError)["predictions"]["corners"]
-    found, commands, kept = [], [], []
+    found, commands, kept, failed = [], [], [], []
     for bench in BENCHES:
         line, values = command(config_path, bench, signoff, samples, seed, out)
         values.unlink(missing_ok=True)
         result = subprocess.run(line, capture_output=True, text=True)
-        # signoff sim exits 1 when a row misses on the schematic; its values still stand
+        # signoff sim exits 1 when a row misses on the schematic; the runs' own figures still stand
         commands.append(f"{' '.join(line)} (exit {result.returncode})")
         if result.returncode not in (0, 1):
             raise CheckError(f"{' '.join(line)} exited {result.returncode}: {result.stderr.strip()[-400:]}")
-        found += read_values(values)
-        kept.append(values)
-    return commands, table(found, rows, predictions), kept
+        lines, missing = values_of_runs(values.parent / bench, bench, config_path)
+        runs = write_values(lines, values.parent / "values_of_runs.csv")
+        found += read_values(runs)
+        kept.append(runs)
+        failed += [f"{bench} at {where}" for where in missing]
+    notes = [f"no figure, so no working state or no op: {', '.join(failed)}"] if failed else []
+    return commands, table(found, rows, predictions) + notes, kept

@@ -55,10 +55,22 @@ CORE = {
     "MD6": ("nfet_01v8", "t2b", "ibias", "vss", "vss", "CMFB2 tail", True),
     "MD7": ("pfet_01v8", "cm2o", "cm2o", "vdd", "vdd", "CMFB2 diode, mirrors into M13 and M14", True),
     "MD8": ("pfet_01v8", "c2x", "c2x", "vdd", "vdd", "CMFB2 diode", True),
-    # start-up pair gate: vcm while rst is high, vss otherwise
+    # start-up pair gate: vcm while rst is high. When rst falls, su ramps down through MSR while the reset
+    # path still holds the loop; once su has passed the detector's level, hold falls and opens the reset path.
     "MS1": ("nfet_01v8", "vcm", "rst", "su", "vss", "start-up gate switch", False),
     "MS2": ("pfet_01v8", "vcm", "rstb", "su", "vdd", "start-up gate switch", False),
-    "MS3": ("nfet_01v8", "su", "rstb", "vss", "vss", "start-up gate clamp", False),
+    "MSE": ("nfet_01v8", "su", "rstb", "sr", "vss", "start-up ramp enable", False),
+    "MSV": ("nfet_01v8", "vcm", "rst", "sr", "vss", "start-up ramp sink path in reset", False),
+    "MSR": ("nfet_01v8", "sr", "sd", "vss", "vss", "start-up ramp sink", False),
+    "MSD": ("nfet_01v8", "sd", "sd", "vss", "vss", "start-up ramp diode", False),
+    "MS3": ("nfet_01v8", "sr", "sdet", "vss", "vss", "start-up gate clamp once released", False),
+    "MSN": ("nfet_01v8_lvt", "sdet", "su", "vss", "vss", "start-up gate detector", False),
+    "MSP": ("pfet_01v8", "sdet", "rq", "vdd", "vdd", "start-up gate detector load", False),
+    "MSH": ("pfet_01v8", "sdet", "hold", "vdd", "vdd", "detector latch once released", False),
+    "MH1": ("pfet_01v8", "hold", "rstb", "vdd", "vdd", "hold gate", False),
+    "MH2": ("pfet_01v8", "hold", "sdet", "vdd", "vdd", "hold gate", False),
+    "MH3": ("nfet_01v8", "hold", "rstb", "hn", "vss", "hold gate", False),
+    "MH4": ("nfet_01v8", "hn", "sdet", "vss", "vss", "hold gate", False),
     "MI1": ("pfet_01v8", "rstb", "rst", "vdd", "vdd", "rst inverter", False),
     "MI2": ("nfet_01v8", "rstb", "rst", "vss", "vss", "rst inverter", False),
     # feedback pseudo-resistors, n-well at the middle node
@@ -68,15 +80,16 @@ CORE = {
     "MFN2": ("pfet_01v8", "inp", "rfn", "rfn", "rfn", "R_F pseudo-resistor", False),
     # reset path: a weak-inversion PMOS stack from each output to the opposite input, gate set by a replica
     "MRS": ("nfet_01v8", "rq", "ibias", "rse", "vss", "reset bias sink", False),
-    "MRE": ("nfet_01v8", "rse", "rst", "vss", "vss", "reset bias enable", False),
+    "MRE": ("nfet_01v8", "rse", "hold", "vss", "vss", "reset bias enable", False),
     "MRQ": ("pfet_01v8", "rq", "rq", "vdd", "vdd", "reset bias diode", False),
     "MRQ2": ("pfet_01v8", "rt", "rq", "vdd", "vdd", "reset bias source", False),
+    "MRQ3": ("pfet_01v8", "sd", "rq", "vdd", "vdd", "start-up ramp source", False),
     "MRT": ("nfet_01v8", "rt", "rt", "vss", "vss", "reset bias diode", False),
     "MRT2": ("nfet_01v8", "rr", "rt", "vss", "vss", "reset replica sink", False),
     "MRRP": ("pfet_01v8", "rr", "rr", "fbp", "fbp", "reset replica", False),
     "MRRN": ("pfet_01v8", "rr", "rr", "fbn", "fbn", "reset replica", False),
-    "MRG": ("nfet_01v8", "rr", "rst", "rg", "vss", "reset gate switch", False),
-    "MRU": ("pfet_01v8", "rg", "rst", "vdd", "vdd", "reset gate pull-up", False),
+    "MRG": ("nfet_01v8", "rr", "hold", "rg", "vss", "reset gate switch", False),
+    "MRU": ("pfet_01v8", "rg", "hold", "vdd", "vdd", "reset gate pull-up", False),
 }
 CORE_PORTS = {"inp": "in", "inn": "in", "outp": "out", "outn": "out", "fbp": "inout", "fbn": "inout",
               "cm1o": "out", "cm1g": "in", "cm2o": "out", "cm2g": "in", "vcm": "in", "ibias": "inout",
@@ -87,6 +100,7 @@ CORE_CAPACITORS = {
     "CFN": ("inp", "fbn", "feedback capacitor"),
     "CMP": ("o1p", "cm1g", "compensation capacitor"),
     "CMN": ("o1n", "cm1g", "compensation capacitor"),
+    "CS": ("su", "vss", "start-up ramp capacitor"),
 }
 TOP_PORTS = {"inp": "in", "inn": "in", "outp": "out", "outn": "out", "vcm": "in", "ibias": "inout",
              "rst": "in", "vdd": "inout", "vss": "inout"}
@@ -128,8 +142,9 @@ CELLS = {
     "chargeamp_cmfb2": ("XCMFB2", ("MD1", "MD2", "MD3", "MD4", "MD5", "MD6", "MD7", "MD8"),
                         {"outp": "in", "outn": "in", "vcm": "in", "ibias": "in", "cm2o": "out", "vdd": "inout",
                          "vss": "inout"}),
-    "chargeamp_reset": ("XRESET", ("MS1", "MS2", "MS3", "MI1", "MI2", "MRS", "MRE", "MRQ", "MRQ2", "MRT", "MRT2",
-                                   "MRG", "MRU"),
+    "chargeamp_reset": ("XRESET", ("MS1", "MS2", "MSE", "MSV", "MSR", "MSD", "MS3", "MSN", "MSP", "MSH", "MH1",
+                                   "MH2", "MH3", "MH4", "MI1", "MI2", "MRS", "MRE", "MRQ", "MRQ2", "MRQ3", "MRT",
+                                   "MRT2", "MRG", "MRU"),
                         {"rst": "in", "vcm": "in", "ibias": "in", "su": "out", "rr": "out", "rg": "out",
                          "vdd": "inout", "vss": "inout"}),
 }
@@ -141,10 +156,11 @@ STRIPS = {
                          {"array": "inpair", "devices": ("M1", "M2")}, ("M5", "M6"), ("M3", "M4")),
     "chargeamp_stage2": (("M11", "M12"), ("M13", "M14")),
     "chargeamp_cmfb1": (("MC1", "MC2"), ("MC3", "MC4"), ("MC5", "MC6"), ("MC7", "MC8")),
-    # one finger each, so the two pairs of the cross-coupled sense take a strip each
+    # each of the two cross-coupled pairs in a strip of its own, about a common centroid
     "chargeamp_cmfb2": (("MD1", "MD2"), ("MD3", "MD4"), ("MD5", "MD6"), ("MD7", "MD8")),
-    "chargeamp_reset": ({"row": ("MS1", "MS3", "MI2", "MRE", "MRG")}, ("MRT", "MRT2"), ("MRS",),
-                        {"row": ("MS2", "MI1")}, ("MRQ",), {"row": ("MRQ2", "MRU")}),
+    "chargeamp_reset": ({"row": ("MS1", "MSE", "MSV", "MI2", "MH3", "MH4", "MRE", "MRG")}, ("MSD",),
+                        {"row": ("MRS", "MRT", "MRT2", "MSR", "MS3")}, ("MSN",),
+                        {"row": ("MS2", "MI1", "MH1", "MH2", "MSH")}, ("MRQ",), {"row": ("MRQ2", "MRQ3", "MSP", "MRU")}),
     "chargeamp_feedback": (("MF1", "MF2"), {"row": ("MRR", "MRD")}, {"plate": ("CF",)}),
 }
 # cells drawn about a vertical axis, with a channel on each side

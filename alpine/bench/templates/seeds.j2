@@ -1,4 +1,4 @@
-{% macro cards(seeds) -%}
+{% macro cards(seeds, fixed=()) -%}
 * OP SEEDS
 * With rst low the amplifier has a second DC solution with both outputs at vss, and the corner's predicted
 * levels do not always lead the op away from it, for instance at another temperature or supply. So the op
@@ -11,6 +11,13 @@
 {% for seed in seeds -%}
 .nodeset v({{ seed.node }})={ {{- seed.name -}} }
 {% endfor -%}
+{% if fixed -%}
+* the reset cell's nodes, at their reset levels for the op with rst high and released for the op with rst low
+{% for node in fixed -%}
+.param {{ node.name }}={{ node.value }}
+.nodeset v({{ node.node }})={ {{- node.name -}} }
+{% endfor -%}
+{% endif -%}
 {%- endmacro %}
 
 {% macro options(gmin, note=True) -%}
@@ -22,7 +29,7 @@ option gmin={{ gmin }}
 optran 1 1 1 0 0 0
 {%- endmacro %}
 
-{% macro from_rst_high(seeds, gmin) -%}
+{% macro from_rst_high(seeds, gmin, fixed=()) -%}
 * SEED FROM RST HIGH
 * reset reloads the deck with the new seeds, which also drops the alter of vrst and restores the default
 * options. So the options are set once more, and any alter for the analyses must come after it.
@@ -31,6 +38,9 @@ op
 {% for seed in seeds -%}
 let level = v({{ seed.node }})
 alterparam {{ seed.name }} = $&level
+{% endfor -%}
+{% for node in fixed -%}
+alterparam {{ node.name }} = {{ "$&rst_high" if node.released == "{vdd}" else node.released }}
 {% endfor -%}
 reset
 {{ options(gmin, note=False) }}
