@@ -82,8 +82,11 @@ def spot_lines(source, frequency, output=(1.0, 0.0), drive=(1e-3, 0.0), vdd=(0.0
 CURVE = [(0.1, 60.0), (1.0, 66.0), (1e3, 66.0), (1e5, 66.0), (1e6, 60.0)]
 
 
-def log_of(curve=CURVE, drop=None, replace=None):
-    lines = ["op: vcm=0.9 outp=0.903 outn=0.903 inp=0.903 inn=0.903", "ac: idd_a=5.1e-05",
+OP = "op: vcm=0.9 outp=0.903 outn=0.903 inp=0.903 inn=0.903"
+
+
+def log_of(curve=CURVE, drop=None, replace=None, op=OP):
+    lines = [op, "ac: idd_a=5.1e-05",
              *curve_lines(curve),
              spot_lines("sensor", 1e3, output=(2.0, 0.0)), spot_lines("sensor", 1e4, output=(2.0, 0.0)),
              spot_lines("supply", 1e3, output=(1e-5, 0.0), drive=(0, 0), vdd=(1.0, 0.0)),
@@ -170,3 +173,36 @@ def test_garbled_run_fails(replace, message):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(common.BenchError, match="missing"):
         ac.read_log(tmp_path / "run.log")
+
+
+# OUTPUTS' COMMON MODE
+@pytest.mark.parametrize("levels, expected", [
+    ("vcm=0.9 outp=0.917 outn=0.909", 13.0),
+    ("vcm=0.9 outp=0.909 outn=0.917", 13.0),
+    ("vcm=0.9 outp=0.884 outn=0.872", 22.0),
+    ("vcm=0.9 outp=0.872 outn=0.884", 22.0),
+    ("vcm=0.855 outp=0.861 outn=0.845", 2.0),
+])
+def test_common_mode_against_vcm_in_either_order(levels, expected):
+    found = figures_of(log_of(op=f"op: {levels} inp=0.9 inn=0.9"))
+    assert found["vocm_err_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", ["0.925001", "0.874999"])
+def test_common_mode_just_past_the_row_is_printed_as_it_is(level):
+    lines = ac.report(log_of(op=f"op: vcm=0.9 outp={level} outn={level} inp=0.9 inn=0.9"))
+    assert "vocm_err_mv = 25.001" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    (log_of(replace=(OP, OP + "\n" + OP)), "2 'op:' lines"),
+    (log_of(drop="op: "), "0 'op:' lines"),
+    (log_of(op="op: vcm=0.9 outp=0.9x03 outn=0.903 inp=0.903 inn=0.903"), "outp is not a number"),
+    (log_of(op="op: vcm=0.9 outp=0.903 outn=nan inp=0.903 inn=0.903"), "outn is nan"),
+    (log_of(op="op: vcm=0.9 outp=0.903 outn=0.903 inp=0.903"), "no 'op:' line"),
+    (log_of(op="op: vcm= outp=0.903 outn=0.903 inp=0.903 inn=0.903"), "vcm is not a number"),
+    (log_of(replace=(OP, "Warning: vector outp is not available\n" + OP)), "no node or vector outp"),
+])
+def test_garbled_or_missing_op_line_fails(text, message):
+    with pytest.raises(common.BenchError, match=message):
+        ac.report(text)

@@ -91,24 +91,78 @@ from pathlib import Path
 words = sys.argv[1:]
 folder = Path(words[words.index("--out") + 1])
 seed = int(words[words.index("--seed") + 1])
-(folder / "spec").mkdir(parents=True, exist_ok=True)
-row, unit = ("idd", "uA") if "ac" in words else ("psrr", "dB")
-lines = [f"{{row}},tt sample {{seed * 10000 + index}},{{50 + index}},{{unit}},schematic" for index in (1, 2)]
-(folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\\n" + "\\n".join(lines) + "\\n")
+bench = words[2]
+figure = "idd_ua" if bench == "ac" else "pm_dm_deg"
+for index in (1, 2, 3):
+    run = folder / "spec" / bench / f"tt_sample_{{seed * 10000 + index}}"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("ngspice run\\n" if index < 3 else "Error: The operating point could not be simulated\\n")
+    if index < 3:
+        (run / "post.log").write_text(f"op: levels\\n{{figure}} = {{50 + index}}\\n")
+(folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\\n")
 sys.exit(1)
 """
+CONFIG = ('[[spec]]\nname = "idd"\nfigure = "ac.idd_ua"\nmax = 80\nunit = "uA"\nsamples = 30\n\n'
+          '[[spec]]\nname = "pm_dm"\nfigure = "loop.pm_dm_deg"\nmin = 50\nunit = "deg"\nsamples = 30\n\n'
+          '[[spec]]\nname = "pm_reset"\nfigure = "loop.pm_reset_deg"\nmin = 45\nunit = "deg"\n')
 
 
-def test_a_run_keeps_the_values_where_signoff_left_them(tmp_path):
+def test_a_run_reads_every_run_and_names_those_without_figures(tmp_path):
     fake = tmp_path / "signoff"
     fake.write_text(FAKE_SIGNOFF.format(python=sys.executable))
     fake.chmod(0o755)
     config = tmp_path / "config.toml"
-    config.write_text('[[spec]]\nname = "idd"\nmax = 80\nunit = "uA"\n\n[[spec]]\nname = "psrr"\nmin = 60\nunit = "dB"\n')
+    config.write_text(CONFIG)
     design = tmp_path / "design.json"
-    design.write_text('{"predictions": {"corners": {"tt": {"idd_ua": 52.7, "psrr_db": 66.6}}}}')
-    commands, lines, kept = check.run(config, design, str(fake), samples=2, seed=3, out=tmp_path / "draw")
-    assert kept == [tmp_path / "draw" / bench / "spec" / "values.csv" for bench in ("ac", "loop")]
+    design.write_text('{"predictions": {"corners": {"tt": {"idd_ua": 52.7, "pm_dm_deg": 66.6}}}}')
+    commands, lines, kept = check.run(config, design, str(fake), samples=3, seed=3, out=tmp_path / "draw")
+    assert kept == [tmp_path / "draw" / bench / "spec" / "values_of_runs.csv" for bench in ("ac", "loop")]
     assert all(path.is_file() for path in kept)
     assert all("--seed 3" in command and command.endswith("(exit 1)") for command in commands)
     assert "| idd | tt | 52 | tt sample 30002 | at most 80 | 52.7 | uA |" in lines
+    assert "| pm_dm | tt | 51 | tt sample 30001 | at least 50 | 66.6 | deg |" in lines
+    assert lines[-1] == "no figure, so no working state or no op: ac at tt sample 30003, loop at tt sample 30003"
+
+
+# VALUES OF THE RUNS
+def runs(tmp_path, posts, logs=None):
+    folder = tmp_path / "spec" / "ac"
+    for name, text in posts.items():
+        (folder / name).mkdir(parents=True)
+        if text is not None:
+            (folder / name / "post.log").write_text(text)
+        if logs and name in logs:
+            (folder / name / "run.log").write_text(logs[name])
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG)
+    return folder, config
+
+
+def test_values_of_runs_take_samples_for_sampled_rows_and_corners_for_the_rest(tmp_path):
+    folder, config = runs(tmp_path, {"tt_sample_7": "idd_ua = 51\n", "tt": "idd_ua = 49\n", "ss_sample_2": "idd_ua = 60\n"})
+    lines, failed = check.values_of_runs(folder, "ac", config)
+    assert sorted((line["where"], line["value"]) for line in lines) == [("ss sample 2", 60.0), ("tt sample 7", 51.0)]
+    assert failed == []
+
+
+@pytest.mark.parametrize("posts, logs, message", [
+    ({"tt_sample_1": "idd_ua = 5x1\n"}, None, "idd_ua"),
+    ({"tt_sample_1": "idd_ua = nan\n"}, None, "idd_ua"),
+    ({"tt_sample_1": None}, {"tt_sample_1": "ngspice done\n"}, "no post.log and no ngspice error"),
+    ({"tt_sample_1": None}, None, "no post.log"),
+    ({"tt_sample_1": "gain_db = 66\n"}, None, "printed no idd_ua"),
+    ({}, None, "holds no run"),
+])
+def test_values_of_runs_refuse_what_they_cannot_read(tmp_path, posts, logs, message):
+    folder, config = runs(tmp_path, posts, logs)
+    folder.mkdir(parents=True, exist_ok=True)
+    with pytest.raises(check.CheckError, match=message):
+        check.values_of_runs(folder, "ac", config)
+
+
+def test_a_voided_run_and_a_refused_op_count_as_runs_without_figures(tmp_path):
+    folder, config = runs(tmp_path, {"ff_sample_1": None, "ff_sample_2": "alpine bench: not the working state\n",
+                                     "ff_sample_3": "idd_ua = 55\n"},
+                          {"ff_sample_1": "Error: The operating point could not be simulated successfully.\n"})
+    lines, failed = check.values_of_runs(folder, "ac", config)
+    assert failed == ["ff sample 1", "ff sample 2"] and [line["value"] for line in lines] == [55.0]

@@ -27,3 +27,26 @@ def test_a_patch_of_moved_lines_is_refused(tmp_path):
     stale.write_text(Path(PATCHES[0]).read_text().replace("     ", "     stale_", 1))
     result = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(stale)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_release_fault_patch_is_its_generators_on_the_committed_design():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("startup_at_vcm", "tests/faults/startup_at_vcm.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert Path("tests/faults/startup_at_vcm.patch").read_text() == generator.patch(generator.DESIGN.read_text())
+    added = [line[1:].strip() for line in generator.patch(generator.DESIGN.read_text()).splitlines()
+             if line[:1] == "+" and not line.startswith("+++")]
+    assert added.count('"g": "rst",') == 3 and added.count('"g": "rstb",') == 1
+
+
+def test_release_fault_generator_refuses_a_design_without_the_clamp():
+    import importlib.util
+    import json
+    spec = importlib.util.spec_from_file_location("startup_at_vcm", "tests/faults/startup_at_vcm.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    design = json.loads(generator.DESIGN.read_text())
+    del design["cells"]["chargeamp_reset"]["devices"]["MS3"]
+    with pytest.raises(KeyError, match="MS3"):
+        generator.patched(json.dumps(design))

@@ -52,6 +52,37 @@ def test_gain_at_95_db_is_the_plans_figure():
     assert model.closed_loop_gain_db(ideal, 95.0, c_f, model.C_PZT) == pytest.approx(64.44, abs=0.01)
 
 
+# CMFB2 OFFSET
+@pytest.mark.parametrize("corner", list(model.CORNERS))
+def test_figures_without_an_offset_are_the_committed_ones(sizes, corner):
+    """Every committed prediction but pm_dm_sigma_deg holds. Predictions written before the outputs'
+    common mode was modelled hold its second-stage term alone, to which the common-mode term adds in
+    quadrature."""
+    with open("designs/mismatch.toml", "rb") as handle:
+        coefficients = tomllib.load(handle)
+    point = model.CORNERS[corner]
+    vcm = round(point.vdd / 2, 4)
+    plain = model.operating_point(sizes, point, vcm)
+    assert model.operating_point(sizes, point, vcm, cmfb2_offset=0.0).nodes == plain.nodes
+
+    def rounded(value):
+        return float(f"{value:.5g}")
+
+    committed = design.load(DESIGN)["predictions"]["corners"][corner]
+    found = model.figures(sizes, corner, coefficients)
+    for key, value in committed.items():
+        if key != "pm_dm_sigma_deg":
+            assert rounded(found[key]) == value, key
+    values = model.stage_values(plain, sizes, point.process)
+    stage = found["pm_dm_deg"] - model.second_stage_margin(plain, values, sizes, coefficients, model.FREQUENCIES)
+    expected = found["pm_dm_sigma_deg"] if "vocm_sigma_mv" in committed else stage
+    assert rounded(expected) == committed["pm_dm_sigma_deg"]
+    common = model.common_mode_loss(sizes, point, vcm, found["pm_dm_deg"], 1e-3 * found["vocm_sigma_mv"],
+                                    model.FREQUENCIES)
+    assert common > 0
+    assert found["pm_dm_sigma_deg"] == pytest.approx(math.hypot(stage, common), rel=1e-12)
+
+
 # CMFB1 MILLER CAPACITANCE
 def test_c_min_against_a_hand_calculation(sizes):
     point = model.CORNERS["tt"]

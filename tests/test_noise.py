@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from alpine import cli
+from alpine import cli, design
 from alpine.bench import common, noise
 from alpine.model import chargeamp as model
+from alpine.size import chargeamp as sizer
 
 DESIGN = "designs/chargeamp.json"
 NETLIST = "netlist/chargeamp.spice"
@@ -199,9 +200,11 @@ def test_pair_channel_noise_at_tt_against_the_hand_estimate(tmp_path):
     run = noise.read(log)
     values, _ = noise.figures(run)
     floor, gm = noise.thermal_floor(run, "tt")
-    assert gm == pytest.approx(145e-6, rel=0.05)
+    sizes = sizer.sizes_of_design(design.load(DESIGN))
+    hand = model.operating_point(sizes, point, round(point.vdd / 2, 4)).ops["M1"]
+    assert gm == pytest.approx(hand.gm, rel=0.05)
     generators = [float(value) for value in PAIR_THERMAL.findall(log)]
-    assert len(generators) == 16
+    assert len(generators) == sizes.devices["M1"]["fingers"] + sizes.devices["M2"]["fingers"]
     pair = math.sqrt(sum(value ** 2 for value in generators)) / noise.transfer_at(run["transfer"], 1e3)
     assert 1.2 < pair / floor < 1.9
     assert pair < 1e-15 * values["qn_rms_fc"]

@@ -95,7 +95,10 @@ def test_load_of_the_design_against_the_whole_amplifier():
     netlist = str(Path("netlist/chargeamp.spice").resolve())
     deck = loop.deck(designs.load("designs/chargeamp.json"), "designs/chargeamp.json", netlist, netlist)
     head = deck[:deck.index(".control")]
-    control = "\n".join([".control", f"option gmin={common.GMIN_S:g}", "optran 1 1 1 0 0 0", "op",
+    # the reset cell's nodes start at their released levels, as the bench's op with rst low starts them
+    released = [f"alterparam {node['name']} = {'$&rst_high' if node['released'] == '{vdd}' else node['released']}"
+                for node in common.released(loaded, loop.CELL)]
+    control = "\n".join([".control", *released, "reset", f"option gmin={common.GMIN_S:g}", "optran 1 1 1 0 0 0", "op",
                          "alter vinjdmp acmag=0.5", "alter vinjdmn acmag=0.5",
                          f"ac lin 1 {parasitics.LOAD_FREQUENCY:g} {parasitics.LOAD_FREQUENCY:g}",
                          f"let loading = -imag(i(vinjdmp) / (v(fbp) - v(fbn)) * 2) / (2 * pi * {parasitics.LOAD_FREQUENCY:g})",

@@ -1,4 +1,5 @@
 import json
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -278,11 +279,14 @@ def test_terminals_of_a_missing_or_garbled_file_fail(drawn, tmp_path):
 # ARRAYS AND PLATES REFUSED
 
 def test_an_array_whose_devices_differ_is_refused(drawn, tmp_path):
+    length = design.cells(design.load(AMPLIFIER))["chargeamp_stage1"]["devices"]["M1"]["length_um"]
+    longer = round(length + 0.05, 3)
     source = json.loads(PAIR.read_text())
-    source["devices"]["M1"]["length_um"] = 1.5
+    source["devices"]["M1"]["length_um"] = longer
     path = tmp_path / "inpair.json"
     path.write_text(json.dumps(source))
-    with pytest.raises(LayoutError, match="device M1 has length_um 1.45, and array inpair draws 1.5"):
+    with pytest.raises(LayoutError, match=re.escape(f"device M1 has length_um {length!r}, and array inpair draws "
+                                                    f"{longer!r}")):
         blocks.build(AMPLIFIER, "chargeamp_stage1", drawn[0] / "devices" / "chargeamp_stage1", tmp_path / "out.gds",
                      {"inpair": (path, drawn[1]["inpair"][1])})
 

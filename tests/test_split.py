@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from alpine import design
+from alpine import design, kit
 from alpine.bench import common
+from alpine.emit import netlist, schematic
 from alpine.size import chargeamp as sizer
 from alpine.size import topology
 from alpine.verify import flat
@@ -107,39 +108,98 @@ def test_ports_that_differ_are_reported():
 
 
 # THE SPLIT CORE AGAINST THE FLAT ONE
-def test_split_core_is_the_core_before_the_split():
+@pytest.fixture(scope="module")
+def loaded():
+    return design.load(DESIGN)
+
+
+def flat_core_netlist(devices, ports):
+    """The core as one flat .subckt, every device written as the emitter writes it: a transistor as nf=1
+    fingers of its finger width, a MIM plate by its sides."""
+    lines = [f".subckt {topology.CORE_CELL} {' '.join(ports)}"]
+    for finger in schematic.instances({"devices": devices}):
+        nets = " ".join(finger["nets"][terminal] for terminal in design.TERMINALS)
+        width = devices[finger["device"]]["finger_width_um"]
+        lines.append(f"X{finger['name']} {nets} {netlist.KIT_PREFIX}{finger['model']} L={finger['length']} "
+                     f"{kit.finger(width)}")
+    for plate in schematic.capacitors({"devices": devices}):
+        nets = " ".join(plate["nets"][side] for side in design.PLATES)
+        lines.append(f"X{plate['name']} {nets} {netlist.KIT_PREFIX}{plate['model']} W={plate['width']} "
+                     f"L={plate['length']}")
+    return "\n".join([*lines, ".ends", ".end"]) + "\n"
+
+
+def built_core(loaded, devices=None):
+    """The flat core of the design's own flat view, or of devices changed from it."""
+    devices = devices or topology.core_devices(loaded)
+    text = flat_core_netlist(devices, loaded["cells"][topology.CORE_CELL]["ports"])
+    return flat.flatten(text, topology.CORE_CELL)
+
+
+def split_core():
+    return flat.flatten(AFTER.read_text(), topology.CORE_CELL)
+
+
+def test_split_core_is_the_core_of_the_design(loaded):
+    built, after = built_core(loaded), split_core()
+    assert after[0] == built[0] == list(loaded["cells"][topology.CORE_CELL]["ports"])
+    devices = topology.core_devices(loaded)
+    transistors = sum(entry["fingers"] for entry in devices.values() if not design.is_capacitor(entry))
+    plates = sum(1 for entry in devices.values() if design.is_capacitor(entry))
+    assert len(after[1]) == len(built[1]) == transistors + plates
+    assert flat.differences(built, after, ("design's flat core", "split netlist")) == []
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("M7", lambda entry: {"s": "sn"}, lambda entry: "only in the"),
+    ("M1", lambda entry: {"length_um": entry["length_um"] + 0.05}, lambda entry: f"l={entry['length_um']:g} "),
+    ("MD1", lambda entry: {"fingers": entry["fingers"] + 1}, lambda entry: "devices in the"),
+    ("CS", lambda entry: {"bottom": "vdd"}, lambda entry: "only in the"),
+], ids=["source moved", "length changed", "finger added", "plate moved"])
+def test_a_design_changed_in_one_device_is_told_apart_from_the_split_netlist(loaded, name, change, message):
+    devices = topology.core_devices(loaded)
+    devices[name] = {**devices[name], **change(devices[name])}
+    changed_core = built_core(loaded, devices)
+    found = flat.differences(changed_core, split_core())
+    assert any(message(devices[name]) in line for line in found), found
+    assert flat.differences(split_core(), changed_core)
+
+
+# The flat core that xschem wrote at commit b7fe0ba is kept as a record of the netlist before the split. Its
+# sizes and reset cell are those of that commit, and the comparison must name the devices where today's differs.
+def test_core_before_the_split_is_told_apart_from_todays():
     assert BEFORE.read_text().startswith("* Netlist of chargeamp_core before its split")
-    before = flat.flatten(BEFORE.read_text(), "chargeamp_core")
-    after = flat.flatten(AFTER.read_text(), "chargeamp_core")
-    assert after[0] == before[0]
-    assert len(after[1]) == len(before[1]) > 300
-    assert flat.differences(before, after, ("netlist before the split", "split netlist")) == []
+    before = flat.flatten(BEFORE.read_text(), topology.CORE_CELL)
+    after = split_core()
+    assert before[0] == after[0]
+    assert len(before[1]) > 300
+    for found in (flat.differences(before, after), flat.differences(after, before)):
+        assert any(line.startswith("only in the") for line in found), found
 
 
-def test_split_core_places_each_functional_cell():
+def test_split_core_places_each_functional_cell(loaded):
     cells = flat.subcircuits(AFTER.read_text())
     assert set(cells) == {"chargeamp_core", "chargeamp_bias", *FUNCTIONAL}
     calls = sorted((line[0], line[2]) for line in cells["chargeamp_core"][1] if line[2].startswith("chargeamp"))
     assert calls == [("xbias", "chargeamp_bias"), ("xcmfb1", "chargeamp_cmfb1"), ("xcmfb2", "chargeamp_cmfb2"),
                      ("xfbn", "chargeamp_feedback"), ("xfbp", "chargeamp_feedback"), ("xreset", "chargeamp_reset"),
                      ("xstage1", "chargeamp_stage1"), ("xstage2", "chargeamp_stage2")]
-    own = [line[2] for line in cells["chargeamp_core"][1] if not line[2].startswith("chargeamp")]
-    assert own == ["sky130_fd_pr__cap_mim_m3_1"] * 2
+    own = [(line[0], line[2]) for line in cells["chargeamp_core"][1] if not line[2].startswith("chargeamp")]
+    written = loaded["cells"][topology.CORE_CELL]["devices"]
+    assert own == [(f"x{name.lower()}", netlist.KIT_PREFIX + entry["model"]) for name, entry in written.items()]
+    assert all(design.is_capacitor(entry) for entry in written.values())
 
 
 # CELLS OF THE DESIGN FILE
-@pytest.fixture(scope="module")
-def loaded():
-    return design.load(DESIGN)
-
-
 def test_design_file_holds_the_cells_and_ports(loaded):
     cells = loaded["cells"]
     assert list(cells) == ["chargeamp_bias", *FUNCTIONAL, "chargeamp_core", "chargeamp"]
     for cell, (instance, _, ports) in topology.CELLS.items():
         assert cells[cell]["ports"] == ports
         assert cells["chargeamp_core"]["instances"][instance] == {"cell": cell, "pins": {port: port for port in ports}}
-    assert list(cells["chargeamp_core"]["devices"]) == ["CMP", "CMN"]
+    feedback_plates = {topology.hand_name(instance, "CF") for instance in topology.FEEDBACK_SIDES}
+    assert list(cells["chargeamp_core"]["devices"]) == [name for name in topology.CORE_CAPACITORS
+                                                        if name not in feedback_plates]
     assert cells["chargeamp_core"]["instances"]["XFBP"]["pins"] == {"fb": "fbp", "in": "inn", "rg": "rg", "rr": "rr"}
     assert cells["chargeamp_core"]["instances"]["XFBN"]["pins"] == {"fb": "fbn", "in": "inp", "rg": "rg", "rr": "rr"}
     feedback = cells["chargeamp_feedback"]["devices"]
@@ -219,7 +279,10 @@ def test_split_of_the_flat_core_gives_the_design_file(loaded, flat_core):
 def test_drawn_cells_list_their_strips_with_a_stack_by_its_fingers(loaded):
     assert loaded["cells"]["chargeamp_stage2"]["strips"] == [["M11", "M12"], ["M13", "M14"]]
     bias = loaded["cells"]["chargeamp_bias"]["strips"]
-    assert ["MB7S1", "MB7S2", "MB7S3", "MB7S4", "MB7S5"] in bias
+    length = sizer.sizes_of_design(loaded, junctions=False).devices["MB7"]["length_um"]
+    count = round(length / sizer.CASCODE_BIAS_LENGTH_UM)
+    assert count >= 2
+    assert [f"MB7S{index}" for index in range(1, count + 1)] in bias
     assert sorted(name for names in bias for name in names) == sorted(loaded["cells"]["chargeamp_bias"]["devices"])
 
 

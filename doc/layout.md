@@ -48,7 +48,7 @@ A block stacks its parts in a column: NMOS strips at the bottom, then an array c
 - `inpair` is placed whole at the centre, with its p-tap and n-well rings (see "Input pair"). Its ports are met3 lines inside the rings. They leave on met4 through one via3 each: the drains at the pair's centre line, the gates 1 um above it toward their own sides, and the tail 1 um below it to both channels. Its rings reach the `vss` and `vdd` tracks on met2 lines along their top sides.
 - M1S and M2S share the tail as a matched strip of their own in a p-tap ring, below the pair, with M0 below them.
 
-Sign-off's extraction gives the two nets of each pair the same wiring capacitance within 0.6 %: `fp` 131.11 fF and `fn` 131.14 fF, `o1p` 64.24 fF and `o1n` 64.34 fF, `sp` 30.88 fF and `sn` 30.93 fF, `inp` 30.06 fF and `inn` 30.23 fF. Each is the sum of the net's capacitors in `build/signoff/chargeamp/netlists/chargeamp_stage1.spice` of the signoff run of `.ci/run` on a clean clone of commit 5a7f351. Before the levels were mirrored, a scratch sign-off run of an uncommitted trial of the block read `fp` 136.33 fF against `fn` 131.02 fF. The guard-ring rule, run on the `inpair` cell inside the block's GDS, passes (`tests/test_signal_blocks.py`).
+Sign-off's extraction gives the two nets of each pair the same wiring capacitance within 0.6 %: `fp` 174.72 fF and `fn` 174.80 fF, `o1p` 69.75 fF and `o1n` 69.71 fF, `sp` 47.24 fF and `sn` 47.30 fF, `inp` 30.32 fF and `inn` 30.49 fF. Each is the sum of the net's capacitors in `build/signoff/chargeamp/netlists/chargeamp_stage1.spice` of the signoff run named under Blocks drawn below (on commit 5a7f351 they were 131.11 fF and 131.14 fF, 64.24 fF and 64.34 fF, 30.88 fF and 30.93 fF, 30.06 fF and 30.23 fF). Before the levels were mirrored, a scratch sign-off run of an uncommitted trial of the block read `fp` 136.33 fF against `fn` 131.02 fF. The guard-ring rule, run on the `inpair` cell inside the block's GDS, passes (`tests/test_signal_blocks.py`).
 
 `make layouts` writes each block's Magic script to `magic/CELL_devices.tcl` and the GDS to `build/gds/CELL.gds`. The first stage also reads `build/gds/inpair.gds` and `designs/inpair.json`, and refuses an `inpair` whose M1 and M2 differ from its own in model, L, W or fingers. `make picture` makes the pictures below from those files.
 
@@ -56,15 +56,17 @@ Sign-off's extraction gives the two nets of each pair the same wiring capacitanc
 
 | Cell | Strips (unit fingers, pattern) | Outline | Area | Wiring capacitance |
 |---|---|---|---|---|
-| `chargeamp_bias` | MB1/MB2/MB4 (1, DABCCBAD), MB7 stack of 5 (1, DABCEFD), MR1 (1, DAD), MB3/MB6/MR2 (3, DABCBAD), MB5 (1, DAD) | 64.32 um x 50.80 um | 3267.5 um2 | 197.96 fF |
-| `chargeamp_stage1` | M9/M10 (2, DABD/DBAD), M7/M8 (2, DABD/DBAD), M0 (4, DAD in 4 rows), M1S/M2S (4, DABD/DBAD), `inpair`, M5/M6 (4, DABD/DBAD in 4 rows), M3/M4 (9, DABD/DBAD in 4 rows) | 87.32 um x 144.46 um | 12614.2 um2 | 1085.99 fF |
-| `chargeamp_stage2` | M11/M12 (2, DABBAD), M13/M14 (1, DABABABBABAD) | 31.32 um x 20.71 um | 648.48 um2 | 64.27 fF |
-| `chargeamp_cmfb1` | MC1/MC2 (4, DABD/DBAD), MC3/MC4 (4, DABD/DBAD), MC5/MC6 (3, DABD/DBAD in 4 rows), MC7/MC8 (2, DABD/DBAD) | 40.14 um x 76.58 um | 3073.9 um2 | 358.80 fF |
-| `chargeamp_cmfb2` | MD1/MD2 (1, DABD), MD3/MD4 (1, DABD), MD5/MD6 (1, DABD), MD7/MD8 (1, DABD) | 33.67 um x 40.49 um | 1363.1 um2 | 67.47 fF |
-| `chargeamp_reset` | row MS1, MS3, MI2, MRE, MRG (1, DABCEFD), MRT/MRT2 (1, DABD), MRS (1, DAD), row MS2, MI1 (1, DABD), MRQ (16, DAD), row MRQ2, MRU (1, DABD) | 37.58 um x 62.98 um | 2366.6 um2 | 184.98 fF |
-| `chargeamp_feedback` | MF1/MF2 (1, DABD), row MRR and the stack MRD1 to MRD4 (1, DAAAABCEFD), C_F plate 4.75 um square | 62.36 um x 31.27 um | 1949.7 um2 | 142.84 fF |
+| `chargeamp_bias` | MB1/MB2/MB4 (1, DABCCBAD), MB3/MB6/MR2 (1, DABCBAD in 4 rows), MB5 (1, DAD), MB7 stack of 6 (1, DABCEFGD), MR1 (1, DAD) | 52.69 um x 69.53 um | 3663.3 um2 | 284.46 fF |
+| `chargeamp_stage1` | M9/M10 (3, DABD/DBAD), M7/M8 (3, DABD/DBAD), M0 (9, DAD in 2 rows), M1S/M2S (4, DABD/DBAD), M5/M6 (9, DABD/DBAD), M3/M4 (15, DABD/DBAD in 4 rows) | 134.00 um x 122.69 um | 16440.5 um2 | 1421.58 fF |
+| `chargeamp_stage2` | M11/M12 (1, DABABBABAD), M13/M14 (1, DABABABBABAD) | 34.92 um x 20.71 um | 723.0 um2 | 74.18 fF |
+| `chargeamp_cmfb1` | MC1/MC2 (3, DABD/DBAD), MC3/MC4 (3, DABD/DBAD), MC5/MC6 (3, DABD/DBAD in 4 rows), MC7/MC8 (1, DABABBAD) | 53.79 um x 70.69 um | 3802.4 um2 | 395.74 fF |
+| `chargeamp_cmfb2` | MD1/MD2 (1, DABBAD), MD3/MD4 (1, DABBAD), MD5/MD6 (1, DABD), MD7/MD8 (1, DABD) | 29.67 um x 40.48 um | 1201.2 um2 | 76.88 fF |
+| `chargeamp_reset` | row MS1, MSE, MSV, MH3, MH4, MI2, MRE, MRG (1, DABCEFGHJD), MSD (5, DAD in 2 rows), row MSR, MS3, MRS, MRT, MRT2 (1, DABCEFD), MSN (1, DAD), row MS2, MSH, MH1, MH2, MI1 (1, DABCEFD), MRQ (16, DAD), row MSP, MRQ2, MRQ3S1, MRQ3S2, MRU (1, DABCEFD) | 56.72 um x 87.44 um | 4959.3 um2 | 368.60 fF |
+| `chargeamp_feedback` | MF1/MF2 (1, DABD), row MRR, MRD1, MRD2, MRD3, MRD4 (1, DAAAABCEFD) | 62.36 um x 31.27 um | 1949.7 um2 | 142.84 fF |
 
-The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_fF`, both from the signoff run of `.ci/run` on a clean clone of commit 5a7f351, in which DRC, LVS and extraction passed on all nine library cells (`inpair`, `inpair_nf3` and the seven blocks). The outlines are the prBoundary that `alpine layout` drew from that tree. The bias, second-stage and CMFB2 blocks kept the shapes of commit c35f5c1 (a KLayout XOR of each layer and the labels found no difference) and the same figures. The seven blocks add up to 25284 um2 before the second feedback cell, the core's plates and its wiring, against the area row's 50000 um2 for the core.
+The areas are sign-off's figure `CELL.area_um2` and the wiring its `CELL.wiring_fF`, both from a signoff run (`make test`) on the working tree of this issue, 2026-12-25, whose design file, generators and layouts are those of commit e426ceb. DRC, LVS and extraction passed on all nine library cells (`inpair`, `inpair_nf3` and the seven blocks). The outlines are the prBoundary that `alpine layout` drew from that tree. The seven blocks add up to 32739 um2 before the second feedback cell, the core's plates and its wiring. The sizer's packing of the core, with both feedback cells, C_M's and CS's plates, comes to 50902 um2 before wiring ("Charge amplifier at transistor level", Area), over the 45000 um2 that it should hold and the area row's 50000 um2 once wiring is added.
+
+The reset block grew from 2367 um2 to 4959 um2 with the self-timed release: the ramp sink MSD (ten 4 um fingers in two rows), the detector MSN, and two unmatched rows of switches and the `hold` gate. CMFB2's sense pairs now have two fingers each, so each cross-coupled pair (MD1/MD2, MD3/MD4) is drawn about a common centroid in one row, DABBAD.
 
 ![chargeamp_bias](chargeamp_bias.png)
 
@@ -111,7 +113,6 @@ Together the four new blocks add about 0.6 core-minutes to CI. The three blocks 
 
 ## Open points
 
-- MD1 to MD4 have one finger each, so the two cross-coupled pairs cannot share a common centroid. Each pair takes a strip of its own, with its devices one pitch apart.
 - M13 and M14 have five fingers each. The pattern DABABABBABAD puts their centroids 0.2 unit pitches apart, against 5 fingers apart with one unit each.
 - Only the first stage is two-sided. The pairs of the one-sided blocks (`outp`/`outn` in the second stage and CMFB2, `o1p`/`o1n` in CMFB1) reach their tracks over unequal lengths of met2.
 - The feedback cell's replica and stack lie in one row 55 um long, because the stack's four single fingers cannot be split over two rows, so the cell is wide and low.
