@@ -100,16 +100,21 @@ In the core the cell is placed twice, each on the half of the input that it feed
 
 ## Cost in CI
 
-Each figure was measured on this machine under `taskset -c 2,3` (two cores, while a CI run held cores 0 and 1) on the tree of commit 5a7f351, as the processor time that the step took.
+Each figure of this issue's steps comes from `.ci/run` on a clean clone of commit b28b509 under `taskset -c 0,1` with an empty HOME, 2026-12-25, read from the files' times and the steps' own reports (that run was stopped in its faults, for the reason below):
 
-| Step | Processor time | Elapsed |
-|---|---|---|
-| Magic units and layouts of the first stage, CMFB1, reset and feedback blocks (`make build/gds/chargeamp_stage1.gds` and the three others, `inpair` included) | 5.2 s | 5.2 s |
-| Sign-off's DRC, LVS and extraction of those four blocks alone (`signoff run --only drc,lvs,pex` on a configuration that lists only them) | 9.6 s | 6.4 s |
-| `alpine feedback-cap` on the extracted feedback cell | 4.2 s | 4.1 s |
-| `tests/test_signal_blocks.py` and `tests/test_feedback_cap.py` | 17.9 s | 17.7 s |
+| Step | Elapsed on two cores |
+|---|---|
+| venv and the gm/ID tables | 3.3 min |
+| mismatch fit, sizing (200 trials, with the area and release models) and the input pair | 8.0 min |
+| schematics, benches and the seven blocks' layouts | 0.3 min |
+| `pytest` (1080 tests and 8 listed misses) | 8.0 min |
+| `alpine check-predictions` | 0.5 min |
+| sign-off's DRC, LVS and extraction of the nine library cells | 0.5 min |
+| sign-off's spec rows on the schematic (`ac`, `loop`, `release`, `startup`, `noise`, `rf`, `headroom`) | 25.4 min |
+| faults `guard_ring` and `miller_factor` | 1.1 min |
+| fault `startup_at_vcm` as a `[[fault]]` of the `release` row (90 runs on the patched copy) | over 19 min, stopped |
 
-Together the four new blocks add about 0.6 core-minutes to CI. The three blocks of the previous issue cost about a quarter of a core-minute (measured on the tree of commit c35f5c1). `.ci/run` on a clean clone of commit 5a7f351 took 21.5 minutes under `taskset -c 0,1`.
+The `release` row's 93 runs (30 samples at three corners and the three corners without mismatch) take 13.6 core-minutes, about 8.8 core-seconds a run (user time of `signoff sim signoff/chargeamp.toml release --schematic` on commit e426ceb). Under the fault the outputs rail and the runs take longer still, so the row form of the fault could not fit: it is a command fault that runs the bench on three samples at tt (26 core-seconds, 16 s on two cores, on a patched copy of commit e426ceb). The whole `.ci/run` with it is timed in the closing record of this issue. The blocks' own cost is as measured on commit 5a7f351: their layouts about 5 s and their DRC, LVS and extraction about 10 s.
 
 ## Open points
 
