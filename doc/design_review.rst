@@ -455,7 +455,7 @@ The release was changed twice, and each change was reviewed before it went in by
      - A short ``rst`` pulse after the release, or during the ramp, turns the start-up pair on within nanoseconds while the reset path is open, the outputs rail, the stack's junction drains the inputs, and after the next release the amplifier sits at ``vss`` (2 of 4 tt samples with a 100 ns pulse). Run.
      - serious
      - A current-limited rise of ``su`` after the reset path has closed, and a minimum ``rst`` high time.
-     - The minimum high time is stated: every assertion of ``rst`` lasts as long as the power-up reset ("Charge amplifier at transistor level", Start-up and reset). The soft rise is not built.
+     - The minimum high time is stated: every assertion of ``rst`` lasts as long as the power-up reset of 8 s ("Charge amplifier at transistor level", Start-up and reset). The soft rise is not built.
    * - 51
      - The ``release`` row runs only at ``vdd``/2 at its three corners, where any opening after the pair is off passes. Run.
      - serious

@@ -43,6 +43,7 @@ C_F, R_F, C_M and the reset path sit inside the core, so that the loop benches s
 - **CMFB2.** Two cross-coupled `nfet_01v8_lvt` pairs (MD1 to MD4) compare `outp` and `outn` with `vcm`; the PMOS diode MD7 on the reference side drives `cm2o` and mirrors into M13 and M14. Both error amplifiers put their controlling diode on the reference side, which gives the loops their negative sense.
 - **Compensation.** CMP and CMN (`cap_mim_m3_1`) run from each first-stage output to `cm1g`.
 - **Feedback.** CFP and CFN are square `cap_mim_m3_1` plates, bottom plate on the output side. R_F is a pair of diode-connected `pfet_01v8` devices (L = 0.5 um) a side, gates and n-well on the middle node.
+- **Load.** Each output drives 1 pF to `vss`, the sampling input of the next stage, and every row is measured with that load. A larger load lowers pm_dm, because without a Miller capacitor the second stage's output pole moves towards the crossover, and 2 pF a side was seen to fail the pm_dm row in mismatch samples.
 - **Bias.** MB1 takes `ibias`. The cascode biases come from long diode-connected devices (MB5, MB7), built from 4 um fingers in series where one finger is not long enough, so that each gives the cascode's VGS plus the lower device's vdsat and 150 mV at tt.
 
 Every transistor is a set of `nf=1` fingers of 2 um at the table's lengths, and no instance carries `m=`.
@@ -78,7 +79,7 @@ So the reset path stays closed after `rst` falls until `su` has passed the detec
 
 The hand model takes the stack's small-signal resistance as N / (gm + gmbs) of one replica finger, which is exact for a long channel in weak inversion. It predicts 0.96 Gohm at tt. An op at tt with `rst` high and both inputs held 5 mV under the predicted output level (the check in `tests/test_chargeamp.py`, on commit c61066a) drives 9.67 pA through the stack at 10.1 mV, which is 0.87 Gohm small-signal once the weak-inversion law is taken out. At about 1 Gohm the zero that R_rst gives beta in reset lies near 3 kHz, well under the crossover near 170 kHz, and costs about 1 degree there.
 
-Note that a weak-inversion stack carries at most about U_T / R_rst. Charging 100 pF by 0.9 V through it takes about (0.9 V / U_T) R_rst C_PZT, some 3.5 s at 1 Gohm, against the 125 ms to 1 s of a linear resistor. The `startup` bench therefore holds `rst` for 8 s, and the inputs settle within 2.9 s at every corner and crossing (Start-up below).
+Note that a weak-inversion stack carries at most about U_T / R_rst. Charging 100 pF by 0.9 V through it takes about (0.9 V / U_T) R_rst C_PZT, some 3.5 s at 1 Gohm, against the 125 ms to 1 s of a linear resistor. `rst` must therefore be held 8 s at power-up, as the `startup` bench holds it. With `vcm` at `vdd`/2 the inputs settle well within that at every corner and crossing (Start-up below). At `vcm` = 0.80 V and -40 C the reset replica loses its headroom (Design review of the channel plan, sixth round, finding 49) and the inputs settle later. A reset sized on the settling at `vdd`/2 is then too short, and a 3 s reset was seen to leave the amplifier with both outputs at `vss` at ss, -40 C, 1.71 V with `vcm` at 0.80 V.
 
 The pull-up MRU that holds `rg` at `vdd` with `rst` low was first drawn at L = 0.15 um. With `rst` high it is off, but it leaked 0.2 nA at tt, 27 C and up to 6 nA at ff, 85 C into `rg`, against the replica's 1.4 nA, so at 85 C the stack hardly conducted and the outputs fell to `vss` when `rst` was released. MRU is now 4 um long. With it, ngspice reads R_rst at 0.71 Gohm at tt, 26 % under the hand model's 0.96 Gohm, which the model's test lists as a miss.
 
@@ -563,7 +564,7 @@ The Miller-factor fault (`tests/faults/miller_factor.patch`) takes the factor of
 |---|---|---|
 | `ac` | `chargeamp` | op, AC from the sensor (1 mHz to 100 MHz), spot runs at 1 kHz and 10 kHz from the sensor and from `vdd` |
 | `loop` | `chargeamp_core` | Tian's double injection at each break in turn, the other loops closed; the differential break once more with `rst` high |
-| `startup` | `chargeamp` | ramp of `vdd`, `ibias` and `vcm` in 10 us from discharged nodes, `rst` held 8 s, read 1 ms after release |
+| `startup` | `chargeamp` | ramp of `vdd`, `ibias` and `vcm` (to `vdd`/2) in 10 us from discharged nodes, `rst` held 8 s, read 1 ms after release |
 | `noise` | `chargeamp` | noise of the differential output, referred to the sensor's charge through the bench's own transfer |
 | `rf` | `chargeamp_core` | conductance between each feedback terminal and its input at 1 uHz, at three values of gmin |
 | `release` | `chargeamp` | op with `rst` high, `rst` falls over 1 us, outputs read 50 us after the design's stated delay (7 ms); `step_mv` is the greater of the differential output's and the outputs' common mode's move from the reset op |
@@ -572,7 +573,7 @@ With `rst` low the amplifier has a second DC solution with both outputs at `vss`
 
 ### Start-up
 
-The sensor halves return to `vss`, so the inputs start at 0 V and the reset path must charge 100 pF each. At all 18 points the worst of the three distances (inputs' and outputs' common mode against the op's output level, differential output) 1 ms after `rst` falls is 4.06 mV (ss, -40 C, 1.89 V), against 50 mV. The inputs reach within 10 mV of their level after 1.0 s to 2.0 s. Run: `signoff sim signoff/chargeamp.toml startup --schematic` on the design of commit e426ceb, 2026-12-25.
+The sensor halves return to `vss`, so the inputs start at 0 V and the reset path must charge 100 pF each. At all 18 points the worst of the three distances (inputs' and outputs' common mode against the op's output level, differential output) 1 ms after `rst` falls is 4.06 mV (ss, -40 C, 1.89 V), against 50 mV. The inputs reach within 10 mV of their level after 1.0 s to 2.0 s. The bench ramps `vcm` to `vdd`/2 only, so no bench of the project checks the 8 s reset at the ends of the `vcm` range. Run: `signoff sim signoff/chargeamp.toml startup --schematic` on the design of commit e426ceb, 2026-12-25.
 
 The bench stays as the plan wrote it, so it reads 1 ms after `rst` falls, which is before the self-timed release has opened the reset path (1.9 ms to 4.1 ms, Release above). The row therefore sees the reset state with the start-up pair partly off, not the released amplifier (Design review of the channel plan, sixth round, finding 53). The `release` bench and row read after the stated delay and see the rest.
 
@@ -588,11 +589,13 @@ R_F reads 4.8e13 ohm at tt and 1.2e11 ohm at ss. The resistance between each fee
 
 - The outputs' common mode at 3.5 sigma is out of reach at about 62 mV to 67 mV against 25 mV (attempts 4a to 4d), and sign-off's samples read up to 79 mV. It is the bias chain, the second stage and CMFB1 that spread it, through M11's gm/ID.
 - Through R_F, the inputs' common mode follows the outputs', and the first stage's tail sink turns the fall of the inputs into a fall of the outputs. A sample whose outputs sit more than about 70 mV under `vcm` at ff, -40 C has no released working state and drifts to `vss` (sign-off's sample 8, Sign-off's samples). More headroom for the tail sink at low input levels, or a smaller offset of the outputs' common mode, would mend it. Neither is built.
+- A fall of the sensors' common mode can leave the amplifier with both outputs at `vss`, from which only `rst` brings it back. A fall of 0.3 V on the far ends of both sensors, held for 1 ms with `rst` low, did so at ss. The step reaches the inputs almost whole through the sensors, and the likely cause is that of the point above, the tail sink's loss of headroom at low input levels, which no run has confirmed. Neither the specification nor the plan states a range for the sensors' common mode, and no bench runs such a step.
 - The packed core is 50902 um2 against the 45000 um2 that the sizer should hold, and the layout of the whole core is not built.
-- At -40 C with `vcm` at 0.80 V the reset replica loses its headroom and R_rst rises (Design review of the channel plan, sixth round, finding 49). A short `rst` pulse after the release can latch the amplifier, so every assertion of `rst` must last as long as the power-up reset (finding 50). The `startup` row reads before the reset path opens (finding 53).
+- At -40 C with `vcm` at 0.80 V the reset replica loses its headroom and R_rst rises, so the inputs settle later at power-up than at `vdd`/2 (Start-up and reset, and Design review of the channel plan, sixth round, finding 49). A short `rst` pulse after the release can latch the amplifier, so every assertion of `rst` must last as long as the power-up reset (finding 50). The `startup` row reads before the reset path opens (finding 53).
 - The `loop` bench's margin in reset moved from 68.3 to 73.2 degrees at ss between the draw of seed 4242 and the runs of commit e426ceb, whose decks differ only in the reset cell's nodesets, while the two ops agree within 0.1 mV at every node. The reset path's small-signal state at zero volts across the stack is sensitive to it; both readings clear 45 degrees.
 - CMFB2's margin reads 5.6 degrees pessimistic in the hand model.
 - The wiring allowance is an estimate until the first extraction replaces it.
 - The charge noise is nearly three times the stretch row, mostly from the flicker noise of the first-stage sinks.
 - The reset stack's junction across R_F breaks the plan's 10 % rule for the reset path's off conductance.
+- With the drawn feedback cell, sign-off's extraction adds the wiring across C_F ("Amplifier layout", Feedback capacitance), which puts the gain at ss under the row until C_F is trimmed for it.
 - The binding rows stay in `signoff/pending` until the amplifier has a layout.
