@@ -375,7 +375,7 @@ The plan's own fourth review round found five serious faults in the reset releas
 Sixth round: the release of the start-up pair
 ---------------------------------------------
 
-The release was changed twice, and each change was reviewed before it went in by one fresh reviewer who saw only the requirements, the plan and the proposal, worked concrete cases with short ngspice runs on copies of the schematic and reported findings. The first pass reviewed a sequenced release with a second control pin ``start`` and a ramp of ``su`` (findings 37 to 48, numbered 27 to 38 in the reviewer's report). The second pass reviewed the self-timed release on the one ``rst`` pin that answered it (findings 49 to 57, numbered 39 to 47 there). Runs of the reviewers' own are marked run.
+The release was changed twice. Before each change went in, one fresh reviewer who saw only the requirements, the plan and the proposal worked concrete cases with short ngspice runs on copies of the schematic and reported findings. The first pass took a sequenced release with a second control pin ``start`` and a ramp of ``su`` (findings 37 to 48, numbered 27 to 38 in the reviewer's report). The second pass took the self-timed release on the one ``rst`` pin that answered it (findings 49 to 57, numbered 39 to 47 there). Runs of the reviewers' own are marked run.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ The release was changed twice, and each change was reviewed before it went in by
      - A self-timed release on one pin would be simpler.
      - minor
      - Prototype it.
-     - Adopted; reviewed in the second pass below.
+     - Adopted. The second pass below took it as its proposal.
    * - 49
      - At -40 C with ``vcm`` at 0.80 V the reset replica has no headroom (``rr`` at 0 mV to 2 mV), so R_rst rises to 1.1 Gohm to 1.8 Gohm and ten R_rst C_F to about 1 ms, while the detector opens the path 0.30 ms to 0.54 ms after the pair is off. At ss, -40 C, 1.71 V, ibias 1.1, 4 of 40 samples read 90 mV to 193 mV. A ``pfet_01v8_lvt`` stack and replica keep R_rst at 0.19 Gohm to 0.40 Gohm and brought the worst to 28 mV. Run.
      - serious

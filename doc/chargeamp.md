@@ -573,7 +573,7 @@ With `rst` low the amplifier has a second DC solution with both outputs at `vss`
 
 ### Start-up
 
-The sensor halves return to `vss`, so the inputs start at 0 V and the reset path must charge 100 pF each. At all 18 points the worst of the three distances (inputs' and outputs' common mode against the op's output level, differential output) 1 ms after `rst` falls is 4.06 mV (ss, -40 C, 1.89 V), against 50 mV. The inputs reach within 10 mV of their level after 1.0 s to 2.0 s. The bench ramps `vcm` to `vdd`/2 only, so no bench of the project checks the 8 s reset at the ends of the `vcm` range. Run: `signoff sim signoff/chargeamp.toml startup --schematic` on the design of commit e426ceb, 2026-12-25.
+The sensor halves return to `vss`, so the inputs start at 0 V and the reset path must charge 100 pF each. At all 18 points the worst of the three distances (inputs' and outputs' common mode against the op's output level, differential output) 1 ms after `rst` falls is 4.06 mV (ss, -40 C, 1.89 V), against 50 mV. The inputs reach within 10 mV of their level after 1.0 s to 2.0 s. No bench of the project checks the 8 s reset at the ends of the `vcm` range. Run: `signoff sim signoff/chargeamp.toml startup --schematic` on the design of commit e426ceb, 2026-12-25.
 
 The bench stays as the plan wrote it, so it reads 1 ms after `rst` falls, which is before the self-timed release has opened the reset path (1.9 ms to 4.1 ms, Release above). The row therefore sees the reset state with the start-up pair partly off, not the released amplifier (Design review of the channel plan, sixth round, finding 53). The `release` bench and row read after the stated delay and see the rest.
 
@@ -591,7 +591,7 @@ R_F reads 4.8e13 ohm at tt and 1.2e11 ohm at ss. The resistance between each fee
 - Through R_F, the inputs' common mode follows the outputs', and the first stage's tail sink turns the fall of the inputs into a fall of the outputs. A sample whose outputs sit more than about 70 mV under `vcm` at ff, -40 C has no released working state and drifts to `vss` (sign-off's sample 8, Sign-off's samples). More headroom for the tail sink at low input levels, or a smaller offset of the outputs' common mode, would mend it. Neither is built.
 - A fall of the sensors' common mode can leave the amplifier with both outputs at `vss`, from which only `rst` brings it back. A fall of 0.3 V on the far ends of both sensors, held for 1 ms with `rst` low, did so at ss. The step reaches the inputs almost whole through the sensors, and the likely cause is that of the point above, the tail sink's loss of headroom at low input levels, which no run has confirmed. Neither the specification nor the plan states a range for the sensors' common mode, and no bench runs such a step.
 - The packed core is 50902 um2 against the 45000 um2 that the sizer should hold, and the layout of the whole core is not built.
-- At -40 C with `vcm` at 0.80 V the reset replica loses its headroom and R_rst rises, so the inputs settle later at power-up than at `vdd`/2 (Start-up and reset, and Design review of the channel plan, sixth round, finding 49). A short `rst` pulse after the release can latch the amplifier, so every assertion of `rst` must last as long as the power-up reset (finding 50). The `startup` row reads before the reset path opens (finding 53).
+- At -40 C with `vcm` at 0.80 V the reset replica loses its headroom and R_rst rises (Start-up and reset, and Design review of the channel plan, sixth round, finding 49). A short `rst` pulse after the release can latch the amplifier, so every assertion of `rst` must last as long as the power-up reset (finding 50). The `startup` row reads before the reset path opens (finding 53).
 - The `loop` bench's margin in reset moved from 68.3 to 73.2 degrees at ss between the draw of seed 4242 and the runs of commit e426ceb, whose decks differ only in the reset cell's nodesets, while the two ops agree within 0.1 mV at every node. The reset path's small-signal state at zero volts across the stack is sensitive to it; both readings clear 45 degrees.
 - CMFB2's margin reads 5.6 degrees pessimistic in the hand model.
 - The wiring allowance is an estimate until the first extraction replaces it.
